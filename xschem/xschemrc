@@ -1,0 +1,4 @@
+# kit settings, then the project's own symbols
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
+set netlist_dir [pwd]/build/xschem
