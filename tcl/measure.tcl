@@ -1,0 +1,153 @@
+# Measurements on ngspice wrdata tables: frequency responses and sampled waveforms
+package provide cretau::measure 1.0
+namespace eval measure {}
+
+# Two columns of numbers a line; anything else is an error
+proc measure::read_table {path} {
+    if {![file readable $path]} {
+        error "no table at $path"
+    }
+    set in [open $path]
+    set rows {}
+    set line_number 0
+    while {[gets $in line] >= 0} {
+        incr line_number
+        if {[string trim $line] eq ""} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] < 2} {
+            close $in
+            error "$path:$line_number: expected two columns, got '$line'"
+        }
+        lassign $fields x y
+        if {![string is double -strict $x] || ![string is double -strict $y]} {
+            close $in
+            error "$path:$line_number: not a number in '$line'"
+        }
+        lappend rows [list [expr {double($x)}] [expr {double($y)}]]
+    }
+    close $in
+    if {[llength $rows] < 2} {
+        error "$path: fewer than two rows"
+    }
+    return $rows
+}
+
+# Gain in dB at f, interpolated linearly in log frequency
+proc measure::gain_at {table f} {
+    set previous {}
+    foreach row $table {
+        lassign $row x y
+        if {$x == $f} { return $y }
+        if {$previous ne {} && $x > $f} {
+            lassign $previous x0 y0
+            set t [expr {log($f / $x0) / log($x / $x0)}]
+            return [expr {$y0 + $t * ($y - $y0)}]
+        }
+        set previous $row
+    }
+    error "frequency $f outside the table"
+}
+
+# First falling crossing of ref_db - 3 above f_ref
+proc measure::cutoff {table f_ref} {
+    set level [expr {[gain_at $table $f_ref] - 3.0}]
+    set previous {}
+    foreach row $table {
+        lassign $row x y
+        if {$x < $f_ref} continue
+        if {$previous ne {} && $y < $level} {
+            lassign $previous x0 y0
+            set t [expr {($level - $y0) / ($y - $y0)}]
+            return [expr {$x0 * pow($x / $x0, $t)}]
+        }
+        set previous $row
+    }
+    error "no -3 dB point above $f_ref"
+}
+
+# Max minus min gain over [f_lo, f_hi], the ends interpolated
+proc measure::ripple {table f_lo f_hi} {
+    if {$f_hi <= $f_lo} {
+        error "empty band $f_lo to $f_hi"
+    }
+    set low [gain_at $table $f_lo]
+    set high [gain_at $table $f_hi]
+    set top [expr {max($low, $high)}]
+    set bottom [expr {min($low, $high)}]
+    foreach row $table {
+        lassign $row x y
+        if {$x > $f_lo && $x < $f_hi} {
+            set top [expr {max($top, $y)}]
+            set bottom [expr {min($bottom, $y)}]
+        }
+    }
+    return [expr {$top - $bottom}]
+}
+
+# Cutoff error, ripple and attenuation of one response, by the datasheet's definitions
+proc measure::response {table f_programmed} {
+    set f_ref [expr {0.025 * $f_programmed}]
+    set reference [gain_at $table $f_ref]
+    set fc [cutoff $table $f_ref]
+    dict create \
+        cutoff_hz $fc \
+        error_pct [expr {abs($fc - $f_programmed) / $f_programmed * 100.0}] \
+        ripple_db [ripple $table $f_ref [expr {0.9 * $fc}]] \
+        atten_db [expr {$reference - [gain_at $table [expr {1.3125 * $fc}]]}]
+}
+
+# Amplitude of the component at f in uniformly sampled data, over whole periods of f
+proc measure::tone {samples f} {
+    set count [llength $samples]
+    if {$count < 16} {
+        error "too few samples ($count)"
+    }
+    set t0 [lindex $samples 0 0]
+    set step [expr {([lindex $samples end 0] - $t0) / ($count - 1)}]
+    if {$step <= 0} {
+        error "time does not increase"
+    }
+    foreach row [lrange $samples 1 end] {
+        if {abs([lindex $row 0] - $t0 - $step) > 1e-3 * $step} {
+            error "samples are not uniform near [lindex $row 0]"
+        }
+        set t0 [lindex $row 0]
+    }
+    set t0 [lindex $samples 0 0]
+    set re 0.0
+    set im 0.0
+    set w [expr {2.0 * acos(-1) * $f}]
+    # the last sample closes the window, so it is left out
+    foreach row [lrange $samples 0 end-1] {
+        lassign $row t v
+        set re [expr {$re + $v * cos($w * ($t - $t0))}]
+        set im [expr {$im - $v * sin($w * ($t - $t0))}]
+    }
+    return [expr {2.0 * hypot($re, $im) / ($count - 1)}]
+}
+
+# Worse of the two third-order products against the weaker tone, in dBc
+proc measure::im3 {samples f1 f2} {
+    set fundamental [expr {min([tone $samples $f1], [tone $samples $f2])}]
+    set product [expr {max([tone $samples [expr {2*$f1 - $f2}]], [tone $samples [expr {2*$f2 - $f1}]])}]
+    if {$fundamental <= 0} {
+        error "no fundamental"
+    }
+    return [expr {20.0 * log10($product / $fundamental)}]
+}
+
+# Phase margin from rows of frequency, |T| in dB, phase of T in degrees
+proc measure::phase_margin {rows} {
+    set previous {}
+    foreach row $rows {
+        lassign $row f magnitude phase
+        if {$previous ne {} && $magnitude <= 0.0 && [lindex $previous 1] > 0.0} {
+            lassign $previous f0 m0 p0
+            set t [expr {$m0 / ($m0 - $magnitude)}]
+            set crossing [expr {$p0 + $t * ($phase - $p0)}]
+            return [list [expr {$f0 * pow($f / $f0, $t)}] [expr {180.0 + $crossing}]]
+        }
+        set previous $row
+    }
+    error "loop gain never falls through 0 dB"
+}

@@ -1,0 +1,131 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. tcl measure.tcl]
+
+set pi [expr {acos(-1)}]
+
+# first-order low-pass, 100 points a decade
+proc first_order {fc} {
+    set rows {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set f [expr {1e4 * pow(10, $i / 100.0)}]
+        lappend rows [list $f [expr {-10 * log10(1 + ($f / $fc)**2)}]]
+    }
+    return $rows
+}
+
+# uniformly sampled sum of cosines: {frequency amplitude ...}
+proc waveform {tones {count 2001} {length 10e-6}} {
+    set rows {}
+    for {set n 0} {$n < $count} {incr n} {
+        set t [expr {$n * $length / ($count - 1)}]
+        set v 0.0
+        foreach {f a} $tones {
+            set v [expr {$v + $a * cos(2 * $::pi * $f * $t + 0.3)}]
+        }
+        lappend rows [list $t $v]
+    }
+    return $rows
+}
+
+proc scratch {name text} {
+    return [makeFile $text $name]
+}
+
+test cutoff-first-order {-3 dB of a 4 MHz pole} -body {
+    set fc [measure::cutoff [first_order 4e6] 1e5]
+    expr {abs($fc / 4e6 - 1) < 2e-3}
+} -result 1
+
+test cutoff-first-falling {a peak before the corner does not count, the first fall does} -body {
+    set rows {{1e5 0} {1e6 2.0} {2e6 -1.0} {3e6 -2.0} {4e6 -4.0} {5e6 -1.0} {6e6 -5.0}}
+    set fc [measure::cutoff $rows 1e5]
+    expr {$fc > 3e6 && $fc < 4e6}
+} -result 1
+
+test cutoff-none {a flat response has no cutoff} -body {
+    measure::cutoff {{1e5 0} {1e6 0} {1e7 -1}} 1e5
+} -returnCodes error -match glob -result {no -3 dB point*}
+
+test gain-interpolates {log-frequency interpolation} -body {
+    measure::gain_at {{1e5 0.0} {1e7 -20.0}} 1e6
+} -result -10.0
+
+test gain-outside {frequency past the table} -body {
+    measure::gain_at {{1e5 0.0} {1e6 -1.0}} 2e6
+} -returnCodes error -match glob -result {*outside*}
+
+test ripple-dip-then-peak {max minus min, either order} -body {
+    list [measure::ripple {{1e5 0} {1e6 -0.3} {2e6 0.5} {3e6 0} {9e6 -9}} 1e5 3e6] \
+         [measure::ripple {{1e5 0} {1e6 0.5} {2e6 -0.3} {3e6 0} {9e6 -9}} 1e5 3e6]
+} -result {0.8 0.8}
+
+test ripple-band-end {the end of the band is interpolated, not the next row} -body {
+    expr {[measure::ripple {{1e5 0} {1e6 0} {1e7 -20}} 1e5 1e6] == 0}
+} -result 1
+
+test response-lowpass {attenuation is positive and the error is a distance} -body {
+    set r [measure::response [first_order 4.2e6] 4e6]
+    list [expr {abs([dict get $r error_pct] - 5.0) < 0.3}] \
+         [expr {[dict get $r atten_db] > 0}] \
+         [expr {abs([dict get $r atten_db] - (10*log10(1+1.3125**2) - 10*log10(1+0.025**2*(4.0/4.2)**2))) < 0.05}]
+} -result {1 1 1}
+
+test response-low-cutoff {a cutoff below the programmed one gives a positive error too} -body {
+    set r [measure::response [first_order 3.8e6] 4e6]
+    expr {abs([dict get $r error_pct] - 5.0) < 0.3}
+} -result 1
+
+test tone-amplitude {two tones read back} -body {
+    set w [waveform {1.9e6 0.3 2.1e6 0.1}]
+    list [format %.5f [measure::tone $w 1.9e6]] [format %.5f [measure::tone $w 2.1e6]] \
+         [expr {[measure::tone $w 1.7e6] < 1e-9}]
+} -result {0.30000 0.10000 1}
+
+test im3-worst-product {the worse product is taken, whichever side it is on} -body {
+    set lower [measure::im3 [waveform {1.9e6 0.125 2.1e6 0.12 1.7e6 1e-4 2.3e6 3e-4}] 1.9e6 2.1e6]
+    set upper [measure::im3 [waveform {1.9e6 0.12 2.1e6 0.125 1.7e6 3e-4 2.3e6 1e-4}] 1.9e6 2.1e6]
+    set expected [expr {20 * log10(3e-4 / 0.12)}]
+    list [expr {abs($lower - $expected) < 1e-3}] [expr {abs($upper - $expected) < 1e-3}]
+} -result {1 1}
+
+test tone-uneven {samples must be uniform} -body {
+    measure::tone [linsert [waveform {1e6 1} 100] 50 {5.01e-6 0}] 1e6
+} -returnCodes error -match glob -result {*not uniform*}
+
+test phase-margin-two-pole {T = 1000 / ((1 + s/p1)(1 + s/p2))} -body {
+    set rows {}
+    for {set i 0} {$i <= 500} {incr i} {
+        set f [expr {10 * pow(10, $i / 50.0)}]
+        set a [expr {1 + ($f / 1e3)**2}]
+        set b [expr {1 + ($f / 1e6)**2}]
+        set magnitude [expr {60 - 10 * log10($a) - 10 * log10($b)}]
+        set phase [expr {-(atan($f / 1e3) + atan($f / 1e6)) * 180 / $::pi}]
+        lappend rows [list $f $magnitude $phase]
+    }
+    lassign [measure::phase_margin $rows] crossing margin
+    # exact: crossover 786 kHz, margin 51.8 deg
+    list [expr {abs($crossing / 786.2e3 - 1) < 0.01}] [expr {abs($margin - 51.8) < 0.3}]
+} -result {1 1}
+
+test phase-margin-none {no crossover} -body {
+    measure::phase_margin {{1 -1 0} {10 -2 -10}}
+} -returnCodes error -match glob -result {*never falls*}
+
+test table-read {two columns} -body {
+    measure::read_table [scratch good.txt " 1.0e5 -0.5 \n 2.0e5 -0.7 "]
+} -cleanup {removeFile good.txt} -result {{100000.0 -0.5} {200000.0 -0.7}}
+
+test table-garbled {a word where a number should be} -body {
+    measure::read_table [scratch bad.txt "1e5 -0.5\n2e5 nan-ish"]
+} -cleanup {removeFile bad.txt} -returnCodes error -match glob -result {*not a number*}
+
+test table-short-line {one column} -body {
+    measure::read_table [scratch short.txt "1e5 -0.5\n2e5"]
+} -cleanup {removeFile short.txt} -returnCodes error -match glob -result {*two columns*}
+
+test table-missing {no file} -body {
+    measure::read_table [file join [temporaryDirectory] absent.txt]
+} -returnCodes error -match glob -result {no table*}
+
+cleanupTests
