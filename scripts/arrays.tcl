@@ -118,4 +118,4 @@ foreach n {7 9 11 13 45} { rarray $n }
 carray carray ucap 7 1.8
 carray carray_half ucap_half 7 0.9
 carray carray_eighth ucap_eighth 7 0.45
-carray carray_lead ucap_eighth 5 0.45
+carray carray_lead ucap_half 5 0.9

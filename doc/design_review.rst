@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design work against the product specification. Each row below is a failing case
+that the reviewers worked in numbers, the fix taken into the plan, and the test or run that now covers it. Rows
+SR1 to SR4 come from a second reading of the plan. Where a result is not met yet it is also listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - Rd across C1 leaves an s-term in the notch numerator, so the notches take the poles' damping (10 to
+       20 dB deep, 5.4 dB peaking, 25 dB at 1.3125 fc).
+     - high
+     - Rd across C2, Cz uncrossed into the same integrator (``spice/biquad.spice``).
+     - ``benches/notch.sp`` prints each biquad's notch depth at tt; rows ``attenuation_4m``, ``ripple_4m``,
+       ``ripple_1m``.
+   * - DR2
+     - The ramp written as α·R_t·C_t/M gives Nt of about 2.
+     - high
+     - 10:1 divide-down mirror, t = α·N·R_t·C_t.
+     - ``benches/calfe_ramp.sp`` prints the ramp time against α·N·R_t·C_t from the same corner's unit values;
+       row ``function_tt``.
+   * - DR3
+     - Minimum-length array switches have almost no overdrive at slow, so Ron grows 5 to 8 times and R_t, which
+       has no switch, stops tracking.
+     - high
+     - 0.5 µm switches sized to 0.3 % of their string at slow (W = 1330/n µm).
+     - ``benches/switch_ron.sp`` prints Ron over its resistor for every resistor switch at slow; rows
+       ``cutoff_error_4m``, ``cutoff_error_1m``.
+   * - DR4
+     - A minimum-length reset switch leaks 5 nA at fast, 1.2 % of Nt.
+     - medium
+     - Thick-oxide reset switch, leakage under 0.3 nA at fast.
+     - ``benches/calfe_ramp.sp`` at fast prints the leakage over the ramp current; row ``cutoff_error_4m``.
+   * - DR5
+     - Comparator, amplifier and mirror mismatch sum to 2.0 % at 3σ against a 1.0 % share.
+     - medium
+     - Threshold 2/3·vref, pairs sized for σ ≤ 0.5 mV, mirror units of about 100 µm².
+     - Row ``cutoff_error_4m_mismatch`` (10 samples at tt).
+   * - DR6
+     - Count quantisation, code rounding and integer N0 sum to 6.8 %.
+     - medium
+     - Half a count added to Nt, N0 with three fractional bits.
+     - ``tests/ctrl/tb_cretau_ctrl.sv`` sweeps Nt 150 to 265 and checks every code within 0.5 LSB.
+   * - DR7
+     - The old count window passed clamped codes, and a comparator that never trips wrapped the counter.
+     - medium
+     - Nt accepted in 150..265, codes outside 1..127 flagged, counter stops at 320 with ``cal_fail``.
+     - ``tests/ctrl/tb_cretau_ctrl.sv`` cases Nt = 149, 150, 265, 266 and no trip.
+   * - DR8
+     - With the clock stopped, a band change kept the other band's codes.
+     - low
+     - Both bands computed in one pass, ``band`` selects a stored set.
+     - ``tests/ctrl/tb_cretau_ctrl.sv`` band change; ``calibrate`` measures both bands from one count.
+   * - DR9
+     - Biquad 3's output OTA needs about 1 mA in its second stage alone.
+     - medium
+     - OTAs 2 × 0.7, 2 × 0.8, 2 × 1.2 mA.
+     - Rows ``stability_diff`` and ``supply_current``.
+   * - DR10
+     - Fixed lead capacitors move Q3 by ±3.1 % over corners.
+     - low
+     - Lead capacitors are 5-bit arrays scaled by 200/Nt like the others.
+     - Rows ``ripple_4m``, ``ripple_1m`` at slow and fast.
+   * - DR11
+     - The CI time was budgeted at 60 CPU minutes.
+     - medium
+     - 200 CPU minutes, whole-circuit run timed at slow first.
+     - ``.ci/run`` prints its wall time; the slow run of ``system`` is timed in ``doc/design_notes.md``.
+   * - DR12
+     - The noise estimate was low.
+     - low
+     - Estimate restated to about 57 nV/√Hz, stretch row expected unmet.
+     - Stretch row ``noise`` at every corner.
+   * - SR1
+     - The die counts at −40 °C and warms to 85 °C with its codes held: rppd rises 2.1 % and the cutoff falls
+       by as much, which no budget share covers.
+     - high
+     - Not fixed in this cut. The drift is measured.
+     - ``calibrate`` prints ``error_drift_4m_pct`` and ``error_drift_1m_pct`` at the other temperature
+       extreme with the stored codes; project rows ``cutoff_drift_4m``, ``cutoff_drift_1m``.
+   * - SR2
+     - With every OTA output at the supply the PMOS pairs are off and a CMFB that steers only the first stage
+       cannot recover.
+     - high
+     - The CMFB acts on the output stage, so it pulls the outputs down with the input pair off.
+     - ``benches/latch.sp`` starts with every output at the supply; project row ``startup_latched``.
+   * - SR3
+     - ``atten_db`` alone passes a filter with a badly wrong cutoff or no signal.
+     - medium
+     - ``system`` also measures the 3.25 MHz gain and the attenuation relative to it.
+     - Project rows ``function_passband`` (3.25 MHz within 1 dB of 0 dB) and ``function_relative``.
+   * - SR4
+     - A band change after calibration has no clock to act on.
+     - medium
+     - ``band`` selects the stored set combinationally.
+     - ``tests/ctrl/tb_cretau_ctrl.sv`` stops the clock after ``cal_done`` and changes ``band`` both ways.
