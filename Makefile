@@ -5,14 +5,32 @@ export PDK := ihp-sg13g2
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist clean
-all: netlist
+.PHONY: all build netlist test system nominal arrays clean
+all: build system
+
+build: netlist rtl
 
 netlist: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) scripts/netlist.tcl
 	@mkdir -p build/xschem
 	tclsh scripts/netlist.tcl $< build/xschem
+
+include flow/ctrl.mk
+
+# main job: the whole circuit at the typical corner
+system: build
+	signoff sim signoff/cretau.toml system --corner tt
+
+test: build
+	tclsh tests/all.tcl
+
+# regenerated sources, committed with their generators
+arrays:
+	tclsh scripts/arrays.tcl
+
+nominal: build
+	tclsh scripts/nominal.tcl
 
 clean:
 	rm -rf build

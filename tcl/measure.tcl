@@ -151,3 +151,34 @@ proc measure::phase_margin {rows} {
     }
     error "loop gain never falls through 0 dB"
 }
+
+# Time from t_from until y last leaves +-tolerance, up to t_to; t_to - t_from if it never settles
+proc measure::settle {rows tolerance t_from t_to} {
+    set last $t_from
+    set seen 0
+    foreach row $rows {
+        lassign $row t y
+        if {$t < $t_from} continue
+        if {$t > $t_to} break
+        incr seen
+        if {abs($y) > $tolerance} {
+            set last $t
+        }
+    }
+    if {$seen < 2} {
+        error "no samples between $t_from and $t_to"
+    }
+    return [expr {$last - $t_from}]
+}
+
+# Rows of {t y} with t in [t_from, t_to]
+proc measure::window {rows t_from t_to} {
+    set kept {}
+    foreach row $rows {
+        set t [lindex $row 0]
+        if {$t >= $t_from && $t <= $t_to} {
+            lappend kept $row
+        }
+    }
+    return $kept
+}

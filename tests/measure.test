@@ -128,4 +128,30 @@ test table-missing {no file} -body {
     measure::read_table [file join [temporaryDirectory] absent.txt]
 } -returnCodes error -match glob -result {no table*}
 
+
+
+test settle-decay {an exponential of 1 us from 100 mV reaches 10 mV at 2.30 us} -body {
+    set rows {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set t [expr {$i * 10e-9}]
+        lappend rows [list $t [expr {0.1 * exp(-$t / 1e-6)}]]
+    }
+    expr {abs([measure::settle $rows 0.01 0 10e-6] - 2.30e-6) < 0.02e-6}
+} -result 1
+
+test settle-negative {a negative excursion counts as much as a positive one} -body {
+    expr {[measure::settle {{0 0} {1e-6 -0.02} {2e-6 0.0} {3e-6 0.0}} 0.01 0 3e-6] == 1e-6}
+} -result 1
+
+test settle-never {a level that never settles gives the whole window} -body {
+    expr {[measure::settle {{0 0.5} {1e-6 0.5} {2e-6 0.5}} 0.01 0 2e-6] == 2e-6}
+} -result 1
+
+test settle-empty {no samples in the window} -body {
+    measure::settle {{0 0} {1e-6 0}} 0.01 5e-6 6e-6
+} -returnCodes error -match glob -result {no samples*}
+
+test window-bounds {rows inside the window only} -body {
+    measure::window {{0 1} {1 2} {2 3} {3 4}} 1 2
+} -result {{1 2} {2 3}}
 cleanupTests

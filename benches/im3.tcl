@@ -1,0 +1,48 @@
+#!/usr/bin/env tclsh
+# IM3 of 1.9 and 2.1 MHz tones, 0.25 Vppd each, 4 MHz band, at the codes of one count
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl calibration.tcl]
+source [file join $here .. tcl measure.tcl]
+
+if {[catch {
+    set dir [bench::folder im3]
+    set count [calibration::count $dir]
+
+    set deck [join [list "Cretau two-tone intermodulation" [bench::preamble] \
+        [bench::project_file benches/common/cretau_ports.spice] \
+        [bench::project_file benches/common/codeset.spice] \
+        [calibration::params [dict get $count written_4m] 0] {
+vsup vdd 0 {vdd}
+vref_src vref_src 0 {vref}
+rref vref_src vref 1k
+iref vdd ibias {ibias}
+vcal_en cal_en 0 0
+vcal_rst cal_rst 0 0
+vtone1 tone1 0 sin(0 0.0625 1.9meg)
+vtone2 tone2 0 sin(0 0.0625 2.1meg)
+bip ip 0 v = 0.4 + v(tone1) + v(tone2)
+bin in 0 v = 0.4 - v(tone1) - v(tone2)
+rip ip inp 100
+rin in inn 100
+cop outp 0 2p
+con outn 0 2p
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save outp outn
+tran 2n 15u 0 2n
+linearize v(outp) v(outn)
+let vout_d = v(outp) - v(outn)
+wrdata vout.txt vout_d
+.endc
+.end}] \n]
+    bench::ngspice $dir im3 $deck
+
+    # 5..15 us: one period of 100 kHz after the filter has settled
+    set samples [measure::window [measure::read_table [file join $dir vout.txt]] 4.999e-6 15.001e-6]
+    set im3 [measure::im3 $samples 1.9e6 2.1e6]
+} message]} {
+    puts stderr "im3: $message"
+    exit 1
+}
+bench::figure im3_dbc $im3 %.2f

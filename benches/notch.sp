@@ -1,0 +1,47 @@
+Notch depth of each biquad in the filter, 4 MHz band, nominal codes
+.include $ROOT/benches/common/levels.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/common/cretau_ports.spice
+.include $ROOT/benches/common/nominal.spice
+.param band=0
+.include $ROOT/benches/common/nominal_select.spice
+.include $ROOT/benches/common/codeset.spice
+.include $ROOT/benches/common/nodeset.spice
+
+vsup vdd 0 {vdd}
+vref_src vref_src 0 {vref}
+rref vref_src vref 1k
+iref vdd ibias {ibias}
+vcal_en cal_en 0 0
+vcal_rst cal_rst 0 0
+vip ip 0 dc 0.4 ac 0.5
+vin in 0 dc 0.4 ac -0.5
+rip ip inp 100
+rin in inn 100
+cop outp 0 2p
+con outn 0 2p
+
+.control
+set num_threads=1
+* each biquad's gain against its own gain at 100 kHz, fine steps around its notch
+ac lin 1 100k 100k
+let ref1 = db((v(xdut.xfilter.m1p) - v(xdut.xfilter.m1n)) / (v(inp) - v(inn)))
+let ref2 = db((v(xdut.xfilter.m2p) - v(xdut.xfilter.m2n)) / (v(xdut.xfilter.m1p) - v(xdut.xfilter.m1n)))
+let ref3 = db((v(outn) - v(outp)) / (v(xdut.xfilter.m2p) - v(xdut.xfilter.m2n)))
+ac lin 600 4.1meg 6.2meg
+let g1 = db((v(xdut.xfilter.m1p) - v(xdut.xfilter.m1n)) / (v(inp) - v(inn)))
+meas ac low1 min g1
+ac lin 600 5.2meg 7.9meg
+let g2 = db((v(xdut.xfilter.m2p) - v(xdut.xfilter.m2n)) / (v(xdut.xfilter.m1p) - v(xdut.xfilter.m1n)))
+meas ac low2 min g2
+ac lin 600 12.6meg 19meg
+let g3 = db((v(outn) - v(outp)) / (v(xdut.xfilter.m2p) - v(xdut.xfilter.m2n)))
+meas ac low3 min g3
+let depth1 = ac1.ref1[0] - low1
+let depth2 = ac1.ref2[0] - low2
+let depth3 = ac1.ref3[0] - low3
+echo "notch_depth_db = $&depth1"
+echo "notch_depth_db = $&depth2"
+echo "notch_depth_db = $&depth3"
+.endc
+.end

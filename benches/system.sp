@@ -1,0 +1,76 @@
+Cretau whole circuit: supply ramp, start-up, calibration, two tones, idle current
+.include $ROOT/benches/common/levels.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/common/cretau_ports.spice
+.include $ROOT/benches/common/ctrl.spice
+
+* supply ramp over 1 us, reference and bias with it
+vsup vsup 0 pwl(0 0 1u {vdd})
+rsup vsup vdd 0.2
+vref_src vref_src 0 pwl(0 0 1u {vref})
+rref vref_src vref 1k
+iref vdd ibias pwl(0 0 1u {ibias})
+
+* mixer: 0.40 V common mode, 3.25 and 5.25 MHz at 0.25 Vppd each, 100 ohm a side
+vicm icm 0 pwl(0 0 1u 0.4)
+vtone1 tone1 0 sin(0 0.0625 3.25meg)
+vtone2 tone2 0 sin(0 0.0625 5.25meg)
+bip ip 0 v = v(icm) + v(tone1) + v(tone2)
+bin in 0 v = v(icm) - v(tone1) - v(tone2)
+rip ip inp 100
+rin in inn 100
+cop outp 0 2p
+con outn 0 2p
+
+* 32 MHz clock with 1 ns edges through 50 ohm, stopped after calibration
+vclock clock 0 pulse(0 1 0 1n 1n 14.625n 31.25n)
+bclk clk_src 0 v = {vdd} * v(clock) * u(34u - time)
+rclk clk_src clk 50
+vrst rst_n 0 pwl(0 0 2u 0 2.002u {vdd})
+vband band 0 0
+
+.options method=gear
+.control
+set num_threads=1
+save i(vsup) inp inn outp outn cmp cal_done cal_en vdd
++ xdut.xfilter.xq1.v1p xdut.xfilter.xq1.v1n xdut.xfilter.xq1.outp xdut.xfilter.xq1.outn
++ xdut.xfilter.xq2.v1p xdut.xfilter.xq2.v1n xdut.xfilter.xq2.outp xdut.xfilter.xq2.outn
++ xdut.xfilter.xq3.v1p xdut.xfilter.xq3.v1n xdut.xfilter.xq3.outp xdut.xfilter.xq3.outn
++ xdut.vcm
++ count8 count7 count6 count5 count4 count3 count2 count1 count0 cal_fail
+tran 2n 40u 0 2n
+
+* count and status at the end
+let last = length(time) - 1
+let half = v(vdd)[last] / 2
+let count = 256*(v(count8)[last] > half) + 128*(v(count7)[last] > half) + 64*(v(count6)[last] > half) + 32*(v(count5)[last] > half) + 16*(v(count4)[last] > half) + 8*(v(count3)[last] > half) + 4*(v(count2)[last] > half) + 2*(v(count1)[last] > half) + (v(count0)[last] > half)
+let failed = v(cal_fail)[last] > half
+meas tran done_us when v(cal_done)=0.5 rise=1
+meas tran idd avg i(vsup) from=36u to=40u
+let done = done_us * 1e6
+let idd_ma = -idd * 1e3
+echo "count = $&count"
+echo "cal_fail = $&failed"
+echo "done_us = $&done"
+echo "idd_ma = $&idd_ma"
+
+* records for the post script
+let cm1a = (v(xdut.xfilter.xq1.v1p) + v(xdut.xfilter.xq1.v1n))/2 - v(xdut.vcm)
+let cm1b = (v(xdut.xfilter.xq1.outp) + v(xdut.xfilter.xq1.outn))/2 - v(xdut.vcm)
+let cm2a = (v(xdut.xfilter.xq2.v1p) + v(xdut.xfilter.xq2.v1n))/2 - v(xdut.vcm)
+let cm2b = (v(xdut.xfilter.xq2.outp) + v(xdut.xfilter.xq2.outn))/2 - v(xdut.vcm)
+let cm3a = (v(xdut.xfilter.xq3.v1p) + v(xdut.xfilter.xq3.v1n))/2 - v(xdut.vcm)
+let cm3b = (v(xdut.xfilter.xq3.outp) + v(xdut.xfilter.xq3.outn))/2 - v(xdut.vcm)
+wrdata cm1a.txt cm1a
+wrdata cm1b.txt cm1b
+wrdata cm2a.txt cm2a
+wrdata cm2b.txt cm2b
+wrdata cm3a.txt cm3a
+wrdata cm3b.txt cm3b
+linearize v(inp) v(inn) v(outp) v(outn)
+let vin_d = v(inp) - v(inn)
+let vout_d = v(outp) - v(outn)
+wrdata vin.txt vin_d
+wrdata vout.txt vout_d
+.endc
+.end

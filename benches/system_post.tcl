@@ -1,0 +1,21 @@
+#!/usr/bin/env tclsh
+# Figures of the whole-circuit run, from the records that benches/system.sp leaves
+source [file join [file dirname [file normalize [info script]]] .. tcl measure.tcl]
+set dir $env(SIGNOFF_DIR)
+
+# start-up: every OTA output common mode within 10 mV of vcm, from the end of the supply ramp
+set settle 0.0
+foreach name {cm1a cm1b cm2a cm2b cm3a cm3b} {
+    set rows [measure::read_table [file join $dir $name.txt]]
+    set settle [expr {max($settle, [measure::settle $rows 0.010 1e-6 12e-6])}]
+}
+puts "settle_us = [format %.3f [expr {$settle * 1e6}]]"
+
+# tones over 36..40 us, one period of 250 kHz
+set vin [measure::window [measure::read_table [file join $dir vin.txt]] 35.999e-6 40.001e-6]
+set vout [measure::window [measure::read_table [file join $dir vout.txt]] 35.999e-6 40.001e-6]
+set pass_gain [expr {20 * log10([measure::tone $vout 3.25e6] / [measure::tone $vin 3.25e6])}]
+set stop_gain [expr {20 * log10([measure::tone $vout 5.25e6] / [measure::tone $vin 5.25e6])}]
+puts "gain_325_db = [format %.3f $pass_gain]"
+puts "atten_db = [format %.2f [expr {-$stop_gain}]]"
+puts "atten_rel_db = [format %.2f [expr {$pass_gain - $stop_gain}]]"

@@ -1,0 +1,7 @@
+# Worst setup and hold slack at each corner, one line each
+set report [open $::env(REPORTS_DIR)/6_corner_slack.rpt w]
+foreach corner $::env(CORNERS) {
+  puts $report [format "%s setup %.4f hold %.4f" $corner \
+    [worst_slack -max -corner $corner] [worst_slack -min -corner $corner]]
+}
+close $report

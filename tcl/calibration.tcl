@@ -1,0 +1,163 @@
+# One calibration count of the front end with the controller, and the filter decks around it
+package provide cretau::calibration 1.0
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
+namespace eval calibration {
+    variable arrays {c1 7 c2 7 cz 7 ld 5}
+    # read-out times: nominal codes of each band during the start-up wait, then the written ones
+    variable reads {nominal_1m 4e-6 nominal_4m 6e-6 written_4m 35.5e-6 written_1m 37.5e-6}
+}
+
+# Every code node, as named at the cretau ports
+proc calibration::nodes {} {
+    variable arrays
+    set nodes {}
+    foreach q {1 2 3} {
+        foreach {array bits} $arrays {
+            for {set k 0} {$k < $bits} {incr k} {
+                lappend nodes q$q${array}_$k
+            }
+        }
+    }
+    return $nodes
+}
+
+# Code values {q1c1 95 ...} from bit levels {q1c1_0 1.2 ...}
+proc calibration::decode {levels supply} {
+    variable arrays
+    set codes [dict create]
+    foreach q {1 2 3} {
+        foreach {array bits} $arrays {
+            set value 0
+            for {set k 0} {$k < $bits} {incr k} {
+                set node q$q${array}_$k
+                if {![dict exists $levels $node]} {
+                    error "no level for $node"
+                }
+                set level [dict get $levels $node]
+                if {$level > 0.9 * $supply} {
+                    incr value [expr {1 << $k}]
+                } elseif {$level > 0.1 * $supply} {
+                    error "$node sits at $level V, neither 0 nor 1"
+                }
+            }
+            dict set codes q$q$array $value
+        }
+    }
+    return $codes
+}
+
+# .param lines for a code set and band
+proc calibration::params {codes band} {
+    set words [list band=$band]
+    dict for {name value} $codes {
+        lappend words $name=$value
+    }
+    return ".param [join $words]"
+}
+
+# alterparam lines for a code set and band
+proc calibration::alter {codes band} {
+    set lines [list "alterparam band=$band"]
+    dict for {name value} $codes {
+        lappend lines "alterparam $name=$value"
+    }
+    return [join $lines \n]
+}
+
+# The count: 30 mVpp at 32 MHz on vdd, band moved during the wait and after cal_done
+proc calibration::count {dir} {
+    variable reads
+    set supply [bench::corner vdd 1.2]
+    set deck [list "Cretau calibration count" [bench::preamble] [bench::project_file benches/common/ctrl.spice] {
+* supply with 30 mVpp at 32 MHz, reference through 1 kohm, bias current
+vsup vdd 0 dc {vdd} sin({vdd} 0.015 32meg)
+vref_src vref_src 0 {vref}
+rref vref_src vref 1k
+iref vdd ibias {ibias}
+xbias ibias ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 bias
+xcal vref ib7 cal_en cal_rst cmp vcm vdd 0 calfe
+
+* the six CMFB inputs on vcm, as the filter loads it
+ccm vcm 0 50f
+
+* clock, reset and band
+vclock clock 0 pulse(0 {vdd} 0 1n 1n 14.625n 31.25n)
+rclk clock clk 50
+vrst rst_n 0 pwl(0 0 1u 0 1.002u {vdd})
+vband band 0 pwl(0 {vdd} 5u {vdd} 5.002u 0 36u 0 36.002u {vdd})
+.options method=gear
+.control
+set num_threads=1
+tran 1n 38u 0 1n
+meas tran done_us when v(cal_done)=0.5 rise=1
+let done = done_us * 1e6
+echo "done_us = $&done"}]
+    set nodes [concat cal_done cal_fail count8 count7 count6 count5 count4 count3 count2 count1 count0 [nodes]]
+    foreach {label time} $reads {
+        foreach node $nodes {
+            lappend deck "meas tran ${label}_$node find v($node) at=$time" "echo \"${label}_$node = \$&${label}_$node\""
+        }
+    }
+    lappend deck .endc .end
+    set values [bench::values [bench::ngspice $dir count [join $deck \n]]]
+
+    set result [dict create done_us [dict get $values done_us]]
+    foreach {label time} $reads {
+        set levels [dict create]
+        foreach node $nodes {
+            dict set levels $node [dict get $values ${label}_$node]
+        }
+        dict set result $label [decode $levels $supply]
+    }
+    set last [dict create]
+    foreach node $nodes {
+        dict set last $node [dict get $values written_1m_$node]
+    }
+    if {[dict get $last cal_done] < 0.9 * $supply} {
+        error "cal_done not set by [lindex $reads end] s"
+    }
+    set nt 0
+    for {set k 8} {$k >= 0} {incr k -1} {
+        set nt [expr {2 * $nt + ([dict get $last count$k] > 0.5 * $supply)}]
+    }
+    dict set result count $nt
+    dict set result fail [expr {[dict get $last cal_fail] > 0.5 * $supply}]
+    return $result
+}
+
+# The filter with the front end idle, driven 1 V differential through 100 ohm a side
+proc calibration::filter_deck {title temperature} {
+    return [join [list $title [bench::preamble $temperature] \
+        [bench::project_file benches/common/cretau_ports.spice] \
+        [bench::project_file benches/common/codeset.spice] {
+vsup vdd 0 {vdd}
+vref_src vref_src 0 {vref}
+rref vref_src vref 1k
+iref vdd ibias {ibias}
+vcal_en cal_en 0 0
+vcal_rst cal_rst 0 0
+vip ip 0 dc 0.4 ac 0.5
+vin in 0 dc 0.4 ac -0.5
+rip ip inp 100
+rin in inn 100
+cop outp 0 2p
+con outn 0 2p} [bench::project_file benches/common/nodeset.spice]] \n]
+}
+
+# Gain tables of the filter, one per {label codes band}
+proc calibration::responses {dir name temperature cases} {
+    set deck [list [filter_deck "Cretau filter response" $temperature] \
+        [params [lindex $cases 1] [lindex $cases 2]] \
+        ".options method=gear" ".control" "set num_threads=1"]
+    set tables {}
+    foreach {label codes band} $cases {
+        if {$tables ne {}} {
+            lappend deck [alter $codes $band] reset
+        }
+        lappend deck "ac dec 100 5k 40meg" "let g = db(v(outp) - v(outn))" "wrdata ${name}_$label.txt g" "destroy all"
+        lappend tables $label [file join $dir ${name}_$label.txt]
+    }
+    lappend deck .endc .end
+    bench::ngspice $dir $name [join $deck \n]
+    return $tables
+}

@@ -1,0 +1,48 @@
+package require tcltest
+namespace import ::tcltest::*
+set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+source [file join [file dirname [file normalize [info script]]] .. tcl calibration.tcl]
+
+# bit levels for one code on every array
+proc levels {code high} {
+    set levels [dict create]
+    foreach node [calibration::nodes] {
+        regexp {_(\d+)$} $node -> k
+        dict set levels $node [expr {($code >> $k) & 1 ? $high : 0.001}]
+    }
+    return $levels
+}
+
+test nodes-count {78 code bits} -body {
+    llength [calibration::nodes]
+} -result 78
+
+test decode-value {95 on every 7-bit array, 95 mod 32 on the lead arrays} -body {
+    set codes [calibration::decode [levels 95 1.08] 1.08]
+    list [dict get $codes q1c1] [dict get $codes q3cz] [dict get $codes q2ld]
+} -result {95 95 31}
+
+test decode-lsb-order {bit 0 is the least significant} -body {
+    set levels [levels 0 1.2]
+    dict set levels q1c2_0 1.2
+    dict set levels q1c2_6 0.0
+    dict set levels q2c1_6 1.2
+    set codes [calibration::decode $levels 1.2]
+    list [dict get $codes q1c2] [dict get $codes q2c1]
+} -result {1 64}
+
+test decode-midlevel {a bit between the rails fails} -body {
+    set levels [levels 95 1.2]
+    dict set levels q3ld_2 0.6
+    calibration::decode $levels 1.2
+} -returnCodes error -match glob -result {q3ld_2 sits at 0.6 V*}
+
+test decode-missing {a bit not read fails} -body {
+    calibration::decode [dict remove [levels 95 1.2] q2cz_4] 1.2
+} -returnCodes error -match glob -result {no level for q2cz_4}
+
+test params-line {.param line with band} -body {
+    calibration::params {q1c1 95 q1c2 93} 1
+} -result {.param band=1 q1c1=95 q1c2=93}
+
+cleanupTests

@@ -1,0 +1,311 @@
+// Self-checking bench of cretau_ctrl against a behavioural front end
+`include "cretau_codes.svh"
+`timescale 1ns / 1ps
+
+module tb_cretau_ctrl;
+  import cretau_codes::*;
+
+  localparam real PERIOD = 31.25;
+  localparam int VARIANTS = 4;
+  localparam int PER_BAND = 12;
+  localparam int LEAD_FIRST = 9;
+  localparam int COUNT_MIN = 150;
+  localparam int COUNT_MAX = 265;
+  localparam int COUNT_STOP = 320;
+  localparam real TOTAL_LIMIT_NS = 30000.0;
+  localparam real RELEASE_PHASE = 0.3;
+  localparam int RELEASE_EDGES = 2;
+
+  function automatic logic [TABLE_BITS - 1:0] patched(logic [TABLE_BITS - 1:0] base, int entry,
+                                                      int eighths);
+    logic [TABLE_BITS - 1:0] result;
+    result = base;
+    result[entry * ENTRY_BITS +: ENTRY_BITS] = ENTRY_BITS'(eighths);
+    return result;
+  endfunction
+
+  // Variants: stock table, and one code each pushed over 127, over 31, under 1
+  localparam logic [TABLE_BITS - 1:0] TABLE_C1_HIGH = patched(NOMINAL_TABLE, PER_BAND + 1, 960);
+  localparam logic [TABLE_BITS - 1:0] TABLE_LEAD_HIGH = patched(NOMINAL_TABLE, LEAD_FIRST + 2, 200);
+  localparam logic [TABLE_BITS - 1:0] TABLE_CZ_LOW = patched(NOMINAL_TABLE, 6, 4);
+  localparam logic [VARIANTS * TABLE_BITS - 1:0] TABLES =
+    {TABLE_CZ_LOW, TABLE_LEAD_HIGH, TABLE_C1_HIGH, NOMINAL_TABLE};
+
+  logic clk = 1'b0;
+  logic clock_running = 1'b0;
+  logic rst_n = 1'b1;
+  logic cmp = 1'b0;
+  logic band = 1'b0;
+
+  logic [VARIANTS - 1:0] cal_en, cal_rst, cal_done, cal_fail;
+  logic [8:0]            count [VARIANTS];
+  logic [2:0][6:0]       c1_code [VARIANTS];
+  logic [2:0][6:0]       c2_code [VARIANTS];
+  logic [2:0][6:0]       cz_code [VARIANTS];
+  logic [2:0][4:0]       lead_code [VARIANTS];
+
+  for (genvar v = 0; v < VARIANTS; v++) begin : variant
+    cretau_ctrl #(.NOMINAL(TABLES[v * TABLE_BITS +: TABLE_BITS])) dut (
+      .clk, .rst_n, .cmp, .band,
+      .cal_en(cal_en[v]), .cal_rst(cal_rst[v]), .cal_done(cal_done[v]), .cal_fail(cal_fail[v]),
+      .count(count[v]), .c1_code(c1_code[v]), .c2_code(c2_code[v]), .cz_code(cz_code[v]),
+      .lead_code(lead_code[v])
+    );
+  end
+
+  // Clock, stops low
+  always begin
+    #(PERIOD / 2);
+    if (clock_running || clk) clk = ~clk;
+  end
+
+  // Front end: cmp rises trip_periods + trip_fraction periods after cal_rst falls
+  int  trip_periods;
+  real trip_fraction;
+  bit  trip_enable;
+  bit  stuck_high;
+  int  run_number = 0;
+
+  always @(negedge cal_rst[0]) begin : front_end
+    int this_run;
+    this_run = run_number;
+    if (trip_enable) begin
+      #((trip_periods + trip_fraction) * PERIOD);
+      if (!cal_rst[0] && run_number == this_run) cmp = 1'b1;
+    end
+  end
+
+  always @(posedge cal_rst[0] or negedge rst_n) cmp = stuck_high;
+
+  // Event times
+  realtime release_time, enable_rise_time, reset_fall_time, done_time, enable_fall_time;
+
+  always @(posedge cal_en[0]) enable_rise_time = $realtime;
+  always @(negedge cal_en[0]) enable_fall_time = $realtime;
+  always @(negedge cal_rst[0]) reset_fall_time = $realtime;
+  always @(posedge cal_done[0]) done_time = $realtime;
+
+  // Checks
+  int failures = 0;
+  int checks = 0;
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      if (failures <= 40) $display("FAIL at %.3f us: %s", $realtime / 1000.0, what);
+    end
+  endtask
+
+  function automatic int nominal_eighths(int v, int entry);
+    return TABLES[v * TABLE_BITS + entry * ENTRY_BITS +: ENTRY_BITS];
+  endfunction
+
+  function automatic int nominal_code(int v, int entry);
+    return (nominal_eighths(v, entry) + 4) / 8;
+  endfunction
+
+  function automatic int exact_code(int eighths, int nt);
+    return (eighths * 100 + 2 * nt + 1) / (2 * (2 * nt + 1));
+  endfunction
+
+  function automatic bit is_lead(int entry);
+    return entry % PER_BAND >= LEAD_FIRST;
+  endfunction
+
+  function automatic bit expect_fail(int v, int nt, bit trip);
+    int code;
+    if (!trip || nt < COUNT_MIN || nt > COUNT_MAX) return 1'b1;
+    for (int entry = 0; entry < ENTRIES; entry++) begin
+      code = exact_code(nominal_eighths(v, entry), nt);
+      if (code < 1 || code > (is_lead(entry) ? 31 : 127)) return 1'b1;
+    end
+    return 1'b0;
+  endfunction
+
+  function automatic int output_code(int v, int position);
+    int k;
+    k = position % 3;
+    case (position / 3)
+      0: return c1_code[v][k];
+      1: return c2_code[v][k];
+      2: return cz_code[v][k];
+      default: return lead_code[v][k];
+    endcase
+  endfunction
+
+  // Icarus 13 misreads $isunknown of a concatenation of indexed array words: copy first
+  function automatic bit outputs_known(int v);
+    logic [90:0] word;
+    word = {cal_en[v], cal_rst[v], cal_done[v], cal_fail[v], count[v], c1_code[v], c2_code[v],
+            cz_code[v], lead_code[v]};
+    return !$isunknown(word);
+  endfunction
+
+  // Outputs are the nominal codes of the selected band until cal_done
+  int nominal_misses;
+
+  function automatic logic [77:0] code_word(int v);
+    return {c1_code[v], c2_code[v], cz_code[v], lead_code[v]};
+  endfunction
+
+  logic [77:0] nominal_word [VARIANTS][2];
+
+  initial
+    for (int v = 0; v < VARIANTS; v++)
+      for (int b = 0; b < 2; b++)
+        for (int position = 0; position < PER_BAND; position++)
+          if (is_lead(position))
+            nominal_word[v][b][(position - LEAD_FIRST) * 5 +: 5] =
+              nominal_code(v, b * PER_BAND + position);
+          else
+            nominal_word[v][b][15 + (2 - position / 3) * 21 + (position % 3) * 7 +: 7] =
+              nominal_code(v, b * PER_BAND + position);
+
+  always @(negedge clk)
+    for (int v = 0; v < VARIANTS; v++)
+      if (rst_n && !cal_done[v] && code_word(v) !== nominal_word[v][band]) nominal_misses++;
+
+  task automatic check_codes(input int nt, input bit trip, input string name);
+    int entry, expected, actual;
+    real exact;
+    for (int v = 0; v < VARIANTS; v++)
+      for (int position = 0; position < PER_BAND; position++) begin
+        entry = band * PER_BAND + position;
+        actual = output_code(v, position);
+        if (expect_fail(v, nt, trip)) begin
+          expected = nominal_code(v, entry);
+        end else begin
+          expected = exact_code(nominal_eighths(v, entry), nt);
+          exact = nominal_eighths(v, entry) / 8.0 * 200.0 / (nt + 0.5);
+          check(actual - exact <= 0.5 && exact - actual <= 0.5,
+                $sformatf("%s variant %0d entry %0d: code %0d against exact %f", name, v, entry,
+                          actual, exact));
+        end
+        check(actual == expected,
+              $sformatf("%s variant %0d entry %0d: code %0d, expected %0d", name, v, entry,
+                        actual, expected));
+      end
+  endtask
+
+  // One calibration from reset, then band changes with the clock stopped
+  task automatic run_case(input int nt, input real fraction, input bit trip, input bit high,
+                          input bit start_band, input string name);
+    realtime limit;
+    logic [8:0] status [VARIANTS];
+    logic [VARIANTS - 1:0] fail_after;
+
+    run_number++;
+    rst_n = 1'b0;
+    trip_enable = trip;
+    stuck_high = high;
+    trip_periods = nt;
+    trip_fraction = fraction;
+    band = start_band;
+    nominal_misses = 0;
+    clock_running = 1'b1;
+    #1;
+    cmp = stuck_high;
+    for (int v = 0; v < VARIANTS; v++)
+      check(outputs_known(v) && !cal_done[v] && !cal_en[v] && cal_rst[v],
+            $sformatf("%s variant %0d: outputs in reset", name, v));
+    repeat (3) @(posedge clk);
+    #(PERIOD * RELEASE_PHASE);
+    rst_n = 1'b1;
+    release_time = $realtime;
+
+    // band moves during start-up and the count, outputs stay nominal
+    fork
+      begin
+        #(PERIOD * 100.0 + 7.0);
+        band = ~band;
+        #(PERIOD * 40.5);
+        band = start_band;
+        if (nt >= 100) begin
+          #((222 + 64 + nt / 2) * PERIOD - 7.0);
+          band = ~band;
+          #(PERIOD * 40.5);
+          band = start_band;
+        end
+      end
+    join_none
+
+    limit = release_time + 40000.0;
+    while (!(&cal_done) && $realtime < limit) @(posedge clk);
+    repeat (2) @(posedge clk);
+    check(&cal_done, $sformatf("%s: cal_done %b", name, cal_done));
+    check(nominal_misses == 0, $sformatf("%s: %0d non-nominal codes before cal_done", name,
+                                        nominal_misses));
+
+    // sequence
+    check(enable_rise_time - release_time == (RELEASE_EDGES + 320 - RELEASE_PHASE) * PERIOD,
+          $sformatf("%s: cal_en rose %f periods after release", name,
+                    (enable_rise_time - release_time) / PERIOD));
+    check(reset_fall_time - enable_rise_time == 64 * PERIOD,
+          $sformatf("%s: cal_rst held %f periods with cal_en", name,
+                    (reset_fall_time - enable_rise_time) / PERIOD));
+    check(enable_fall_time == done_time, $sformatf("%s: cal_en fell apart from cal_done", name));
+    check(cal_en == '0 && cal_rst == '1, $sformatf("%s: front end left on after cal_done", name));
+    if (trip && !high) begin
+      check(count[0] == nt, $sformatf("%s: count %0d, expected %0d", name, count[0], nt));
+      if (nt == COUNT_MAX)
+        check(done_time - release_time < TOTAL_LIMIT_NS,
+              $sformatf("%s: done %f us after release", name, (done_time - release_time) / 1000.0));
+      if (nt == COUNT_MAX)
+        $display("%s: cal_done %.2f us after rst_n release", name,
+                 (done_time - release_time) / 1000.0);
+    end else if (!trip) begin
+      check(count[0] == COUNT_STOP, $sformatf("%s: count %0d at the stop", name, count[0]));
+      check(done_time - reset_fall_time < (COUNT_STOP + 2) * PERIOD,
+            $sformatf("%s: stop %f periods after release of cal_rst", name,
+                      (done_time - reset_fall_time) / PERIOD));
+    end
+    for (int v = 0; v < VARIANTS; v++) begin
+      check(cal_fail[v] == (high || expect_fail(v, nt, trip)),
+            $sformatf("%s variant %0d: cal_fail %b", name, v, cal_fail[v]));
+      check(outputs_known(v), $sformatf("%s variant %0d: unknown outputs", name, v));
+      status[v] = count[v];
+    end
+    fail_after = cal_fail;
+
+    // band both ways, clock stopped
+    clock_running = 1'b0;
+    #(PERIOD * 3);
+    check_codes(nt, trip && !high, name);
+    band = ~band;
+    #1;
+    check_codes(nt, trip && !high, {name, ", band changed"});
+    band = ~band;
+    #1;
+    check_codes(nt, trip && !high, {name, ", band changed back"});
+    for (int v = 0; v < VARIANTS; v++)
+      check(count[v] == status[v] && cal_fail[v] == fail_after[v] && cal_done[v],
+            $sformatf("%s variant %0d: status moved with band", name, v));
+  endtask
+
+  initial begin : cases
+    real fraction;
+    int seed;
+    seed = 7;
+
+    run_case(150, 0.37, 1, 0, 0, "Nt 150");
+    run_case(200, 0.52, 1, 0, 1, "Nt 200");
+    run_case(265, 0.81, 1, 0, 0, "Nt 265");
+    run_case(149, 0.44, 1, 0, 0, "Nt 149 rejected");
+    run_case(266, 0.63, 1, 0, 1, "Nt 266 rejected");
+    run_case(100, 0.25, 1, 0, 0, "Nt 100 rejected");
+    run_case(300, 0.75, 1, 0, 1, "Nt 300 rejected");
+    run_case(0, 0.0, 0, 0, 0, "no trip");
+    run_case(0, 0.0, 1, 1, 1, "cmp stuck high");
+
+    for (int nt = COUNT_MIN; nt <= COUNT_MAX; nt++) begin
+      fraction = 0.05 + 0.9 * ($unsigned($random(seed)) % 1000) / 1000.0;
+      run_case(nt, fraction, 1, 0, nt % 2, $sformatf("sweep Nt %0d", nt));
+    end
+
+    $display("failures = %0d", failures);
+    $display("checks = %0d", checks);
+    $finish(0);
+  end
+
+endmodule

@@ -12,3 +12,29 @@ decks in `benches/` unless a sign-off run is named.
 - **Lead array too small.** With the lead capacitors in Cu/8 units, the 4 MHz band still peaked by 0.6 dB at the
   largest code (31) with the first OTAs, at tt. The lead array now uses Cu/2 units, and codes of 10 to 12 flatten
   the passband.
+
+## OTA
+
+- **Noise 12.8 nV/√Hz in the first cut.** The loads and CMFB injectors had as much gm as the input pair. The pair
+  was widened, the loads made long, and the injectors trimmed, for 6.2 nV/√Hz at tt.
+- **DC gain 53 dB.** NMOS output resistance near 0.4 V is low. The first stage is cascoded on both sides.
+- **NMOS cascode in triode at fast, 85 °C.** The first-stage output sat at 0.30 V. The second-stage NMOS uses
+  L = 0.15 µm, whose higher Vgs lifts that node to 0.37 V.
+- **PMOS side squeezed at both extremes.** The pair bodies go to vdd, which raises Vsg more at fast than at slow.
+- **Mirror error of 17 %.** Unequal finger widths. Every mirror now uses equal fingers.
+- **PMOS cascode pole cost 24° of margin.** The cascode went from 160/0.3 µm to 80/0.15 µm.
+- **Margin 35 to 43° at slow.** The nulling resistor put its zero below crossover. The zero now sits near the
+  second pole.
+- **Common-mode loop misread, then at 12 to 38° margin.** Breaking only at the sense left the input common-mode
+  path closed. Measured with the break at a 20 Ω resistor between each output stage and its pin, the margin was
+  low because the output-stage PMOS coupled into the shared bias. The output stage now has its own bias diode with
+  1 pF to vdd, and the injectors carry 20 µA.
+- **Common-mode offset 6 mV.** A drain-voltage mismatch in the CMFB mirror. The load-to-master ratio is 30.
+- **Outputs stuck low for over 10 µs at start-up.** A 1.5 MΩ filter in the slow CMFB path drove 12 pF of load
+  gates. It is 200 kΩ.
+- **Outputs bounced between the rails at slow, 1.08 V.** The tail leaves about 40 mV of input common-mode headroom
+  there, so any overshoot turns the pairs off. With the 200 kΩ filter the approach is monotonic, clean from 160 to
+  260 kΩ.
+- **Output-stage bias NMOS in triode at fast.** Widened from 2.5 to 10 µm.
+- **q3 unity-gain frequency 280 MHz at fast.** Larger output stage.
+- **Bias block 1.5 to 2 % off.** Its resistor went from 5.5 to 18 kΩ.
