@@ -29,7 +29,7 @@ ccmp cmp 0 5f
 .nodeset v(xdut.vfb)=0.6 v(xdut.g)={vdd-0.5}
 
 * leakage of a second ramp cell: mirror off, switch off, node at the threshold
-xleak vdd 0 rleak vdd 0 calfe_ramp
+xleak vdd vref 0 0 rleak vdd 0 calfe_ramp
 vleak rleak 0 0.4
 
 * one unit resistor at mid-string bias, one unit capacitor at mid-ramp bias

@@ -21,8 +21,8 @@ rref vrefs vref 1k
 iib ib 0 {ibias}
 ven cal_en 0 {vdd}
 vrst cal_rst 0 {vdd}
-xvi vref ib cal_en fb vfb g pb en_b vdd 0 calfe_vi
-xramp g cal_rst ramp vdd 0 calfe_ramp
+xvi vref ib cal_en fb vfb g pb nb en_b vdd 0 calfe_vi
+xramp g vref nb cal_rst ramp vdd 0 calfe_ramp
 xdiv vref vth vcm 0 calfe_div
 xcmp ramp vth pb en_b cmp vdd 0 calfe_cmp
 

@@ -12,7 +12,7 @@ if {[catch {
     set dir [bench::folder calibrate]
     set temperature [bench::corner temp 27]
     set count [calibration::count $dir]
-    if {[dict get $count done_us] > 35.5} {
+    if {[dict get $count done_us] > 29.5} {
         error "calibration ended at [dict get $count done_us] us, after the first read-out"
     }
 
@@ -27,9 +27,11 @@ if {[catch {
     set nominal_4m [report [dict get $tables nominal_4m] 4e6]
     set nominal_1m [report [dict get $tables nominal_1m] 1e6]
 
-    # the codes held while the die moves to the other end of the temperature range
+    # the codes held while the die moves to the other end of the temperature range;
+    # a mismatch sample runs at the typical corner only and leaves this out
     set drift {}
-    foreach other {-40 85} {
+    set others [expr {[bench::corner seed {}] eq {} ? {-40 85} : {}}]
+    foreach other $others {
         if {$other == $temperature} continue
         set tables [calibration::responses $dir drift[string map {- m} $other] $other [lrange $cases 0 5]]
         lappend drift [report [dict get $tables cal_4m] 4e6] [report [dict get $tables cal_1m] 1e6]

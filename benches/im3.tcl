@@ -26,7 +26,7 @@ rip ip inp 100
 rin in inn 100
 cop outp 0 2p
 con outn 0 2p
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 save outp outn

@@ -28,7 +28,7 @@ con outn 0 2p
 + v(xdut.xfilter.xq3.v1p)={vdd} v(xdut.xfilter.xq3.v1n)={vdd}
 + v(outp)={vdd} v(outn)={vdd}
 
-.options method=gear
+.options method=gear klu
 .control
 set num_threads=1
 save xdut.vcm xdut.xfilter.xq1.v1p xdut.xfilter.xq1.v1n xdut.xfilter.m1p xdut.xfilter.m1n

@@ -28,20 +28,21 @@ ac lin 1 100k 100k
 let ref1 = db((v(xdut.xfilter.m1p) - v(xdut.xfilter.m1n)) / (v(inp) - v(inn)))
 let ref2 = db((v(xdut.xfilter.m2p) - v(xdut.xfilter.m2n)) / (v(xdut.xfilter.m1p) - v(xdut.xfilter.m1n)))
 let ref3 = db((v(outn) - v(outp)) / (v(xdut.xfilter.m2p) - v(xdut.xfilter.m2n)))
+set refplot = $curplot
 ac lin 600 4.1meg 6.2meg
 let g1 = db((v(xdut.xfilter.m1p) - v(xdut.xfilter.m1n)) / (v(inp) - v(inn)))
 meas ac low1 min g1
+let depth1 = {$refplot}.ref1 - low1
+echo "notch_depth_db = $&depth1"
 ac lin 600 5.2meg 7.9meg
 let g2 = db((v(xdut.xfilter.m2p) - v(xdut.xfilter.m2n)) / (v(xdut.xfilter.m1p) - v(xdut.xfilter.m1n)))
 meas ac low2 min g2
+let depth2 = {$refplot}.ref2 - low2
+echo "notch_depth_db = $&depth2"
 ac lin 600 12.6meg 19meg
 let g3 = db((v(outn) - v(outp)) / (v(xdut.xfilter.m2p) - v(xdut.xfilter.m2n)))
 meas ac low3 min g3
-let depth1 = ac1.ref1[0] - low1
-let depth2 = ac1.ref2[0] - low2
-let depth3 = ac1.ref3[0] - low3
-echo "notch_depth_db = $&depth1"
-echo "notch_depth_db = $&depth2"
+let depth3 = {$refplot}.ref3 - low3
 echo "notch_depth_db = $&depth3"
 .endc
 .end

@@ -53,8 +53,8 @@ rref_vi vref_src vref_vi 1k
 iib_vi ib_vi 0 {ibias}
 ven_vi cal_en_vi 0 {vdd}
 vrst_vi cal_rst_vi 0 {vdd}
-xvi vref_vi ib_vi cal_en_vi fb vfb g pb en_b vdd_vi 0 calfe_vi
-xramp g cal_rst_vi ramp vdd_vi 0 calfe_ramp
+xvi vref_vi ib_vi cal_en_vi fb vfb g pb nb en_b vdd_vi 0 calfe_vi
+xramp g vref_vi nb cal_rst_vi ramp vdd_vi 0 calfe_ramp
 xdiv vref_vi vth vcm_vi 0 calfe_div
 xcmp ramp vth pb en_b cmp_vi vdd_vi 0 calfe_cmp
 .nodeset v(g)=0.7 v(vfb)=0.6 v(fb)=0.6 v(pb)=0.76

@@ -24,12 +24,12 @@ con outn 0 2p
 
 * 32 MHz clock with 1 ns edges through 50 ohm, stopped after calibration
 vclock clock 0 pulse(0 1 0 1n 1n 14.625n 31.25n)
-bclk clk_src 0 v = {vdd} * v(clock) * u(34u - time)
+bclk clk_src 0 v = {vdd} * v(clock) * u(30.5u - time)
 rclk clk_src clk 50
 vrst rst_n 0 pwl(0 0 2u 0 2.002u {vdd})
 vband band 0 0
 
-.options method=gear
+.options method=gear klu
 .control
 set num_threads=1
 save i(vsup) inp inn outp outn cmp cal_done cal_en vdd
@@ -38,7 +38,7 @@ save i(vsup) inp inn outp outn cmp cal_done cal_en vdd
 + xdut.xfilter.xq3.v1p xdut.xfilter.xq3.v1n xdut.xfilter.xq3.outp xdut.xfilter.xq3.outn
 + xdut.vcm
 + count8 count7 count6 count5 count4 count3 count2 count1 count0 cal_fail
-tran 2n 40u 0 2n
+tran 2n 36u 0 4n
 
 * count and status at the end
 let last = length(time) - 1
@@ -46,7 +46,7 @@ let half = v(vdd)[last] / 2
 let count = 256*(v(count8)[last] > half) + 128*(v(count7)[last] > half) + 64*(v(count6)[last] > half) + 32*(v(count5)[last] > half) + 16*(v(count4)[last] > half) + 8*(v(count3)[last] > half) + 4*(v(count2)[last] > half) + 2*(v(count1)[last] > half) + (v(count0)[last] > half)
 let failed = v(cal_fail)[last] > half
 meas tran done_us when v(cal_done)=0.5 rise=1
-meas tran idd avg i(vsup) from=36u to=40u
+meas tran idd avg i(vsup) from=32u to=36u
 let done = done_us * 1e6
 let idd_ma = -idd * 1e3
 echo "count = $&count"

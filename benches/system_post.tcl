@@ -11,9 +11,9 @@ foreach name {cm1a cm1b cm2a cm2b cm3a cm3b} {
 }
 puts "settle_us = [format %.3f [expr {$settle * 1e6}]]"
 
-# tones over 36..40 us, one period of 250 kHz
-set vin [measure::window [measure::read_table [file join $dir vin.txt]] 35.999e-6 40.001e-6]
-set vout [measure::window [measure::read_table [file join $dir vout.txt]] 35.999e-6 40.001e-6]
+# tones over 32..36 us, one period of 250 kHz
+set vin [measure::window [measure::read_table [file join $dir vin.txt]] 31.999e-6 36.001e-6]
+set vout [measure::window [measure::read_table [file join $dir vout.txt]] 31.999e-6 36.001e-6]
 set pass_gain [expr {20 * log10([measure::tone $vout 3.25e6] / [measure::tone $vin 3.25e6])}]
 set stop_gain [expr {20 * log10([measure::tone $vout 5.25e6] / [measure::tone $vin 5.25e6])}]
 puts "gain_325_db = [format %.3f $pass_gain]"

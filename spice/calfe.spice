@@ -1,7 +1,7 @@
 * calfe: calibration front end
 .subckt calfe vref ib cal_en cal_rst cmp vcm vdd vss
-xvi vref ib cal_en vfb vfb g pb en_b vdd vss calfe_vi
-xramp g cal_rst ramp vdd vss calfe_ramp
+xvi vref ib cal_en vfb vfb g pb nb en_b vdd vss calfe_vi
+xramp g vref nb cal_rst ramp vdd vss calfe_ramp
 xdiv vref vth vcm vss calfe_div
 xcmp ramp vth pb en_b cmp vdd vss calfe_cmp
 .ends

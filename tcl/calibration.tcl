@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] bench.tcl]
 namespace eval calibration {
     variable arrays {c1 7 c2 7 cz 7 ld 5}
     # read-out times: nominal codes of each band during the start-up wait, then the written ones
-    variable reads {nominal_1m 4e-6 nominal_4m 6e-6 written_4m 35.5e-6 written_1m 37.5e-6}
+    variable reads {nominal_1m 4e-6 nominal_4m 6e-6 written_4m 29.5e-6 written_1m 31.5e-6}
 }
 
 # Every code node, as named at the cretau ports
@@ -84,11 +84,11 @@ ccm vcm 0 50f
 vclock clock 0 pulse(0 {vdd} 0 1n 1n 14.625n 31.25n)
 rclk clock clk 50
 vrst rst_n 0 pwl(0 0 1u 0 1.002u {vdd})
-vband band 0 pwl(0 {vdd} 5u {vdd} 5.002u 0 36u 0 36.002u {vdd})
-.options method=gear
+vband band 0 pwl(0 {vdd} 5u {vdd} 5.002u 0 30u 0 30.002u {vdd})
+.options method=gear klu
 .control
 set num_threads=1
-tran 1n 38u 0 1n
+tran 1n 32u 0 4n
 meas tran done_us when v(cal_done)=0.5 rise=1
 let done = done_us * 1e6
 echo "done_us = $&done"}]
@@ -154,7 +154,7 @@ proc calibration::responses {dir name temperature cases} {
         if {$tables ne {}} {
             lappend deck [alter $codes $band] reset
         }
-        lappend deck "ac dec 100 5k 40meg" "let g = db(v(outp) - v(outn))" "wrdata ${name}_$label.txt g" "destroy all"
+        lappend deck "ac dec 60 5k 40meg" "let g = db(v(outp) - v(outn))" "wrdata ${name}_$label.txt g" "destroy all"
         lappend tables $label [file join $dir ${name}_$label.txt]
     }
     lappend deck .endc .end

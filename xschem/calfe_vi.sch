@@ -12,9 +12,10 @@ C {ipin.sym} -300 -70 0 0 {name=p4 lab=fb}
 C {iopin.sym} -300 -40 0 0 {name=p5 lab=vfb}
 C {opin.sym} -300 -10 0 0 {name=p6 lab=g}
 C {opin.sym} -300 20 0 0 {name=p7 lab=pb}
-C {opin.sym} -300 50 0 0 {name=p8 lab=en_b}
-C {iopin.sym} -300 80 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -300 110 0 0 {name=p10 lab=vss}
+C {opin.sym} -300 50 0 0 {name=p8 lab=nb}
+C {opin.sym} -300 80 0 0 {name=p9 lab=en_b}
+C {iopin.sym} -300 110 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -300 140 0 0 {name=p11 lab=vss}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 0 0 0 {name=x1
 VDD=vdd
 VSS=vss

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 150 {}
+B 4 -60 -10 60 170 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=vref dir=in}
 B 5 77.5 7.5 82.5 12.5 {name=ib dir=inout}
 B 5 -82.5 27.5 -77.5 32.5 {name=cal_en dir=in}
@@ -15,9 +15,10 @@ B 5 -82.5 47.5 -77.5 52.5 {name=fb dir=in}
 B 5 77.5 27.5 82.5 32.5 {name=vfb dir=inout}
 B 5 77.5 47.5 82.5 52.5 {name=g dir=out}
 B 5 77.5 67.5 82.5 72.5 {name=pb dir=out}
-B 5 77.5 87.5 82.5 92.5 {name=en_b dir=out}
-B 5 77.5 107.5 82.5 112.5 {name=vdd dir=inout}
-B 5 77.5 127.5 82.5 132.5 {name=vss dir=inout}
+B 5 77.5 87.5 82.5 92.5 {name=nb dir=out}
+B 5 77.5 107.5 82.5 112.5 {name=en_b dir=out}
+B 5 77.5 127.5 82.5 132.5 {name=vdd dir=inout}
+B 5 77.5 147.5 82.5 152.5 {name=vss dir=inout}
 L 4 -80 10 -60 10 {}
 T {vref} -55 4 0 0 0.16 0.16 {}
 L 4 60 10 80 10 {}
@@ -33,10 +34,12 @@ T {g} 55 44 0 1 0.16 0.16 {}
 L 4 60 70 80 70 {}
 T {pb} 55 64 0 1 0.16 0.16 {}
 L 4 60 90 80 90 {}
-T {en_b} 55 84 0 1 0.16 0.16 {}
+T {nb} 55 84 0 1 0.16 0.16 {}
 L 4 60 110 80 110 {}
-T {vdd} 55 104 0 1 0.16 0.16 {}
+T {en_b} 55 104 0 1 0.16 0.16 {}
 L 4 60 130 80 130 {}
-T {vss} 55 124 0 1 0.16 0.16 {}
+T {vdd} 55 124 0 1 0.16 0.16 {}
+L 4 60 150 80 150 {}
+T {vss} 55 144 0 1 0.16 0.16 {}
 T {@symname} -55 -30 0 0 0.2 0.2 {}
-T {@name} -55 155 0 0 0.2 0.2 {}
+T {@name} -55 175 0 0 0.2 0.2 {}

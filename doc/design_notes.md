@@ -38,3 +38,12 @@ decks in `benches/` unless a sign-off run is named.
 - **Output-stage bias NMOS in triode at fast.** Widened from 2.5 to 10 µm.
 - **q3 unity-gain frequency 280 MHz at fast.** Larger output stage.
 - **Bias block 1.5 to 2 % off.** Its resistor went from 5.5 to 18 kΩ.
+
+## Calibration front end
+
+- **Count deck of eight minutes.** The two dividers held 600 unit resistors, and every unit is a kit rppd
+  device, so the count spent most of its time evaluating them. The dividers now use 150 units each (4 µA, 8 mV
+  across the 1 kΩ vref source, vcm 0.395 V), which halves the resistor count of the front end.
+- **Typical count of 205.** The mirror delivered 0.292 µA instead of 0.3 µA and the comparator added 27 ns, so the
+  ramp took 6.40 µs against 6.19 µs from α·N·R_t·C_t (`benches/calfe_ramp.sp` at tt). C_t went from 94 to 92 units,
+  for a ramp of about 200.6 periods.
