@@ -30,7 +30,7 @@ con outn 0 2p
 set num_threads=1
 noise v(outp, outn) vid lin 1 1meg 1meg
 setplot noise1
-let vn = inoise_spectrum[0] * 1e9
+let vn = inoise_spectrum * 1e9
 echo "vn_in_nv = $&vn"
 .endc
 .end}] \n]

@@ -47,3 +47,26 @@ decks in `benches/` unless a sign-off run is named.
 - **Typical count of 205.** The mirror delivered 0.292 µA instead of 0.3 µA and the comparator added 27 ns, so the
   ramp took 6.40 µs against 6.19 µs from α·N·R_t·C_t (`benches/calfe_ramp.sp` at tt). C_t went from 94 to 92 units,
   for a ramp of about 200.6 periods.
+
+## Controller
+
+- **d_cosim hung on the 91-bit output vector.** ngspice's Icarus bridge holds each port in one 32-bit word, and
+  its bit loop never ends once a bit at position 27 or above changes. The wrapper has one input vector and five
+  output vectors of at most 21 bits, with the flat node order unchanged.
+- **False unknown outputs in the reset test.** Icarus 13 answers `$isunknown` wrongly on a concatenation of
+  variable-indexed array words. The bench copies the words to a local variable first.
+- **Array parameters.** Icarus has no unpacked array parameters and asserts on variable indexing of a packed 2-D
+  parameter. The nominal table is one flat 240-bit parameter, sliced with `+:`.
+- **`>` in ngspice control lines.** It is read as an output redirect. The decks use `gt`.
+- **Flow routing took 4.5 minutes.** The platform's tracks miss the cells' grid. With tracks of 0.48 and 0.42 µm
+  and a 0.3 layer adjustment the whole flow takes about 4 minutes on two cores.
+
+## Benches
+
+- **Command benches wrote their records into the project root.** ngspice ran from the caller's folder. The decks
+  now run from their own run folder, where the kit's `.spiceinit` is copied.
+- **Filter operating point took minutes or failed.** Newton started every node at 0 V. Every integrator node
+  gets a `.nodeset` at the 0.40 V common mode (`benches/common/nodeset.spice`).
+- **Whole-circuit run over 30 minutes at tt.** Sparse 1.3 on about 10,000 unknowns. KLU is 1.6 times faster on
+  the filter transient (12 µs start-up run, 48 s against 30 s), and the record was cut from 40 to 36 µs with the
+  clock stopped at 30.5 µs.
