@@ -30,7 +30,7 @@ con outn 0 2p
 .control
 set num_threads=1
 save outp outn
-tran 2n 15u 0 2n
+tran 2n 14u 0 2n
 linearize v(outp) v(outn)
 let vout_d = v(outp) - v(outn)
 wrdata vout.txt vout_d
@@ -38,8 +38,8 @@ wrdata vout.txt vout_d
 .end}] \n]
     bench::ngspice $dir im3 $deck
 
-    # 5..15 us: one period of 100 kHz after the filter has settled
-    set samples [measure::window [measure::read_table [file join $dir vout.txt]] 4.999e-6 15.001e-6]
+    # 4..14 us: one period of 100 kHz after the filter has settled
+    set samples [measure::window [measure::read_table [file join $dir vout.txt]] 3.999e-6 14.001e-6]
     set im3 [measure::im3 $samples 1.9e6 2.1e6]
 } message]} {
     puts stderr "im3: $message"
