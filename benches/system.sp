@@ -43,8 +43,8 @@ tran 2n 36u 0 4n
 * count and status at the end
 let last = length(time) - 1
 let half = v(vdd)[last] / 2
-let count = 256*(v(count8)[last] > half) + 128*(v(count7)[last] > half) + 64*(v(count6)[last] > half) + 32*(v(count5)[last] > half) + 16*(v(count4)[last] > half) + 8*(v(count3)[last] > half) + 4*(v(count2)[last] > half) + 2*(v(count1)[last] > half) + (v(count0)[last] > half)
-let failed = v(cal_fail)[last] > half
+let count = 256*(v(count8)[last] gt half) + 128*(v(count7)[last] gt half) + 64*(v(count6)[last] gt half) + 32*(v(count5)[last] gt half) + 16*(v(count4)[last] gt half) + 8*(v(count3)[last] gt half) + 4*(v(count2)[last] gt half) + 2*(v(count1)[last] gt half) + (v(count0)[last] gt half)
+let failed = v(cal_fail)[last] gt half
 meas tran done_us when v(cal_done)=0.5 rise=1
 meas tran idd avg i(vsup) from=32u to=36u
 let done = done_us * 1e6
