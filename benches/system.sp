@@ -33,9 +33,9 @@ vband band 0 0
 .control
 set num_threads=1
 save i(vsup) inp inn outp outn cmp cal_done cal_en vdd
-+ xdut.xfilter.xq1.v1p xdut.xfilter.xq1.v1n xdut.xfilter.xq1.outp xdut.xfilter.xq1.outn
-+ xdut.xfilter.xq2.v1p xdut.xfilter.xq2.v1n xdut.xfilter.xq2.outp xdut.xfilter.xq2.outn
-+ xdut.xfilter.xq3.v1p xdut.xfilter.xq3.v1n xdut.xfilter.xq3.outp xdut.xfilter.xq3.outn
++ xdut.xfilter.xq1.v1p xdut.xfilter.xq1.v1n xdut.xfilter.m1p xdut.xfilter.m1n
++ xdut.xfilter.xq2.v1p xdut.xfilter.xq2.v1n xdut.xfilter.m2p xdut.xfilter.m2n
++ xdut.xfilter.xq3.v1p xdut.xfilter.xq3.v1n
 + xdut.vcm
 + count8 count7 count6 count5 count4 count3 count2 count1 count0 cal_fail
 tran 2n 36u 0 4n
@@ -56,11 +56,11 @@ echo "idd_ma = $&idd_ma"
 
 * records for the post script
 let cm1a = (v(xdut.xfilter.xq1.v1p) + v(xdut.xfilter.xq1.v1n))/2 - v(xdut.vcm)
-let cm1b = (v(xdut.xfilter.xq1.outp) + v(xdut.xfilter.xq1.outn))/2 - v(xdut.vcm)
+let cm1b = (v(xdut.xfilter.m1p) + v(xdut.xfilter.m1n))/2 - v(xdut.vcm)
 let cm2a = (v(xdut.xfilter.xq2.v1p) + v(xdut.xfilter.xq2.v1n))/2 - v(xdut.vcm)
-let cm2b = (v(xdut.xfilter.xq2.outp) + v(xdut.xfilter.xq2.outn))/2 - v(xdut.vcm)
+let cm2b = (v(xdut.xfilter.m2p) + v(xdut.xfilter.m2n))/2 - v(xdut.vcm)
 let cm3a = (v(xdut.xfilter.xq3.v1p) + v(xdut.xfilter.xq3.v1n))/2 - v(xdut.vcm)
-let cm3b = (v(xdut.xfilter.xq3.outp) + v(xdut.xfilter.xq3.outn))/2 - v(xdut.vcm)
+let cm3b = (v(outp) + v(outn))/2 - v(xdut.vcm)
 wrdata cm1a.txt cm1a
 wrdata cm1b.txt cm1b
 wrdata cm2a.txt cm2a
