@@ -20,31 +20,36 @@ SR1 to SR4 come from a second reading of the plan. Where a result is not met yet
        20 dB deep, 5.4 dB peaking, 25 dB at 1.3125 fc).
      - high
      - Rd across C2, Cz uncrossed into the same integrator (``spice/biquad.spice``).
-     - ``benches/notch.sp`` prints each biquad's notch depth at tt; rows ``attenuation_4m``, ``ripple_4m``,
-       ``ripple_1m``.
+     - ``benches/notch.sp`` prints each biquad's notch depth at tt (project row ``notch_depth``); rows
+       ``attenuation_4m``, ``ripple_4m``, ``ripple_1m``. At tt the notches are 33.6, 30.5 and 39.9 dB deep, short
+       of 40 dB and listed; attenuation is 41.4 dB and ripple 0.21 dB at worst, both met.
    * - DR2
      - The ramp written as α·R_t·C_t/M gives Nt of about 2.
      - high
      - 10:1 divide-down mirror, t = α·N·R_t·C_t.
-     - ``benches/calfe_ramp.sp`` prints the ramp time against α·N·R_t·C_t from the same corner's unit values;
-       row ``function_tt``.
+     - ``benches/calfe_ramp.sp`` prints the ramp time against α·N·R_t·C_t from the same corner's unit values
+       (6.27 µs against 6.06 µs for 92 units at tt, ratio 1.035, from the comparator delay and the ramp-node load;
+       the deck still computes the formula for 94 units). The deck sets its own temperature, so sign-off does not
+       run it at slow and fast yet. Row ``function_tt``.
    * - DR3
      - Minimum-length array switches have almost no overdrive at slow, so Ron grows 5 to 8 times and R_t, which
        has no switch, stops tracking.
      - high
      - 0.5 µm switches sized to 0.3 % of their string at slow (W = 1330/n µm).
-     - ``benches/switch_ron.sp`` prints Ron over its resistor for every resistor switch at slow; rows
-       ``cutoff_error_4m``, ``cutoff_error_1m``.
+     - ``benches/switch_ron.sp`` prints Ron over its resistor for every resistor switch at slow (project row
+       ``switch_ron``, 0.278 % at worst, met); rows ``cutoff_error_4m``, ``cutoff_error_1m``.
    * - DR4
      - A minimum-length reset switch leaks 5 nA at fast, 1.2 % of Nt.
      - medium
      - Thick-oxide reset switch, leakage under 0.3 nA at fast.
-     - ``benches/calfe_ramp.sp`` at fast prints the leakage over the ramp current; row ``cutoff_error_4m``.
+     - ``benches/calfe_ramp.sp`` at fast prints the leakage over the ramp current (0.0004 % at tt; at fast it ran only on a later
+       rework of the front end, 0.016 %, since the deck holds its own temperature); row ``cutoff_error_4m`` (1.17 %
+       at fast, met).
    * - DR5
      - Comparator, amplifier and mirror mismatch sum to 2.0 % at 3σ against a 1.0 % share.
      - medium
      - Threshold 2/3·vref, pairs sized for σ ≤ 0.5 mV, mirror units of about 100 µm².
-     - Row ``cutoff_error_4m_mismatch`` (10 samples at tt).
+     - Row ``cutoff_error_4m_mismatch`` (10 samples at tt, 1.10 % at worst, met).
    * - DR6
      - Count quantisation, code rounding and integer N0 sum to 6.8 %.
      - medium
@@ -64,7 +69,8 @@ SR1 to SR4 come from a second reading of the plan. Where a result is not met yet
      - Biquad 3's output OTA needs about 1 mA in its second stage alone.
      - medium
      - OTAs 2 × 0.7, 2 × 0.8, 2 × 1.2 mA.
-     - Rows ``stability_diff`` and ``supply_current``.
+     - Rows ``stability_diff`` and ``supply_current``: 60.5° worst loop margin at tt and slow, 5.67 mA at tt,
+       both met.
    * - DR10
      - Fixed lead capacitors move Q3 by ±3.1 % over corners.
      - low
@@ -74,30 +80,36 @@ SR1 to SR4 come from a second reading of the plan. Where a result is not met yet
      - The CI time was budgeted at 60 CPU minutes.
      - medium
      - 200 CPU minutes, whole-circuit run timed at slow first.
-     - ``.ci/run`` prints its wall time; the slow run of ``system`` is timed in ``doc/design_notes.md``.
+     - ``.ci/run`` prints its wall time. The whole-circuit run was first timed at tt, not at slow: over 30
+       minutes with the sparse solver, which led to KLU and a shorter record.
    * - DR12
      - The noise estimate was low.
      - low
      - Estimate restated to about 57 nV/√Hz, stretch row expected unmet.
-     - Stretch row ``noise`` at every corner.
+     - Stretch row ``noise`` at every corner: 27.7 nV/√Hz at tt, 29.5 at fast, from ``.noise`` with the kit's
+       resistor noise present, so it reads below the estimate.
    * - SR1
      - The die counts at −40 °C and warms to 85 °C with its codes held: rppd rises 2.1 % and the cutoff falls
        by as much, which no budget share covers.
      - high
      - Not fixed in this cut. The drift is measured.
      - ``calibrate`` prints ``error_drift_4m_pct`` and ``error_drift_1m_pct`` at the other temperature
-       extreme with the stored codes; project rows ``cutoff_drift_4m``, ``cutoff_drift_1m``.
+       extreme with the stored codes; project rows ``cutoff_drift_4m``, ``cutoff_drift_1m``. Worst 2.43 %
+       (count at 85 °C, fast, measured at −40 °C), met, because the filter's own error is small; the budget has
+       not been redone.
    * - SR2
      - With every OTA output at the supply the PMOS pairs are off and a CMFB that steers only the first stage
        cannot recover.
      - high
      - The CMFB acts on the output stage, so it pulls the outputs down with the input pair off.
-     - ``benches/latch.sp`` starts with every output at the supply; project row ``startup_latched``.
+     - ``benches/latch.sp`` starts with every output at the supply; project row ``startup_latched``, 2.69 µs at
+       slow, met.
    * - SR3
      - ``atten_db`` alone passes a filter with a badly wrong cutoff or no signal.
      - medium
      - ``system`` also measures the 3.25 MHz gain and the attenuation relative to it.
-     - Project rows ``function_passband`` (3.25 MHz within 1 dB of 0 dB) and ``function_relative``.
+     - Project rows ``function_passband`` (3.25 MHz within 1 dB of 0 dB) and ``function_relative``: −0.16 dB
+       and 41.5 dB at worst, both met.
    * - SR4
      - A band change after calibration has no clock to act on.
      - medium

@@ -19,7 +19,50 @@ so that the cutoff holds within 5 % of its programmed value after one count.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic with estimated wire loads (no layout is extracted yet), at the corners tt (1.2 V,
+27 °C), slow (ss, 1.08 V, −40 °C, resistors and capacitors wcs) and fast (ff, 1.32 V, 85 °C, bcs). Each comes
+from the sign-off run `signoff run signoff/cretau.toml` of `.ci/run`; the worst over corners and samples is given.
+
+| Row | Limit | Result | Worst at | Status |
+|---|---|---|---|---|
+| Cutoff error after calibration, 4 MHz band | ≤ 5 % | 1.17 % (0.14 % tt, 0.85 % slow) | fast | met |
+| Cutoff error after calibration, 1 MHz band | ≤ 5 % | 1.38 % (0.30 % tt, 0.96 % slow) | fast | met |
+| Same, 4 MHz band, 10 mismatch samples | ≤ 5 % | 1.10 % | tt, sample 3 | met |
+| Cutoff error before calibration, 4 / 1 MHz | printed | 22.7 / 21.8 % | fast | stretch |
+| Attenuation at 1.3125 fc, 4 MHz band | ≥ 30 dB | 41.4 dB | slow | met |
+| Passband ripple, 4 MHz band | ≤ 1.0 dB | 0.21 dB | slow | met |
+| Passband ripple, 1 MHz band | ≤ 1.0 dB | 0.17 dB | tt | met |
+| IM3, 1.9 + 2.1 MHz at 0.25 Vppd each | ≤ −55 dBc | −95.6 dBc (−98.5 dBc tt) | fast | met |
+| Supply rejection at 1 MHz, 12 samples | ≥ 40 dB | 30.2 dB (1 MHz band; 48.7 dB in the 4 MHz band) | tt, sample 10 | missed |
+| Supply current | ≤ 8 mA | 5.67 mA (4.96 slow, 6.27 fast) | tt | met |
+| Input-referred noise at 1 MHz (.noise) | < 40 nV/√Hz | 29.5 nV/√Hz | fast | stretch, met |
+| Model cutoff against transistors | ≤ 2 % | no model yet | | open |
+| Calibration count, whole circuit | 196..204 | 201 (241 slow, 167 fast) | tt | met |
+| Whole circuit, 5.25 MHz tone below its input | ≥ 30 dB | 41.5 dB | fast | met |
+| Start-up, OTA common modes within 10 mV | ≤ 10 µs | 2.35 µs | slow | met |
+| Phase margin, OTA differential loops | ≥ 45° | PMD_RESULT | PMD_CORNER | PMD_STATUS |
+| Phase margin, common-mode loops | ≥ 45° | PMC_RESULT | PMC_CORNER | PMC_STATUS |
+| Phase margin, V-to-I loop | ≥ 45° | PMV_RESULT | PMV_CORNER | PMV_STATUS |
+| Controller bench, reset test | 0 failures, 0 unknown | 0, 0 | | met |
+| Controller layout: violations, setup, hold | 0, ≥ 0, ≥ 0 ns | 0, 1.79 ns, 0.13 ns | slow and fast | met |
+
+The project adds rows of its own for the review's cases:
+
+| Row | Limit | Result | Worst at | Status |
+|---|---|---|---|---|
+| Notch depth of each biquad | ≥ 40 dB | 30.5 dB (biquad 2; 33.6 and 39.9 dB) | tt | missed |
+| Array switch Ron over its string | ≤ 0.3 % | 0.278 % | slow | met |
+| Cutoff error with the codes held at the other temperature end, 4 / 1 MHz | ≤ 5 % | 1.48 / 2.43 % | fast, measured at −40 °C | met |
+| Start-up with every OTA output at the supply | ≤ 10 µs | 2.69 µs | slow | met |
+| Whole circuit, 3.25 MHz gain | −1..1 dB | −0.16 dB | tt | met |
+| Whole circuit, 5.25 MHz below the 3.25 MHz gain | ≥ 30 dB | 41.5 dB | fast | met |
+
+Every open item, with its reason, is in `signoff/pending`.
+
+![Calibrated response](doc/figures/response.png)
+
+The calibrated response in both bands at tt, slow and fast, from the `calibrate` bench of the sign-off run in
+`.ci/run` (schematic), drawn by `scripts/plot_response.tcl` with gnuplot.
 
 ## Ports
 

@@ -44,6 +44,19 @@ decks in `benches/` unless a sign-off run is named.
 - **Count deck of eight minutes.** The two dividers held 600 unit resistors, and every unit is a kit rppd
   device, so the count spent most of its time evaluating them. The dividers now use 150 units each (4 µA, 8 mV
   across the 1 kΩ vref source, vcm 0.395 V), which halves the resistor count of the front end.
+- **Comparator input in triode.** The first stage's NMOS loads were strongly inverted and held the input device
+  in triode, adding about 1 pF to the ramp. Weak-inversion loads (80/5 µm) fixed it.
+- **Comparator delay of 75 to 300 ns.** A mirror-loaded first stage and a gain stage far from its trip point.
+  Resistors across the mirrors, a second differential stage and an output stage that trips about 0.7 mV early
+  bring it to 27 to 30 ns.
+- **V-to-I margin of 17 to 33°.** The amplifier's mirror pole and the stacked mirror units sat near crossover.
+  The crossover is now 115 to 200 kHz, for 50 to 63°.
+- **vfb 60 mV high at fast.** A mirror-type boost device leaked 350 nA into the mirror gate. The boost is a
+  switched thick-oxide device, and it senses a replica unit's current because sensing vfb overshot to 1.05 V.
+- **Ramp output at another Vsd than the reference side.** Up to 0.6 V apart. The output unit has a cascode whose
+  gate comes from a replica hung off vref. At slow the cascodes were then in triode, so the pair became a stack of
+  four and the cascodes were widened.
+- **Amplifier offset σ of 0.68 mV.** Weakly inverted loads. Strongly inverted 1/10 µm loads give 0.49 mV.
 - **Typical count of 205.** The mirror delivered 0.292 µA instead of 0.3 µA and the comparator added 27 ns, so the
   ramp took 6.40 µs against 6.19 µs from α·N·R_t·C_t (`benches/calfe_ramp.sp` at tt). C_t went from 94 to 92 units,
   for a ramp of about 200.6 periods.
