@@ -40,9 +40,9 @@ from the sign-off run `signoff run signoff/cretau.toml` of `.ci/run`; the worst 
 | Calibration count, whole circuit | 196..204 | 201 (241 slow, 167 fast) | tt | met |
 | Whole circuit, 5.25 MHz tone below its input | ≥ 30 dB | 41.5 dB | fast | met |
 | Start-up, OTA common modes within 10 mV | ≤ 10 µs | 2.35 µs | slow | met |
-| Phase margin, OTA differential loops | ≥ 45° | PMD_RESULT | PMD_CORNER | PMD_STATUS |
-| Phase margin, common-mode loops | ≥ 45° | PMC_RESULT | PMC_CORNER | PMC_STATUS |
-| Phase margin, V-to-I loop | ≥ 45° | PMV_RESULT | PMV_CORNER | PMV_STATUS |
+| Phase margin, OTA differential loops | ≥ 45° | 60.5° (not measured at fast) | tt | open |
+| Phase margin, common-mode loops | ≥ 45° | 60.1° (not measured at fast) | slow | open |
+| Phase margin, V-to-I loop | ≥ 45° | 56.4° (not measured at fast) | slow | open |
 | Controller bench, reset test | 0 failures, 0 unknown | 0, 0 | | met |
 | Controller layout: violations, setup, hold | 0, ≥ 0, ≥ 0 ns | 0, 1.79 ns, 0.13 ns | slow and fast | met |
 

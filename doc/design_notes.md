@@ -83,3 +83,8 @@ decks in `benches/` unless a sign-off run is named.
 - **Whole-circuit run over 30 minutes at tt.** Sparse 1.3 on about 10,000 unknowns. KLU is 1.6 times faster on
   the filter transient (12 µs start-up run, 48 s against 30 s), and the record was cut from 40 to 36 µs with the
   clock stopped at 30.5 µs.
+- **Stability deck has no operating point at fast.** With the loop-break sources and a second front end for the
+  V-to-I loop, gmin and source stepping both fail at the fast corner, and the transient operating point that
+  ngspice falls back to did not finish within the bench's hour. The deck without the second front end converges
+  but lands on vcm = 0.80 V, so the fault is not in the second front end alone. Not mended yet; the rows are
+  listed at that corner.
