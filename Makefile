@@ -8,7 +8,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 .PHONY: all build netlist test system nominal arrays clean
 all: build system
 
-build: netlist rtl
+build: netlist rtl build/calfe/calfe.spice
 
 netlist: $(NETLISTS)
 
@@ -34,3 +34,10 @@ nominal: build
 
 clean:
 	rm -rf build
+
+# the front end with its leaves and unit cells, as one schematic for sign-off
+build/calfe/calfe.spice: spice/calfe.spice $(NETLISTS)
+	@mkdir -p build/calfe
+	cat build/xschem/ures.spice build/xschem/ucap.spice build/xschem/calfe_vi.spice \
+	    build/xschem/calfe_ramp.spice build/xschem/calfe_div.spice build/xschem/calfe_cmp.spice \
+	    spice/calfe.spice > $@

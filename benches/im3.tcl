@@ -8,24 +8,12 @@ if {[catch {
     set dir [bench::folder im3]
     set count [calibration::count $dir]
 
-    set deck [join [list "Cretau two-tone intermodulation" [bench::preamble] \
-        [bench::project_file benches/common/cretau_ports.spice] \
-        [bench::project_file benches/common/codeset.spice] \
-        [calibration::params [dict get $count written_4m] 0] {
-vsup vdd 0 {vdd}
-vref_src vref_src 0 {vref}
-rref vref_src vref 1k
-iref vdd ibias {ibias}
-vcal_en cal_en 0 0
-vcal_rst cal_rst 0 0
+    set deck [join [list [calibration::harness "Cretau two-tone intermodulation" {} {
 vtone1 tone1 0 sin(0 0.0625 1.9meg)
 vtone2 tone2 0 sin(0 0.0625 2.1meg)
-bip ip 0 v = 0.4 + v(tone1) + v(tone2)
-bin in 0 v = 0.4 - v(tone1) - v(tone2)
-rip ip inp 100
-rin in inn 100
-cop outp 0 2p
-con outn 0 2p
+bip ip 0 v = {vicm} + v(tone1) + v(tone2)
+bin in 0 v = {vicm} - v(tone1) - v(tone2)}] \
+        [calibration::params [dict get $count written_4m] 0] {
 .options method=gear reltol=1e-4 klu
 .control
 set num_threads=1

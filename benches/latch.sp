@@ -6,19 +6,11 @@ Cretau filter start-up with every OTA output held at the supply
 .param band=0
 .include $ROOT/benches/common/nominal_select.spice
 .include $ROOT/benches/common/codeset.spice
+.include $ROOT/benches/common/harness.spice
 
 vsup vdd 0 {vdd}
-vref_src vref_src 0 {vref}
-rref vref_src vref 1k
-iref vdd ibias {ibias}
-vcal_en cal_en 0 0
-vcal_rst cal_rst 0 0
-vip ip 0 0.4
-vin in 0 0.4
-rip ip inp 100
-rin in inn 100
-cop outp 0 2p
-con outn 0 2p
+vip ip 0 {vicm}
+vin in 0 {vicm}
 
 * a supply dip or an overload can leave every output high
 .ic v(xdut.xfilter.xq1.v1p)={vdd} v(xdut.xfilter.xq1.v1n)={vdd}

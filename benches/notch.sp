@@ -6,20 +6,12 @@ Notch depth of each biquad in the filter, 4 MHz band, nominal codes
 .param band=0
 .include $ROOT/benches/common/nominal_select.spice
 .include $ROOT/benches/common/codeset.spice
+.include $ROOT/benches/common/harness.spice
 .include $ROOT/benches/common/nodeset.spice
 
 vsup vdd 0 {vdd}
-vref_src vref_src 0 {vref}
-rref vref_src vref 1k
-iref vdd ibias {ibias}
-vcal_en cal_en 0 0
-vcal_rst cal_rst 0 0
-vip ip 0 dc 0.4 ac 0.5
-vin in 0 dc 0.4 ac -0.5
-rip ip inp 100
-rin in inn 100
-cop outp 0 2p
-con outn 0 2p
+vip ip 0 dc {vicm} ac 0.5
+vin in 0 dc {vicm} ac -0.5
 
 .control
 set num_threads=1

@@ -121,14 +121,16 @@ module cretau_ctrl
       range_error <= 1'b0;
     end else begin
       case (state)
-        STARTUP:
+        // the V-to-I loop needs up to 8 us to settle, so it runs through start-up too
+        STARTUP: begin
+          cal_en <= 1'b1;
           if (count == STARTUP_CYCLES - 1) begin
             count <= '0;
-            cal_en <= 1'b1;
             state <= SETTLE;
           end else begin
             count <= count + 1'b1;
           end
+        end
 
         SETTLE:
           if (count == SETTLE_CYCLES - 1) begin

@@ -119,3 +119,5 @@ carray carray ucap 7 1.8
 carray carray_half ucap_half 7 0.9
 carray carray_eighth ucap_eighth 7 0.45
 carray carray_lead ucap_half 5 0.9
+# Cx cancels the lead array's numerator term at half its size, on the same code
+carray carray_cross ucap_quarter 5 0.45

@@ -1,7 +1,9 @@
 * Tow-Thomas biquads of the Cretau filter
 * H = -(Ra/Rc) (1 + s^2 Rb Rc C1 Cz) / (1 + s Ra Rb C1/Rd + s^2 Ra Rb C1 C2)
 * Rd sits across C2, the integrator that takes Cz, and Cz comes in uncrossed:
-* with Rd across C1 the zeros would take the poles' damping.
+* with Rd across C1 the zeros would take the poles' damping. The lead array Cl across Rb
+* adds s Cl/Rc to the numerator and fills the notch; Cx of Cl/2 from the opposite input
+* into the first summing node takes it out again.
 
 * code drivers: each bit and its complement, the kit cells on the supply
 .subckt biquad_drivers band sel4 sel1
@@ -105,6 +107,10 @@ xczn inn x2p gz_0 gz_1 gz_2 gz_3 gz_4 gz_5 gz_6 gzn_0 gzn_1 gzn_2 gzn_3 gzn_4 gz
 * phase lead across Rb
 xldp v1n x2n gl_0 gl_1 gl_2 gl_3 gl_4 gln_0 gln_1 gln_2 gln_3 gln_4 vss carray_lead
 xldn v1p x2p gl_0 gl_1 gl_2 gl_3 gl_4 gln_0 gln_1 gln_2 gln_3 gln_4 vss carray_lead
+
+* lead cancellation: Cx = Cl/2 from the opposite input into the first summing node
+xcxp inn x1n gl_0 gl_1 gl_2 gl_3 gl_4 gln_0 gln_1 gln_2 gln_3 gln_4 vss carray_cross
+xcxn inp x1p gl_0 gl_1 gl_2 gl_3 gl_4 gln_0 gln_1 gln_2 gln_3 gln_4 vss carray_cross
 .ends biquad1
 
 * Q 1.45: R 9 units, Rd 13 units, Cz in Cu/2
@@ -144,6 +150,10 @@ xczn inn x2p gz_0 gz_1 gz_2 gz_3 gz_4 gz_5 gz_6 gzn_0 gzn_1 gzn_2 gzn_3 gzn_4 gz
 * phase lead
 xldp v1n x2n gl_0 gl_1 gl_2 gl_3 gl_4 gln_0 gln_1 gln_2 gln_3 gln_4 vss carray_lead
 xldn v1p x2p gl_0 gl_1 gl_2 gl_3 gl_4 gln_0 gln_1 gln_2 gln_3 gln_4 vss carray_lead
+
+* lead cancellation: Cx = Cl/2 from the opposite input into the first summing node
+xcxp inn x1n gl_0 gl_1 gl_2 gl_3 gl_4 gln_0 gln_1 gln_2 gln_3 gln_4 vss carray_cross
+xcxn inp x1p gl_0 gl_1 gl_2 gl_3 gl_4 gln_0 gln_1 gln_2 gln_3 gln_4 vss carray_cross
 .ends biquad2
 
 * Q 5.04: R 9 units, Rd 45 units, Cz in Cu/8
@@ -183,4 +193,8 @@ xczn inn x2p gz_0 gz_1 gz_2 gz_3 gz_4 gz_5 gz_6 gzn_0 gzn_1 gzn_2 gzn_3 gzn_4 gz
 * phase lead
 xldp v1n x2n gl_0 gl_1 gl_2 gl_3 gl_4 gln_0 gln_1 gln_2 gln_3 gln_4 vss carray_lead
 xldn v1p x2p gl_0 gl_1 gl_2 gl_3 gl_4 gln_0 gln_1 gln_2 gln_3 gln_4 vss carray_lead
+
+* lead cancellation: Cx = Cl/2 from the opposite input into the first summing node
+xcxp inn x1n gl_0 gl_1 gl_2 gl_3 gl_4 gln_0 gln_1 gln_2 gln_3 gln_4 vss carray_cross
+xcxn inp x1p gl_0 gl_1 gl_2 gl_3 gl_4 gln_0 gln_1 gln_2 gln_3 gln_4 vss carray_cross
 .ends biquad3

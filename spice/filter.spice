@@ -26,4 +26,11 @@ xq3 m2p m2n outn outp vcm ib5 ib6 band
 + q3c2_5 q3c2_6 q3cz_0 q3cz_1 q3cz_2 q3cz_3 q3cz_4 q3cz_5 q3cz_6 q3ld_0 q3ld_1 q3ld_2
 + q3ld_3 q3ld_4
 + vdd vss biquad3
+
+* wire load estimates: vcm runs to all six CMFB inputs, the others join two biquads
+cw_vcm vcm vss 50f
+cw_m1p m1p vss 20f
+cw_m1n m1n vss 20f
+cw_m2p m2p vss 20f
+cw_m2n m2n vss 20f
 .ends filter

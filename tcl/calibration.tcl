@@ -74,7 +74,8 @@ vsup vdd 0 dc {vdd} sin({vdd} 0.015 32meg)
 vref_src vref_src 0 {vref}
 rref vref_src vref 1k
 iref vdd ibias {ibias}
-xbias ibias ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 bias
+* bias outputs of the absent OTAs tied off at their rail
+xbias ibias 0 0 0 0 0 0 ib7 0 vdd 0 bias
 xcal vref ib7 cal_en cal_rst cmp vcm vdd 0 calfe
 
 * the six CMFB inputs on vcm, as the filter loads it
@@ -125,23 +126,21 @@ echo "done_us = $&done"}]
     return $result
 }
 
-# The filter with the front end idle, driven 1 V differential through 100 ohm a side
-proc calibration::filter_deck {title temperature} {
+# The filter with the front end idle, in the shared harness, with the bench's own input sources
+proc calibration::harness {title temperature sources} {
     return [join [list $title [bench::preamble $temperature] \
         [bench::project_file benches/common/cretau_ports.spice] \
-        [bench::project_file benches/common/codeset.spice] {
-vsup vdd 0 {vdd}
-vref_src vref_src 0 {vref}
-rref vref_src vref 1k
-iref vdd ibias {ibias}
-vcal_en cal_en 0 0
-vcal_rst cal_rst 0 0
-vip ip 0 dc 0.4 ac 0.5
-vin in 0 dc 0.4 ac -0.5
-rip ip inp 100
-rin in inn 100
-cop outp 0 2p
-con outn 0 2p} [bench::project_file benches/common/nodeset.spice]] \n]
+        [bench::project_file benches/common/codeset.spice] \
+        "vsup vdd 0 {vdd}" \
+        [bench::project_file benches/common/harness.spice] \
+        [bench::project_file benches/common/nodeset.spice] $sources] \n]
+}
+
+# Driven 1 V differential through the harness's 100 ohm a side
+proc calibration::filter_deck {title temperature} {
+    return [harness $title $temperature {
+vip ip 0 dc {vicm} ac 0.5
+vin in 0 dc {vicm} ac -0.5}]
 }
 
 # Gain tables of the filter, one per {label codes band}
@@ -160,4 +159,31 @@ proc calibration::responses {dir name temperature cases} {
     lappend deck .endc .end
     bench::ngspice $dir $name [join $deck \n]
     return $tables
+}
+
+# Input-referred noise in nV/rtHz at one frequency, referred to a unit differential input:
+# the deck's circuit takes ip and in and gives outp and outn
+proc calibration::input_noise {dir name circuit frequency} {
+    set deck [join [list $circuit {
+vicm icm 0 {vicm}
+vdiff diff 0 dc 0 ac 1
+eip ip icm diff 0 0.5
+ein in icm diff 0 -0.5
+.options sparse
+.control
+set num_threads=1} \
+        "noise v(outp, outn) vdiff lin 1 $frequency $frequency" {setplot noise1
+let vn = inoise_spectrum * 1e9
+echo "vn_in_nv = $&vn"
+.endc
+.end}] \n]
+    set values [bench::values [bench::ngspice $dir $name $deck]]
+    if {![dict exists $values vn_in_nv]} {
+        error "no input noise in the $name log"
+    }
+    set vn [dict get $values vn_in_nv]
+    if {!($vn > 0)} {
+        error "input noise of $vn nV/rtHz in $name: no path from the input to the outputs"
+    }
+    return $vn
 }

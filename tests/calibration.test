@@ -45,4 +45,35 @@ test params-line {.param line with band} -body {
     calibration::params {q1c1 95 q1c2 93} 1
 } -result {.param band=1 q1c1=95 q1c2=93}
 
+# two 100 ohm source resistors alone: sqrt(4kT x 200 ohm) = 1.820 nV/rtHz at 27 C
+set folder [file join [file dirname [file normalize [info script]]] .. build work noise_test]
+file mkdir $folder
+
+test noise-resistors {differential input noise of the source resistors alone} -body {
+    set vn [calibration::input_noise $folder resistors "noise of two resistors
+.param vicm=0.4
+rip ip outp 100
+rin in outn 100
+cop outp 0 2p
+con outn 0 2p" 1meg]
+    expr {abs($vn / 1.820 - 1) < 0.01}
+} -result 1
+
+test noise-gain-half {a half-gain divider: 50 ohm a side at the output, 1.287 nV/rtHz over a gain of 0.5} -body {
+    set vn [calibration::input_noise $folder divider "noise of a divider
+.param vicm=0.4
+rip ip outp 100
+rin in outn 100
+rlp outp 0 100
+rln outn 0 100" 1meg]
+    expr {abs($vn / 2.574 - 1) < 0.01}
+} -result 1
+
+test noise-no-output {a deck whose outputs do not exist fails} -body {
+    calibration::input_noise $folder broken "no outputs
+.param vicm=0.4
+rip ip x 100
+rin in y 100" 1meg
+} -returnCodes error -match glob -result *
+
 cleanupTests

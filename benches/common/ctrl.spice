@@ -24,7 +24,7 @@ aout [
 + d_q1ld_1 d_q1ld_0 d_q2ld_4 d_q2ld_3 d_q2ld_2 d_q2ld_1 d_q2ld_0 d_q3ld_4 d_q3ld_3 d_q3ld_2
 + d_q3ld_1 d_q3ld_0
 + ] [
-+ cal_en cal_rst cal_done cal_fail count8 count7 count6 count5 count4 count3 count2 count1
++ cal_en_logic cal_rst_logic cal_done cal_fail count8 count7 count6 count5 count4 count3 count2 count1
 + count0 q1c1_6 q1c1_5 q1c1_4 q1c1_3 q1c1_2 q1c1_1 q1c1_0 q2c1_6 q2c1_5 q2c1_4 q2c1_3
 + q2c1_2 q2c1_1 q2c1_0 q3c1_6 q3c1_5 q3c1_4 q3c1_3 q3c1_2 q3c1_1 q3c1_0 q1c2_6 q1c2_5
 + q1c2_4 q1c2_3 q1c2_2 q1c2_1 q1c2_0 q2c2_6 q2c2_5 q2c2_4 q2c2_3 q2c2_2 q2c2_1 q2c2_0
@@ -33,6 +33,12 @@ aout [
 + q3cz_3 q3cz_2 q3cz_1 q3cz_0 q1ld_4 q1ld_3 q1ld_2 q1ld_1 q1ld_0 q2ld_4 q2ld_3 q2ld_2
 + q2ld_1 q2ld_0 q3ld_4 q3ld_3 q3ld_2 q3ld_1 q3ld_0
 + ] ctrl_out_bridge
+
+* the front end's two controls through kit buffers on the rippled supply, and cmp into a
+* kit flip-flop's D input, as the controller's synchroniser loads it
+xbuf_en cal_en cal_en_logic vdd 0 sg13g2_buf_1
+xbuf_rst cal_rst cal_rst_logic vdd 0 sg13g2_buf_1
+xcmp_load cmp_q cmp_qn clk cmp rst_n vdd 0 sg13g2_dfrbp_1
 
 * one threshold at half supply, edges set: the defaults are 1 ns
 .model ctrl_in_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)

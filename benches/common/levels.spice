@@ -3,6 +3,7 @@
 .include ../../build/xschem/carray_half.spice
 .include ../../build/xschem/carray_eighth.spice
 .include ../../build/xschem/carray_lead.spice
+.include ../../build/xschem/carray_cross.spice
 .include ../../build/xschem/rarray_7.spice
 .include ../../build/xschem/rarray_9.spice
 .include ../../build/xschem/rarray_11.spice

@@ -238,10 +238,10 @@ module tb_cretau_ctrl;
                                         nominal_misses));
 
     // sequence
-    check(enable_rise_time - release_time == (RELEASE_EDGES + 320 - RELEASE_PHASE) * PERIOD,
+    check(enable_rise_time - release_time == (RELEASE_EDGES + 1 - RELEASE_PHASE) * PERIOD,
           $sformatf("%s: cal_en rose %f periods after release", name,
                     (enable_rise_time - release_time) / PERIOD));
-    check(reset_fall_time - enable_rise_time == 64 * PERIOD,
+    check(reset_fall_time - enable_rise_time == (320 + 64 - 1) * PERIOD,
           $sformatf("%s: cal_rst held %f periods with cal_en", name,
                     (reset_fall_time - enable_rise_time) / PERIOD));
     check(enable_fall_time == done_time, $sformatf("%s: cal_en fell apart from cal_done", name));

@@ -1,0 +1,26 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Cu/4, 2.85 x 2.85 um} -200 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1
+model=cap_cmim
+w=2.85e-6
+l=2.85e-6
+m=1
+spiceprefix=X
+}
+C {capa.sym} 80 0 0 0 {name=C2
+value=0.4f
+m=1
+}
+T {bottom plate and wire estimate} 100 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 80 -30 0 0 {name=l1 lab=bot}
+C {lab_pin.sym} 80 30 0 0 {name=l2 lab=vss}
+C {iopin.sym} -120 -60 0 0 {name=p1 lab=top}
+C {iopin.sym} -120 -30 0 0 {name=p2 lab=bot}
+C {iopin.sym} -120 0 0 0 {name=p3 lab=vss}
+C {lab_pin.sym} 0 -30 0 0 {name=l3 lab=top}
+C {lab_pin.sym} 0 30 0 0 {name=l4 lab=bot}
