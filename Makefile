@@ -20,6 +20,7 @@ include flow/ctrl.mk
 
 # main job: the whole circuit at the typical corner
 system: build
+	@echo "system: the whole circuit at tt, a 36 us transient of about 10,000 nodes (minutes; ngspice prints its run times at the end)"
 	signoff sim signoff/cretau.toml system --corner tt
 
 test: build

@@ -98,9 +98,7 @@ vrst rst_logic 0 $release
 xbuf_en cal_en en_logic vdd 0 sg13g2_buf_1
 xbuf_rst cal_rst rst_logic vdd 0 sg13g2_buf_1
 xdut vref ib cal_en cal_rst cmp vcm vdd 0 calfe
-xload q qn clk cmp rstn vdd 0 sg13g2_dfrbp_1
-vclk clk 0 0
-vrstn rstn 0 {vdd}
+xload q qn 0 cmp vdd vdd 0 sg13g2_dfrbp_1
 .options reltol=1e-4 klu
 .control
 set num_threads=1

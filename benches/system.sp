@@ -39,6 +39,7 @@ save i(vsup) inp inn outp outn cmp cal_done cal_en vdd
 + xdut.vcm
 + count8 count7 count6 count5 count4 count3 count2 count1 count0 cal_fail
 tran 2n 36u 0 4n
+rusage time totiter accept rejected loadtime lutime solvetime transolvetime traniter
 
 * count and status at the end
 let last = length(time) - 1

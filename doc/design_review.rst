@@ -115,3 +115,90 @@ SR1 to SR4 come from a second reading of the plan. Where a result is not met yet
      - medium
      - ``band`` selects the stored set combinationally.
      - ``tests/ctrl/tb_cretau_ctrl.sv`` stops the clock after ``cal_done`` and changes ``band`` both ways.
+
+Review of the first cut
+-----------------------
+
+The first whole circuit was read as netlists and waveforms and run outside CI, one bench at one corner, with
+trial copies that changed one thing each. Rows RV1 to RV11 are its findings and what now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV1
+     - At ss transistors with bcs passives, 1.08 V, −40 °C, the ramp started 2 µs after ``cal_en``, before the
+       V-to-I loop settled: count 175, cutoff error 6.74 % and 7.92 %. The count moved by +1.2 % at slow.
+     - high
+     - ``cal_en`` rises on the first start-up cycle, 383 periods (11.97 µs) before ``cal_rst`` falls
+       (``rtl/cretau_ctrl.sv``); the controller bench checks both times.
+     - Project row ``ramp_settle_shift`` of ``signoff/calfe.toml`` (controller's release against a release from
+       a settled loop, ±0.2 %): @RV1@
+   * - RV2
+     - The ramp deck set its own models, temperature and supply, named no row, and computed the formula for 94
+       units against the 92 built.
+     - high
+     - ``benches/ramp.tcl`` takes the corner from sign-off and measures one ``ures`` and one ``ucap`` at the
+       corner and at the kit's typical sections.
+     - Locked row ``ramp_tracking`` and project rows ``ramp_settle_shift`` and ``ramp_reset_leak`` of
+       ``signoff/calfe.toml``: @RV2@
+   * - RV3
+     - Supply rejection 30.2 dB at the worst of 12 samples in the 1 MHz band. Ripple reached the summing nodes
+       through the ON switches' channel capacitance and the input pairs' Cgs.
+     - high
+     - @RV3FIX@
+     - Row ``psrr``: @RV3@
+   * - RV4
+     - The stability deck's break sources shorted each OTA's output resistor, and the deck had no operating
+       point at fast.
+     - high
+     - @RV4FIX@
+     - Rows ``stability_diff``, ``stability_cm``, ``stability_vi``: @RV4@
+   * - RV5
+     - The filter decks fixed the input common mode and the node hints at 0.40 V whatever vref was.
+     - medium
+     - The shared harness (``benches/common/harness.spice``, ``calibration::harness``) drives the inputs at
+       2·vref/3. The node hints stay numbers, because a brace expression in ``.nodeset`` stops this filter's
+       operating point converging in ngspice.
+     - ``signoff sim signoff/cretau.toml notch --corner tt --at vref=0.58,0.62`` converges at both and gives
+       notches of 47.4 dB and more.
+   * - RV6
+     - The noise bench drove the input with twice its source, so it printed half the differential input noise.
+     - medium
+     - ``calibration::input_noise`` drives ±0.5 of one source onto the two inputs.
+     - ``tests/calibration.test`` checks the bench's procedure on two 100 Ω resistors (1.820 nV/√Hz) and on a
+       half-gain divider (2.574 nV/√Hz); stretch row ``noise``: @RV6@
+   * - RV7
+     - Notches of 33.6, 30.5 and 39.9 dB: the lead capacitor across Rb adds s·Cl/Rc to the numerator.
+     - medium
+     - Cx, a 5-bit array of Cu/4 units on the lead code (half of Cl), from the opposite input into the first
+       summing node (``carray_cross``).
+     - Project row ``notch_depth`` at tt: 47.6, 50.3 and 64.3 dB, met. @RV7@
+   * - RV8
+     - Input pairs 36 mV and tails 56 mV from saturation at ss, 1.08 V, −40 °C.
+     - medium
+     - @RV8FIX@
+     - Project row ``ota_headroom``: @RV8@
+   * - RV9
+     - ``cal_fail`` was printed and never judged, so a dead front end passed every tt row on N0.
+     - medium
+     - Rows on ``cal_fail``.
+     - Project rows ``calibrate_no_fail`` and ``system_no_fail`` at every corner: @RV9@
+   * - RV10
+     - Ideal bridge edges straight onto analog gates, ``cmp`` unloaded, no wire load on ``vcm``, ``ib1`` to
+       ``ib7`` and the nets between biquads, ``ib8`` floating.
+     - low
+     - Kit buffers on the rippled supply drive ``cal_en`` and ``cal_rst``, a kit flip-flop's D input loads
+       ``cmp`` (``benches/common/ctrl.spice``, ``benches/ramp.tcl``), wire-load estimates in
+       ``spice/filter.spice`` and ``spice/cretau.spice``, ``ib8`` tied off at its own rail.
+     - ``calibrate`` and ``system`` at every corner: @RV10@
+   * - RV11
+     - Front-end count σ of 0.34 % at tt (about 1.0 % at 3σ against a 0.8 % share).
+     - low
+     - @RV11FIX@
+     - ``make calfe-mismatch``: @RV11@; row ``cutoff_error_4m_mismatch``.

@@ -153,7 +153,9 @@ proc calibration::responses {dir name temperature cases} {
         if {$tables ne {}} {
             lappend deck [alter $codes $band] reset
         }
-        lappend deck "ac dec 60 5k 40meg" "let g = db(v(outp) - v(outn))" "wrdata ${name}_$label.txt g" "destroy all"
+        # from half the reference frequency, 0.025 fc, to the top of the plotted range
+        set start [expr {$band ? "12.5k" : "50k"}]
+        lappend deck "ac dec 60 $start 20meg" "let g = db(v(outp) - v(outn))" "wrdata ${name}_$label.txt g" "destroy all"
         lappend tables $label [file join $dir ${name}_$label.txt]
     }
     lappend deck .endc .end

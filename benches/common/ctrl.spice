@@ -35,10 +35,11 @@ aout [
 + ] ctrl_out_bridge
 
 * the front end's two controls through kit buffers on the rippled supply, and cmp into a
-* kit flip-flop's D input, as the controller's synchroniser loads it
+* kit flip-flop's D input, as the controller's synchroniser loads it; its clock is held low
+* (master transparent) because clocking it at 32 MHz took the count from 4 to 13 minutes
 xbuf_en cal_en cal_en_logic vdd 0 sg13g2_buf_1
 xbuf_rst cal_rst cal_rst_logic vdd 0 sg13g2_buf_1
-xcmp_load cmp_q cmp_qn clk cmp rst_n vdd 0 sg13g2_dfrbp_1
+xcmp_load cmp_q cmp_qn 0 cmp vdd vdd 0 sg13g2_dfrbp_1
 
 * one threshold at half supply, edges set: the defaults are 1 ns
 .model ctrl_in_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)

@@ -9,6 +9,11 @@ decks in `benches/` unless a sign-off run is named.
   its bottom plate on an off switch only, and ngspice's gmin stepping ran for minutes or failed. Each bit now has
   a small shorting switch that ties the bottom plate to the top plate when the bit is off, so no node floats and
   an unused bit puts no load on the OTA output.
+- **Notches 30.5 to 39.9 dB deep.** The lead array Cl across Rb puts s·Cl/Rc into the numerator, which
+  fills each notch. Cx, an array of Cu/4 units on the lead code (half of Cl, so calibration scales it too), runs
+  from the opposite input into the first integrator's summing node and takes the term out again. At tt the
+  notches are 47.6, 50.3 and 64.3 dB deep, with 0.13 dB of ripple and 52.4 dB at 1.3125 fc in the 4 MHz
+  band (the `calibrate` bench).
 - **Lead array too small.** With the lead capacitors in Cu/8 units, the 4 MHz band still peaked by 0.6 dB at the
   largest code (31) with the first OTAs, at tt. The lead array now uses Cu/2 units, and codes of 10 to 12 flatten
   the passband.
@@ -63,6 +68,12 @@ decks in `benches/` unless a sign-off run is named.
 
 ## Controller
 
+- **Ramp released before the V-to-I loop settled.** `cal_en` rose at the end of start-up and `cal_rst` fell
+  2 µs later, while the amplifier's tail slewed the 1200 µm² of mirror gates on node g; at ss with bcs passives,
+  1.08 V and −40 °C the count was 175 and the cutoff 6.7 to 7.9 % off. `cal_en` now rises on the first start-up
+  cycle, 383 periods before the release. The ramp bench at slow gives the same ramp time within 0.001 % for the
+  controller's release and a release from a settled loop.
+
 - **d_cosim hung on the 91-bit output vector.** ngspice's Icarus bridge holds each port in one 32-bit word, and
   its bit loop never ends once a bit at position 27 or above changes. The wrapper has one input vector and five
   output vectors of at most 21 bits, with the flat node order unchanged.
@@ -75,6 +86,21 @@ decks in `benches/` unless a sign-off run is named.
   and a 0.3 layer adjustment the whole flow takes about 4 minutes on two cores.
 
 ## Benches
+
+- **Noise bench read half the noise.** Its source drove each input by ±1, so the differential input was twice
+  the source that `.noise` refers to. The inputs now take ±0.5 of one source, and a test checks the procedure on
+  two 100 Ω resistors (1.820 nV/√Hz) and on a half-gain divider. At tt it reads 55.4 nV/√Hz, the estimate of the
+  plan, so the stretch row is unmet.
+- **Operating point lost with brace expressions in `.nodeset`.** Hints written as `{2*vref/3}` (or even
+  `{0.4}`) left the filter's operating point to fail dynamic and true gmin stepping, although a small deck takes
+  them. The hints stay numbers at 0.40 V. The inputs follow 2·vref/3, and the notch deck converges at vref of
+  0.58 and 0.62 V.
+- **Five minutes for each filter operating point.** Gmin stepping failed and source stepping took over. With
+  `rshunt=1e12` (1 pA per volt at each node, far below any bias current here) the same operating point converges
+  by dynamic gmin stepping in 26 s.
+- **Count deck three times slower with a clocked flip-flop on `cmp`.** The kit flip-flop that loads `cmp`
+  switched internally on every 32 MHz edge, 15,000 time points for 6 µs against 5,800. Its clock is held low, so
+  its master latch is transparent and `cmp` still sees the D input's load.
 
 - **Command benches wrote their records into the project root.** ngspice ran from the caller's folder. The decks
   now run from their own run folder, where the kit's `.spiceinit` is copied.
