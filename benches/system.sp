@@ -11,8 +11,8 @@ vref_src vref_src 0 pwl(0 0 1u {vref})
 rref vref_src vref 1k
 iref vdd ibias pwl(0 0 1u {ibias})
 
-* mixer: 0.40 V common mode, 3.25 and 5.25 MHz at 0.25 Vppd each, 100 ohm a side
-vicm icm 0 pwl(0 0 1u 0.4)
+* mixer: common mode at 2 vref/3, 3.25 and 5.25 MHz at 0.25 Vppd each, 100 ohm a side
+vicm icm 0 pwl(0 0 1u {2*vref/3})
 vtone1 tone1 0 sin(0 0.0625 3.25meg)
 vtone2 tone2 0 sin(0 0.0625 5.25meg)
 bip ip 0 v = v(icm) + v(tone1) + v(tone2)

@@ -109,6 +109,13 @@ decks in `benches/` unless a sign-off run is named.
 - **Whole-circuit run over 30 minutes at tt.** Sparse 1.3 on about 10,000 unknowns. KLU is 1.6 times faster on
   the filter transient (12 µs start-up run, 48 s against 30 s), and the record was cut from 40 to 36 µs with the
   clock stopped at 30.5 µs.
+- **Whole-circuit run of 20 minutes at tt, half of it on clock edges.** ngspice's `rusage` on the first 8 µs
+  gives 624 s of analysis, 7,483 time points (29 for each clock period) and 76 % of the time in loading the
+  matrix. Each corner of the 1 ns clock edges is a breakpoint, and the steps restart small after each. A trial
+  with the clock made in XSPICE's digital domain (`d_osc` gated by `d_and`) took 351 s and 3,188 points for the
+  same 8 µs, but the Icarus bridge reported 189 time reversals, because the analog solver went back past events
+  already sent to Icarus. A controller that sees time run backwards cannot be trusted, so the clock stays an
+  analog source through the input bridge, and the run stays near 20 minutes.
 - **Stability deck has no operating point at fast.** With the loop-break sources and a second front end for the
   V-to-I loop, gmin and source stepping both fail at the fast corner, and the transient operating point that
   ngspice falls back to did not finish within the bench's hour. The deck without the second front end converges
