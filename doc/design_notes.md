@@ -116,6 +116,10 @@ decks in `benches/` unless a sign-off run is named.
   same 8 µs, but the Icarus bridge reported 189 time reversals, because the analog solver went back past events
   already sent to Icarus. A controller that sees time run backwards cannot be trusted, so the clock stays an
   analog source through the input bridge, and the run stays near 20 minutes.
+- **Notch missed at a crossing by the bench's windows.** At ss transistors with bcs passives the notch deck
+  printed 32.6 dB. Its windows were set around the tt notches, and with nominal codes the bcs passives move the
+  notches 22 % up, out of the window, so the deck read the window's edge. The windows now reach 30 % either side,
+  and the same crossing gives 47.1 dB.
 - **Stability deck has no operating point at fast.** With the loop-break sources and a second front end for the
   V-to-I loop, gmin and source stepping both fail at the fast corner, and the transient operating point that
   ngspice falls back to did not finish within the bench's hour. The deck without the second front end converges
