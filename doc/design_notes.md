@@ -125,3 +125,21 @@ decks in `benches/` unless a sign-off run is named.
   ngspice falls back to did not finish within the bench's hour. The deck without the second front end converges
   but lands on vcm = 0.80 V, so the fault is not in the second front end alone. Not mended yet; the rows are
   listed at that corner.
+
+## Crossings
+
+The corners of the specification pair slow transistors with slow passives and fast with fast. Each block's
+shortest bench was also run once, outside CI, where the ranges cross, from `tests/cases/crossings.toml`, which
+adds three corners to `signoff/cretau.toml`: ss_bcs (ss, bcs passives, 1.08 V, −40 °C), ff_wcs (ff, wcs
+passives, 1.32 V, 85 °C) and fast_low (ff, bcs, 1.08 V, 85 °C). Slow and cold is the slow corner itself. Each
+line is `signoff sim tests/cases/crossings.toml BENCH --corner CORNER --samples 0`, on the schematic front end.
+
+| Bench | ss_bcs | ff_wcs | fast_low |
+|---|---|---|---|
+| calibrate: count, error 4 / 1 MHz, drift 4 / 1 MHz | 163, 0.56 / 0.14 %, 1.11 / 1.13 % | 242, 1.03 / 0.21 %, 1.59 / 1.22 % | 166, 1.00 / 1.21 %, 1.40 / 2.34 % |
+| calibrate: attenuation, ripple 4 / 1 MHz | 50.25 dB, 0.60 / 0.28 dB | 50.93 dB, 0.65 / 0.23 dB | 50.25 dB, 0.11 / 0.12 dB |
+| latch: start-up from the supply | 2.28 µs | 2.56 µs | 2.01 µs |
+| notch: least depth (nominal codes) | 47.1 dB | 46.7 dB | 50.7 dB |
+
+The count of 163 at ss_bcs is the case that found RV1 (175 and 6.74 / 7.92 % before `cal_en` moved to the first
+start-up cycle).
