@@ -182,3 +182,60 @@ proc measure::window {rows t_from t_to} {
     }
     return $kept
 }
+
+# Least phase margin over every 0 dB crossing of a loop gain, from a table of frequency, |T| in dB and
+# the phase of T in degrees. Returns that crossing's frequency and the margin, wrapped into (-180, 180].
+proc measure::loop_margin {path} {
+    if {![file readable $path]} {
+        error "no table at $path"
+    }
+    set in [open $path]
+    set rows {}
+    set line_number 0
+    while {[gets $in line] >= 0} {
+        incr line_number
+        if {[string trim $line] eq ""} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 3} {
+            close $in
+            error "$path:$line_number: expected three columns, got '$line'"
+        }
+        set row {}
+        foreach field $fields {
+            if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $field]} {
+                close $in
+                error "$path:$line_number: not a number in '$line'"
+            }
+            lappend row [expr {double($field)}]
+        }
+        lappend rows $row
+    }
+    close $in
+    if {[llength $rows] < 2} {
+        error "$path: fewer than two rows"
+    }
+    if {[lindex $rows 0 1] <= 0.0 || [lindex $rows end 1] >= 0.0} {
+        error "$path: |T| must start above and end below 0 dB, or a crossover may lie outside the table"
+    }
+    set worst {}
+    set previous {}
+    foreach row $rows {
+        lassign $row f magnitude phase
+        if {$previous ne {}} {
+            lassign $previous f0 m0 p0
+            if {$f <= $f0} {
+                error "$path: frequency does not increase at $f"
+            }
+            if {($m0 > 0.0) != ($magnitude > 0.0)} {
+                set t [expr {$m0 / ($m0 - $magnitude)}]
+                set margin [expr {180.0 + $p0 + $t * ($phase - $p0)}]
+                set margin [expr {$margin - 360.0 * ceil(($margin - 180.0) / 360.0)}]
+                if {$worst eq {} || $margin < [lindex $worst 1]} {
+                    set worst [list [expr {$f0 * pow($f / $f0, $t)}] $margin]
+                }
+            }
+        }
+        set previous $row
+    }
+    return $worst
+}

@@ -154,4 +154,63 @@ test settle-empty {no samples in the window} -body {
 test window-bounds {rows inside the window only} -body {
     measure::window {{0 1} {1 2} {2 3} {3 4}} 1 2
 } -result {{1 2} {2 3}}
+
+# loop gain tables of frequency, |T| in dB, phase in degrees
+proc loop_table {name rows} {
+    set lines {}
+    foreach row $rows {
+        lappend lines [join $row]
+    }
+    return [scratch $name [join $lines \n]]
+}
+
+# T = sign * 1000 / ((1 + s/p1)(1 + s/p2)), poles at 1 kHz and 1 MHz
+proc two_pole {sign} {
+    set rows {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set f [expr {1e4 * pow(10, $i / 100.0)}]
+        set magnitude [expr {60 - 10 * log10(1 + ($f / 1e3)**2) - 10 * log10(1 + ($f / 1e6)**2)}]
+        set phase [expr {-(atan($f / 1e3) + atan($f / 1e6)) * 180 / $::pi + ($sign < 0 ? 180 : 0)}]
+        lappend rows [list $f $magnitude $phase]
+    }
+    return $rows
+}
+
+test loop-margin-two-pole {exact: crossover 786.2 kHz, margin 51.90 deg} -body {
+    lassign [measure::loop_margin [loop_table two_pole.txt [two_pole 1]]] crossing margin
+    list [expr {abs($crossing / 786.2e3 - 1) < 0.005}] [expr {abs($margin - 51.90) < 0.05}]
+} -cleanup {removeFile two_pole.txt} -result {1 1}
+
+test loop-margin-sign {positive feedback leaves 51.90 - 180 deg} -body {
+    lassign [measure::loop_margin [loop_table inverted.txt [two_pole -1]]] crossing margin
+    expr {abs($margin + 128.10) < 0.05}
+} -cleanup {removeFile inverted.txt} -result 1
+
+test loop-margin-worst {the least margin over every crossing, in either order} -body {
+    set late [measure::loop_margin [loop_table late.txt {{1e6 10 -100} {2e6 -10 -100} {3e6 10 -150} {4e6 -10 -150}}]]
+    set early [measure::loop_margin [loop_table early.txt {{1e6 10 -150} {2e6 -10 -150} {3e6 10 -100} {4e6 -10 -100}}]]
+    list [format %.1f [lindex $late 1]] [format %.3g [lindex $late 0]] \
+         [format %.1f [lindex $early 1]] [format %.3g [lindex $early 0]]
+} -cleanup {removeFile late.txt; removeFile early.txt} -result {30.0 3.46e+06 30.0 1.41e+06}
+
+test loop-margin-above {a table that ends above 0 dB may miss the crossover} -body {
+    measure::loop_margin [loop_table flat.txt {{1e6 10 -90} {2e6 5 -95}}]
+} -cleanup {removeFile flat.txt} -returnCodes error -match glob -result {*outside the table}
+
+test loop-margin-below {a table that starts below 0 dB may miss the crossover} -body {
+    measure::loop_margin [loop_table low.txt {{1e6 -1 -90} {2e6 2 -95} {3e6 -5 -120}}]
+} -cleanup {removeFile low.txt} -returnCodes error -match glob -result {*outside the table}
+
+test loop-margin-garbled {a word in the table} -body {
+    measure::loop_margin [loop_table garbled.txt {{1e6 10 -90} {2e6 nan -95}}]
+} -cleanup {removeFile garbled.txt} -returnCodes error -match glob -result {*not a number*}
+
+test loop-margin-columns {two columns} -body {
+    measure::loop_margin [loop_table narrow.txt {{1e6 10} {2e6 -5}}]
+} -cleanup {removeFile narrow.txt} -returnCodes error -match glob -result {*three columns*}
+
+test loop-margin-missing {no file} -body {
+    measure::loop_margin [file join [temporaryDirectory] absent_loop.txt]
+} -returnCodes error -match glob -result {no table*}
+
 cleanupTests

@@ -1,0 +1,363 @@
+#!/usr/bin/env tclsh
+# Loop stability of every OTA in the filter, differential and common mode, and of the V-to-I loop
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl bench.tcl]
+source [file join $here .. tcl measure.tcl]
+
+namespace eval stability {
+    variable root [file dirname $::here]
+    # biquad instances of the filter and the OTAs in each
+    variable biquads {xq1 xq2 xq3}
+    variable otas {xa1 xa2}
+    # AC sweep of each kind of loop, about a decade either side of its crossovers
+    variable sweeps {
+        diff {ac dec 40 20meg 1g}
+        cm {ac dec 40 2meg 500meg}
+        vi {ac dec 40 10k 2meg}
+    }
+}
+
+# Lines of a netlist with the continuation lines joined
+proc stability::joined {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match +* $line] && $lines ne {}} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# Each OTA with a second break, between its output stage's resistor and its pin. The OTA senses its
+# common mode at the pins, so only a break inside it opens the common-mode loop.
+proc stability::ota_copy {} {
+    variable root
+    if {[info exists ::env(SIGNOFF_NETLIST)]} {
+        set files [list $::env(SIGNOFF_NETLIST)]
+    } else {
+        set files [glob [file join $root build xschem ota_*.spice]]
+    }
+    set text {}
+    foreach path $files {
+        set in [open $path]
+        append text [read $in] \n
+        close $in
+    }
+    set out {}
+    set body {}
+    set name {}
+    foreach line [joined $text] {
+        if {[regexp -nocase {^\.subckt\s+(ota_\w+)\s+(.*)$} $line -> name ports]} {
+            set body {}
+            continue
+        }
+        if {$name eq {}} continue
+        if {![regexp -nocase {^\.ends} $line]} {
+            lappend body $line
+            continue
+        }
+        set drains {}
+        foreach element $body {
+            if {[regexp -nocase {^x\S*\s+(\S+)\s+\S+\s+\S+\s+\S+\s+sg13_[lh]v_[np]mos} $element -> drain]} {
+                lappend drains $drain
+            }
+        }
+        set extra {}
+        foreach side {p n} pin [lrange $ports 2 3] {
+            set hits [lsearch -all -regexp $body "(?i)^\[xr\]\\S*\\s+(\\S+\\s+$pin|$pin\\s+\\S+)\\s.*rppd"]
+            set hits [lmap k $hits {
+                lassign [lrange [regexp -all -inline {\S+} [lindex $body $k]] 1 2] a b
+                expr {($a eq $pin && $b in $drains) || ($b eq $pin && $a in $drains) ? $k : [continue]}
+            }]
+            if {[llength $hits] != 1} {
+                error "$name: [llength $hits] resistors between an output stage and pin $pin"
+            }
+            set k [lindex $hits 0]
+            set fields [regexp -all -inline {\S+} [lindex $body $k]]
+            set at [expr {[lindex $fields 1] eq $pin ? 1 : 2}]
+            lset body $k [join [lreplace $fields $at $at drive_$side]]
+            lappend extra "vbreak_$side drive_$side $pin dc 0 ac 0" "iinject_$side 0 $pin dc 0 ac 0"
+        }
+        lappend out ".subckt ${name}_break $ports" {*}$body {*}$extra .ends
+        set name {}
+    }
+    if {$out eq {}} {
+        error "no OTA subcircuit in [join $files]"
+    }
+    return [join $out \n]
+}
+
+# The biquads with each OTA's outputs on nodes of their own, joined to their nets by 0 V sources
+# in series with the pins, and the OTAs taken from their copies with the common-mode breaks
+proc stability::break_copy {} {
+    variable root
+    variable otas
+    set in [open [file join $root spice biquad.spice]]
+    set text [read $in]
+    close $in
+    set out {}
+    set found {}
+    set subckt {}
+    foreach line [joined $text] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+            set subckt $name
+        }
+        set pattern {^(xa[12])\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$}
+        if {![regexp -nocase $pattern $line -> ota inp inn outp outn rest]} {
+            lappend out $line
+            continue
+        }
+        set ota [string tolower $ota]
+        lappend found $subckt.$ota
+        lappend out "$ota $inp $inn ${ota}_outp ${ota}_outn [lrange $rest 0 end-1] [lindex $rest end]_break" \
+            "vbreak_${ota}_p ${ota}_outp $outp dc 0 ac 0" \
+            "vbreak_${ota}_n ${ota}_outn $outn dc 0 ac 0" \
+            "iinject_${ota}_p 0 $outp dc 0 ac 0" \
+            "iinject_${ota}_n 0 $outn dc 0 ac 0"
+    }
+    foreach subckt {biquad1 biquad2 biquad3} {
+        foreach ota $otas {
+            if {[llength [lsearch -all -exact $found $subckt.$ota]] != 1} {
+                error "no single $ota line in $subckt of spice/biquad.spice"
+            }
+        }
+    }
+    return [join $out \n]
+}
+
+# The levels above the leaf cells, with the biquads taken from the copy
+proc stability::levels {copy} {
+    variable root
+    set folder [file join $root benches common]
+    set in [open [file join $folder levels.spice]]
+    set text [read $in]
+    close $in
+    set lines {}
+    set swapped 0
+    foreach line [split $text \n] {
+        if {[regexp {^\.include\s+(\S+)} $line -> path]} {
+            set path [file normalize [file join $folder $path]]
+            if {[file tail $path] eq "biquad.spice"} {
+                set path $copy
+                incr swapped
+            }
+            set line ".include $path"
+        }
+        lappend lines $line
+    }
+    if {$swapped != 1} {
+        error "levels.spice includes biquad.spice $swapped times"
+    }
+    return [join $lines \n]
+}
+
+# Filter, front end and bias at nominal codes, 4 MHz band, and a second front end for the V-to-I loop
+proc stability::circuit {copy} {
+    variable root
+    set preamble [bench::preamble]
+    if {$copy ne {}} {
+        set line ".include [file join $root benches common levels.spice]"
+        set at [string first $line $preamble]
+        if {$at < 0} {
+            error "no levels include in the preamble"
+        }
+        set preamble [string replace $preamble $at [expr {$at + [string length $line] - 1}] [levels $copy]]
+    }
+
+
+    return [join [list "Cretau loop stability" $preamble \
+        [bench::project_file benches/common/cretau_ports.spice] \
+        [bench::project_file benches/common/nominal.spice] \
+        ".param band=0" \
+        [bench::project_file benches/common/nominal_select.spice] \
+        [bench::project_file benches/common/codeset.spice] {
+vsup vdd 0 {vdd}
+vref_src vref_src 0 {vref}
+rref vref_src vref 1k
+iref vdd ibias {ibias}
+vcal_en cal_en 0 0
+vcal_rst cal_rst 0 0
+vip ip 0 {2*vref/3}
+vin in 0 {2*vref/3}
+rip ip inp 100
+rin in inn 100
+cop outp 0 2p
+con outn 0 2p
+
+* second front end on the bias block's spare output, enabled and held in reset
+rref_vi vref_src vref_vi 1k
+ven_vi cal_en_vi 0 {vdd}
+vrst_vi cal_rst_vi 0 {vdd}
+xvi vref_vi xdut.ib8 cal_en_vi fb vfb g pb nb en_b vdd 0 calfe_vi
+xramp g vref_vi nb cal_rst_vi ramp vdd 0 calfe_ramp
+xdiv vref_vi vth vcm_vi 0 calfe_div
+xcmp ramp vth pb en_b cmp_vi vdd 0 calfe_cmp} \
+        [expr {$copy eq {} ? "vjoin_vi vfb fb 0" : {
+* V-to-I loop broken between the mirror output and the amplifier input
+vbreak_vi vfb fb dc 0 ac 0
+iinject_vi 0 fb dc 0 ac 0}}] \
+        "* 1 Tohm from every node: the idle band's resistor strings float between off switches, and KLU" \
+        "* found the seeded matrix singular at slow without it" \
+        ".options klu rshunt=1e12"] \n]
+}
+
+# Integrator nodes at the filter's common mode
+proc stability::common_mode {} {
+    variable biquads
+    set nodes {outp outn xdut.vcm xdut.xfilter.m1p xdut.xfilter.m1n xdut.xfilter.m2p xdut.xfilter.m2n}
+    foreach biquad $biquads {
+        foreach node {x1p x1n v1p v1n x2p x2n} {
+            lappend nodes xdut.xfilter.$biquad.$node
+        }
+    }
+    set lines {}
+    foreach node $nodes {
+        lappend lines ".nodeset v($node)={2*vref/3}"
+    }
+    return [join $lines \n]
+}
+
+# Node voltages of an ascii raw file with one point, without the devices' internal nodes
+proc stability::operating_point {path} {
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set variables [string first "\nVariables:\n" $text]
+    set values [string first "\nValues:\n" $text]
+    if {![regexp {No\. Points:\s+1\s} $text] || $variables < 0 || $values < $variables} {
+        error "$path holds no single operating point"
+    }
+    set names [regexp -all -inline {\S+} [string range $text $variables+12 $values]]
+    set numbers [lrange [regexp -all -inline {\S+} [string range $text $values+9 end]] 1 end]
+    if {[llength $names] != 3 * [llength $numbers]} {
+        error "$path: [llength $numbers] values for [expr {[llength $names] / 3}] variables"
+    }
+    set voltages [dict create]
+    foreach {index name type} $names value $numbers {
+        if {$type ne "voltage" || [string first # $name] >= 0} continue
+        if {![regexp {^v\((.+)\)$} $name -> node] || ![string is double -strict $value]} {
+            error "$path: $name = $value"
+        }
+        dict set voltages $node $value
+    }
+    return $voltages
+}
+
+# Control lines of one double injection: a voltage pass, then a current pass, then the loop gain
+# T = (Tv Ti - 1) / (Tv + Ti + 2) written as |T| in dB and its phase in degrees
+proc stability::injection {table sweep sources phase} {
+    set lines {}
+    set voltage {}
+    set current {}
+    foreach {vsource isource anode} $sources {
+        if {$voltage eq {}} {
+            lappend lines "alter @$vsource\[acmag\] = 1" "alter @$vsource\[acphase\] = 0"
+            lappend voltage "v($anode)"
+            lappend current "i($vsource)"
+        } else {
+            set sign [expr {$phase == 180 ? "-" : "+"}]
+            lappend lines "alter @$vsource\[acmag\] = 1" "alter @$vsource\[acphase\] = $phase"
+            lappend voltage $sign "v($anode)"
+            lappend current $sign "i($vsource)"
+        }
+    }
+    # the injected total is 2 in both the differential and the common-mode sum
+    set total [expr {[llength $sources] == 3 ? 1 : 2}]
+    lappend lines $sweep "let va = [join $voltage]" "let tv = -va / (va - $total)" "set voltage_plot = \$curplot"
+    set first 1
+    foreach {vsource isource anode} $sources {
+        lappend lines "alter @$vsource\[acmag\] = 0" "alter @$isource\[acmag\] = 1" \
+            "alter @$isource\[acphase\] = [expr {$first ? 0 : $phase}]"
+        set first 0
+    }
+    lappend lines $sweep "let ia = [join $current]" "let ti = -ia / (ia + $total)" \
+        "let t = ({\$voltage_plot}.tv * ti - 1) / ({\$voltage_plot}.tv + ti + 2)" \
+        "let tdb = db(t)" "let tph = 180 / pi * cph(t)" "set wr_singlescale" "wrdata $table tdb tph"
+    foreach {vsource isource anode} $sources {
+        lappend lines "alter @$isource\[acmag\] = 0"
+    }
+    lappend lines "destroy all"
+    return [join $lines \n]
+}
+
+# Every loop: kind, name, breaks {voltage source, current source, OTA-side node ...}, phase of the n side
+proc stability::loops {} {
+    variable biquads
+    variable otas
+    set loops {}
+    foreach biquad $biquads {
+        foreach ota $otas {
+            set path xdut.xfilter.$biquad
+            set pins {}
+            set inside {}
+            foreach side {p n} {
+                lappend pins v.$path.vbreak_${ota}_$side i.$path.iinject_${ota}_$side $path.${ota}_out$side
+                lappend inside v.$path.$ota.vbreak_$side i.$path.$ota.iinject_$side $path.$ota.drive_$side
+            }
+            lappend loops diff [string range $biquad 1 end]_$ota $pins 180
+            lappend loops cm [string range $biquad 1 end]_$ota $inside 0
+        }
+    }
+    lappend loops vi vi {vbreak_vi iinject_vi vfb} 0
+    return $loops
+}
+
+proc stability::run {dir} {
+    variable sweeps
+
+    # plain circuit first, its operating point seeds the one with the breaks
+    set deck [list [circuit {}] [common_mode] .control "set num_threads=1" op "set filetype=ascii" "write op.raw" \
+        .endc .end]
+    bench::ngspice $dir op [join $deck \n]
+    set nodeset {}
+    # the kit devices' own nodes (rppd's thermal node, the MIM's plate) are left out: they follow their
+    # terminals, and every nodeset costs a pass over the matrix in each iteration
+    dict for {name value} [operating_point [file join $dir op.raw]] {
+        if {![regexp {\.(dt|\d+)$} $name]} {
+            lappend nodeset ".nodeset v($name)=$value"
+        }
+    }
+
+    set copy [file join $dir biquad_breaks.spice]
+    set out [open $copy w]
+    puts $out [ota_copy]
+    puts $out [break_copy]
+    close $out
+
+    set deck [list [circuit $copy] [join $nodeset \n] .control "set num_threads=1"]
+    set saved {}
+    foreach {kind name sources phase} [loops] {
+        foreach {vsource isource anode} $sources {
+            lappend saved "v($anode)" "i($vsource)"
+        }
+    }
+    lappend deck "save [lsort -unique $saved]"
+    set tables {}
+    foreach {kind name sources phase} [loops] {
+        set table [file join $dir ${kind}_$name.txt]
+        file delete $table
+        lappend deck "* $kind loop $name" [injection $table [dict get $sweeps $kind] $sources $phase]
+        lappend tables $kind $name $table
+    }
+    lappend deck .endc .end
+    bench::ngspice $dir loops [join $deck \n]
+    return $tables
+}
+
+if {[catch {
+    set dir [bench::folder stability]
+    set margins {}
+    foreach {kind name table} [stability::run $dir] {
+        lassign [measure::loop_margin $table] crossing margin
+        lappend margins $kind $name $crossing $margin
+    }
+} message]} {
+    puts stderr "stability: $message"
+    exit 1
+}
+foreach {kind name crossing margin} $margins {
+    bench::figure pm_${kind}_deg $margin %.2f
+    puts stderr [format "%-4s %-6s crossover %8.3g MHz, margin %6.2f deg" $kind $name [expr {$crossing / 1e6}] $margin]
+}
