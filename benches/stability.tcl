@@ -9,11 +9,12 @@ namespace eval stability {
     # biquad instances of the filter and the OTAs in each
     variable biquads {xq1 xq2 xq3}
     variable otas {xa1 xa2}
-    # AC sweep of each kind of loop, about a decade either side of its crossovers
+    # AC sweeps of each kind of loop, at least half a decade either side of the crossovers seen at tt
+    # (diff 72 to 140 MHz, cm 13 to 15 MHz, vi 0.2 MHz); 20 points a decade move no margin by 0.05 deg
     variable sweeps {
-        diff {ac dec 40 20meg 1g}
-        cm {ac dec 40 2meg 500meg}
-        vi {ac dec 40 10k 2meg}
+        diff {ac dec 20 25meg 500meg}
+        cm {ac dec 20 3meg 80meg}
+        vi {ac dec 20 30k 1.5meg}
     }
 }
 
@@ -127,45 +128,81 @@ proc stability::break_copy {} {
     return [join $out \n]
 }
 
-# The levels above the leaf cells, with the biquads taken from the copy
-proc stability::levels {copy} {
+# The whole circuit with the bias block's spare output ib8 on a net of its own, which the
+# second front end reaches as xdut.ib8; the product ties it to vss
+proc stability::cretau_copy {} {
+    variable root
+    set in [open [file join $root spice cretau.spice]]
+    set text [read $in]
+    close $in
+    set out {}
+    set found 0
+    set load 0
+    foreach line [joined $text] {
+        if {[string match "\\**ib8*" $line]} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $fields end]] eq "bias" && [string match -nocase x* $line]} {
+            if {[llength $fields] != 13 || [lindex $fields 9] ne "vss"} {
+                error "bias instance in spice/cretau.spice without ib8 on vss: $line"
+            }
+            set line [join [lreplace $fields 9 9 ib8]]
+            incr found
+            set load 1
+        } elseif {$load && [regexp -nocase {^\.ends} $line]} {
+            # wire load as on ib7
+            lappend out "cw_ib8 ib8 vss 30f"
+            set load 0
+        }
+        lappend out $line
+    }
+    if {$found != 1} {
+        error "$found bias instances in spice/cretau.spice"
+    }
+    return [join $out \n]
+}
+
+# The levels above the leaf cells, with files swapped for copies by name
+proc stability::levels {copies} {
     variable root
     set folder [file join $root benches common]
     set in [open [file join $folder levels.spice]]
     set text [read $in]
     close $in
     set lines {}
-    set swapped 0
+    set swapped {}
     foreach line [split $text \n] {
         if {[regexp {^\.include\s+(\S+)} $line -> path]} {
             set path [file normalize [file join $folder $path]]
-            if {[file tail $path] eq "biquad.spice"} {
-                set path $copy
-                incr swapped
+            set name [file tail $path]
+            if {[dict exists $copies $name]} {
+                set path [dict get $copies $name]
+                lappend swapped $name
             }
             set line ".include $path"
         }
         lappend lines $line
     }
-    if {$swapped != 1} {
-        error "levels.spice includes biquad.spice $swapped times"
+    if {[lsort $swapped] ne [lsort [dict keys $copies]]} {
+        error "levels.spice includes [join $swapped {, }] for copies of [join [dict keys $copies] {, }]"
     }
     return [join $lines \n]
 }
 
-# Filter, front end and bias at nominal codes, 4 MHz band, and a second front end for the V-to-I loop
-proc stability::circuit {copy} {
+# Filter, front end and bias at nominal codes, 4 MHz band, and a second front end for the V-to-I
+# loop; with a copy of the biquads the loops are broken
+proc stability::circuit {dir biquads} {
     variable root
-    set preamble [bench::preamble]
-    if {$copy ne {}} {
-        set line ".include [file join $root benches common levels.spice]"
-        set at [string first $line $preamble]
-        if {$at < 0} {
-            error "no levels include in the preamble"
-        }
-        set preamble [string replace $preamble $at [expr {$at + [string length $line] - 1}] [levels $copy]]
+    set copies [dict create cretau.spice [file join $dir cretau_ib8.spice]]
+    if {$biquads ne {}} {
+        dict set copies biquad.spice $biquads
     }
-
+    set preamble [bench::preamble]
+    set line ".include [file join $root benches common levels.spice]"
+    set at [string first $line $preamble]
+    if {$at < 0} {
+        error "no levels include in the preamble"
+    }
+    set preamble [string replace $preamble $at [expr {$at + [string length $line] - 1}] [levels $copies]]
 
     return [join [list "Cretau loop stability" $preamble \
         [bench::project_file benches/common/cretau_ports.spice] \
@@ -186,7 +223,9 @@ rin in inn 100
 cop outp 0 2p
 con outn 0 2p
 
-* second front end on the bias block's spare output, enabled and held in reset
+* Second front end on the bias block's spare output, enabled and held in reset. It is built from
+* the schematic leaves because calfe will come from its extracted layout, where the V-to-I loop
+* has no node to break.
 rref_vi vref_src vref_vi 1k
 ven_vi cal_en_vi 0 {vdd}
 vrst_vi cal_rst_vi 0 {vdd}
@@ -194,7 +233,7 @@ xvi vref_vi xdut.ib8 cal_en_vi fb vfb g pb nb en_b vdd 0 calfe_vi
 xramp g vref_vi nb cal_rst_vi ramp vdd 0 calfe_ramp
 xdiv vref_vi vth vcm_vi 0 calfe_div
 xcmp ramp vth pb en_b cmp_vi vdd 0 calfe_cmp} \
-        [expr {$copy eq {} ? "vjoin_vi vfb fb 0" : {
+        [expr {$biquads eq {} ? "vjoin_vi vfb fb 0" : {
 * V-to-I loop broken between the mirror output and the amplifier input
 vbreak_vi vfb fb dc 0 ac 0
 iinject_vi 0 fb dc 0 ac 0}}] \
@@ -307,8 +346,12 @@ proc stability::loops {} {
 proc stability::run {dir} {
     variable sweeps
 
+    set out [open [file join $dir cretau_ib8.spice] w]
+    puts $out [cretau_copy]
+    close $out
+
     # plain circuit first, its operating point seeds the one with the breaks
-    set deck [list [circuit {}] [common_mode] .control "set num_threads=1" op "set filetype=ascii" "write op.raw" \
+    set deck [list [circuit $dir {}] [common_mode] .control "set num_threads=1" op "set filetype=ascii" "write op.raw" \
         .endc .end]
     bench::ngspice $dir op [join $deck \n]
     set nodeset {}
@@ -326,7 +369,7 @@ proc stability::run {dir} {
     puts $out [break_copy]
     close $out
 
-    set deck [list [circuit $copy] [join $nodeset \n] .control "set num_threads=1"]
+    set deck [list [circuit $dir $copy] [join $nodeset \n] .control "set num_threads=1"]
     set saved {}
     foreach {kind name sources phase} [loops] {
         foreach {vsource isource anode} $sources {
