@@ -9,12 +9,13 @@ namespace eval stability {
     # biquad instances of the filter and the OTAs in each
     variable biquads {xq1 xq2 xq3}
     variable otas {xa1 xa2}
-    # AC sweeps of each kind of loop, at least half a decade either side of the crossovers seen at tt
-    # (diff 72 to 140 MHz, cm 13 to 15 MHz, vi 0.2 MHz); 20 points a decade move no margin by 0.05 deg
+    # AC sweeps, at least half a decade either side of the crossovers seen at tt (diff 72 to
+    # 140 MHz, cm 13 to 15 MHz, vi 0.2 MHz). Each sweep begins with an operating point, which costs
+    # far more than its points, and 10 points a decade moved no margin at tt by more than 0.25 deg
+    # against 20.
     variable sweeps {
-        diff {ac dec 20 25meg 500meg}
-        cm {ac dec 20 3meg 80meg}
-        vi {ac dec 20 30k 1.5meg}
+        ota {ac dec 10 3meg 500meg}
+        vi {ac dec 10 30k 1.5meg}
     }
 }
 
@@ -284,48 +285,69 @@ proc stability::operating_point {path} {
     return $voltages
 }
 
-# Control lines of one double injection: a voltage pass, then a current pass, then the loop gain
-# T = (Tv Ti - 1) / (Tv + Ti + 2) written as |T| in dB and its phase in degrees
-proc stability::injection {table sweep sources phase} {
+# Control lines of one double injection into each loop of a group: a voltage pass, then a current
+# pass, then each loop gain T = (Tv Ti - 1) / (Tv + Ti + 2) written as |T| in dB and its phase in
+# degrees. A loop is {table sources phase}, its sources {voltage source, current source, node on the
+# loop's output side ...} and phase that of the n side.
+proc stability::injection {sweep loops} {
     set lines {}
-    set voltage {}
-    set current {}
-    foreach {vsource isource anode} $sources {
-        if {$voltage eq {}} {
-            lappend lines "alter @$vsource\[acmag\] = 1" "alter @$vsource\[acphase\] = 0"
+    set computed {}
+    set k 0
+    foreach {table sources phase} $loops {
+        set voltage {}
+        set current {}
+        set first 1
+        foreach {vsource isource anode} $sources {
+            set angle [expr {$first ? 0 : $phase}]
+            lappend lines "alter @$vsource\[acmag\] = 1" "alter @$vsource\[acphase\] = $angle"
+            if {!$first} {
+                lappend voltage [expr {$phase == 180 ? "-" : "+"}]
+                lappend current [expr {$phase == 180 ? "-" : "+"}]
+            }
             lappend voltage "v($anode)"
             lappend current "i($vsource)"
-        } else {
-            set sign [expr {$phase == 180 ? "-" : "+"}]
-            lappend lines "alter @$vsource\[acmag\] = 1" "alter @$vsource\[acphase\] = $phase"
-            lappend voltage $sign "v($anode)"
-            lappend current $sign "i($vsource)"
+            set first 0
+        }
+        # the injected total is 2 in both the differential and the common-mode sum
+        set total [expr {[llength $sources] == 3 ? 1 : 2}]
+        lappend computed $k $table $sources $phase [join $voltage] [join $current] $total
+        incr k
+    }
+    lappend lines $sweep
+    foreach {k table sources phase voltage current total} $computed {
+        lappend lines "let va_$k = $voltage" "let tv_$k = -va_$k / (va_$k - $total)"
+    }
+    lappend lines "set voltage_plot = \$curplot"
+    foreach {k table sources phase voltage current total} $computed {
+        set first 1
+        foreach {vsource isource anode} $sources {
+            lappend lines "alter @$vsource\[acmag\] = 0" "alter @$isource\[acmag\] = 1" \
+                "alter @$isource\[acphase\] = [expr {$first ? 0 : $phase}]"
+            set first 0
         }
     }
-    # the injected total is 2 in both the differential and the common-mode sum
-    set total [expr {[llength $sources] == 3 ? 1 : 2}]
-    lappend lines $sweep "let va = [join $voltage]" "let tv = -va / (va - $total)" "set voltage_plot = \$curplot"
-    set first 1
-    foreach {vsource isource anode} $sources {
-        lappend lines "alter @$vsource\[acmag\] = 0" "alter @$isource\[acmag\] = 1" \
-            "alter @$isource\[acphase\] = [expr {$first ? 0 : $phase}]"
-        set first 0
-    }
-    lappend lines $sweep "let ia = [join $current]" "let ti = -ia / (ia + $total)" \
-        "let t = ({\$voltage_plot}.tv * ti - 1) / ({\$voltage_plot}.tv + ti + 2)" \
-        "let tdb = db(t)" "let tph = 180 / pi * cph(t)" "set wr_singlescale" "wrdata $table tdb tph"
-    foreach {vsource isource anode} $sources {
-        lappend lines "alter @$isource\[acmag\] = 0"
+    lappend lines $sweep "set wr_singlescale"
+    foreach {k table sources phase voltage current total} $computed {
+        lappend lines "let ia_$k = $current" "let ti_$k = -ia_$k / (ia_$k + $total)" \
+            "let t_$k = ({\$voltage_plot}.tv_$k * ti_$k - 1) / ({\$voltage_plot}.tv_$k + ti_$k + 2)" \
+            "let tdb_$k = db(t_$k)" "let tph_$k = 180 / pi * cph(t_$k)" "wrdata $table tdb_$k tph_$k"
+        foreach {vsource isource anode} $sources {
+            lappend lines "alter @$isource\[acmag\] = 0"
+        }
     }
     lappend lines "destroy all"
     return [join $lines \n]
 }
 
-# Every loop: kind, name, breaks {voltage source, current source, OTA-side node ...}, phase of the n side
+# Every group of loops injected together: its sweep, then kind, name, sources and phase of each loop.
+# An OTA's differential and common-mode loops share their two sweeps. The circuit is symmetric, so
+# the common-mode injection moves no difference and the differential one no sum, and each loop
+# reads only its own half.
 proc stability::loops {} {
     variable biquads
     variable otas
-    set loops {}
+    variable sweeps
+    set groups {}
     foreach biquad $biquads {
         foreach ota $otas {
             set path xdut.xfilter.$biquad
@@ -335,17 +357,15 @@ proc stability::loops {} {
                 lappend pins v.$path.vbreak_${ota}_$side i.$path.iinject_${ota}_$side $path.${ota}_out$side
                 lappend inside v.$path.$ota.vbreak_$side i.$path.$ota.iinject_$side $path.$ota.drive_$side
             }
-            lappend loops diff [string range $biquad 1 end]_$ota $pins 180
-            lappend loops cm [string range $biquad 1 end]_$ota $inside 0
+            set name [string range $biquad 1 end]_$ota
+            lappend groups [dict get $sweeps ota] [list diff $name $pins 180 cm $name $inside 0]
         }
     }
-    lappend loops vi vi {vbreak_vi iinject_vi vfb} 0
-    return $loops
+    lappend groups [dict get $sweeps vi] {vi vi {vbreak_vi iinject_vi vfb} 0}
+    return $groups
 }
 
 proc stability::run {dir} {
-    variable sweeps
-
     set out [open [file join $dir cretau_ib8.spice] w]
     puts $out [cretau_copy]
     close $out
@@ -371,18 +391,25 @@ proc stability::run {dir} {
 
     set deck [list [circuit $dir $copy] [join $nodeset \n] .control "set num_threads=1"]
     set saved {}
-    foreach {kind name sources phase} [loops] {
-        foreach {vsource isource anode} $sources {
-            lappend saved "v($anode)" "i($vsource)"
+    foreach {sweep group} [loops] {
+        foreach {kind name sources phase} $group {
+            foreach {vsource isource anode} $sources {
+                lappend saved "v($anode)" "i($vsource)"
+            }
         }
     }
     lappend deck "save [lsort -unique $saved]"
     set tables {}
-    foreach {kind name sources phase} [loops] {
-        set table [file join $dir ${kind}_$name.txt]
-        file delete $table
-        lappend deck "* $kind loop $name" [injection $table [dict get $sweeps $kind] $sources $phase]
-        lappend tables $kind $name $table
+    foreach {sweep group} [loops] {
+        set loops {}
+        foreach {kind name sources phase} $group {
+            set table [file join $dir ${kind}_$name.txt]
+            file delete $table
+            lappend loops $table $sources $phase
+            lappend tables $kind $name $table
+            lappend deck "* $kind loop $name"
+        }
+        lappend deck [injection $sweep $loops]
     }
     lappend deck .endc .end
     bench::ngspice $dir loops [join $deck \n]
