@@ -9,10 +9,10 @@ namespace eval stability {
     # biquad instances of the filter and the OTAs in each
     variable biquads {xq1 xq2 xq3}
     variable otas {xa1 xa2}
-    # AC sweeps, at least half a decade either side of the crossovers seen at tt (diff 72 to
-    # 140 MHz, cm 13 to 15 MHz, vi 0.2 MHz). Each sweep begins with an operating point, which costs
-    # far more than its points, and 10 points a decade moved no margin at tt by more than 0.25 deg
-    # against 20.
+    # AC sweeps about half a decade beyond the crossovers seen at tt, slow and fast (diff 69 to
+    # 174 MHz, cm 10.5 to 16.7 MHz, vi 0.16 to 0.28 MHz). Each sweep begins with an operating point,
+    # which costs far more than its points, and 10 points a decade moved no margin at tt by more
+    # than 0.25 deg against 20.
     variable sweeps {
         ota {ac dec 10 3meg 500meg}
         vi {ac dec 10 30k 1.5meg}
@@ -129,8 +129,8 @@ proc stability::break_copy {} {
     return [join $out \n]
 }
 
-# The whole circuit with the bias block's spare output ib8 on a net of its own, which the
-# second front end reaches as xdut.ib8; the product ties it to vss
+# The whole circuit with the bias block's spare output ib8 on a net of its own (the product ties
+# it to vss), which the second front end reaches as xdut.ib8
 proc stability::cretau_copy {} {
     variable root
     set in [open [file join $root spice cretau.spice]]
@@ -140,6 +140,7 @@ proc stability::cretau_copy {} {
     set found 0
     set load 0
     foreach line [joined $text] {
+        # the tie-off's comment
         if {[string match "\\**ib8*" $line]} continue
         set fields [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $fields end]] eq "bias" && [string match -nocase x* $line]} {
@@ -190,7 +191,7 @@ proc stability::levels {copies} {
 }
 
 # Filter, front end and bias at nominal codes, 4 MHz band, and a second front end for the V-to-I
-# loop; with a copy of the biquads the loops are broken
+# loop. With a copy of the biquads the loops are broken.
 proc stability::circuit {dir biquads} {
     variable root
     set copies [dict create cretau.spice [file join $dir cretau_ib8.spice]]

@@ -109,8 +109,25 @@ decks in `benches/` unless a sign-off run is named.
 - **Whole-circuit run over 30 minutes at tt.** Sparse 1.3 on about 10,000 unknowns. KLU is 1.6 times faster on
   the filter transient (12 µs start-up run, 48 s against 30 s), and the record was cut from 40 to 36 µs with the
   clock stopped at 30.5 µs.
-- **Stability deck has no operating point at fast.** With the loop-break sources and a second front end for the
-  V-to-I loop, gmin and source stepping both fail at the fast corner, and the transient operating point that
-  ngspice falls back to did not finish within the bench's hour. The deck without the second front end converges
-  but lands on vcm = 0.80 V, so the fault is not in the second front end alone. Not mended yet; the rows are
-  listed at that corner.
+- **Stability deck had no operating point at fast, and measured loops across a shorted resistor.** The deck
+  put each loop-break source across the OTA's 20 Ω output resistor, which shorted it, and the V-to-I loop ran
+  from an ideal 10 µA sink. At fast gmin and source stepping both failed and the transient fallback ran for the
+  whole hour. The stability bench is now a Tcl command bench (`benches/stability.tcl`). It solves the whole
+  circuit without breaks, then seeds the broken copy with that operating point through `.nodeset`. Each
+  differential loop is broken in series at its OTA's output pins, and each common-mode loop inside a copy of the
+  OTA between the output-stage resistor and the pin, so every break has a node of its own. The V-to-I loop of a
+  second front end is broken between the mirror output and the amplifier input, and is biased from the bias
+  block's spare output ib8. Every loop uses one double-injection template, and the differential and common-mode
+  loops of an OTA share one pair of sweeps. That halved the run (7.8 to 3.5 minutes at tt) and moved no margin by
+  more than 0.03°, since the circuit is symmetric. The first cut of the bench named the spare output `xdut.ib8`,
+  a net that does not exist because the whole circuit ties ib8 to vss, so the bench now includes a copy of the
+  top level with ib8 on a net of its own.
+
+  | Corner | Least differential margin | Least common-mode margin | V-to-I margin | Wall time |
+  |---|---|---|---|---|
+  | tt | 58.68° (q1, xa2, 71.9 MHz) | 63.73° (q1, xa1, 13.6 MHz) | 64.32° (203 kHz) | 3 min 30 s |
+  | slow | 61.52° (q1, xa2, 77.1 MHz) | 60.40° (q1, xa1, 11.3 MHz) | 56.34° (282 kHz) | 3 min 33 s |
+  | fast | 56.33° (q1, xa2, 69.0 MHz) | 63.49° (q1, xa1, 15.4 MHz) | 69.12° (158 kHz) | 5 min 58 s |
+
+  Each row is one run of `signoff sim signoff/cretau.toml stability --corner CORNER` on the schematic, with
+  other simulations sharing the machine. Every margin meets the 45° limit.
