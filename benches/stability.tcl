@@ -370,6 +370,11 @@ proc stability::run {dir} {
     set out [open [file join $dir cretau_ib8.spice] w]
     puts $out [cretau_copy]
     close $out
+    set copy [file join $dir biquad_breaks.spice]
+    set out [open $copy w]
+    puts $out [ota_copy]
+    puts $out [break_copy]
+    close $out
 
     # plain circuit first, its operating point seeds the one with the breaks
     set deck [list [circuit $dir {}] [common_mode] .control "set num_threads=1" op "set filetype=ascii" "write op.raw" \
@@ -383,12 +388,6 @@ proc stability::run {dir} {
             lappend nodeset ".nodeset v($name)=$value"
         }
     }
-
-    set copy [file join $dir biquad_breaks.spice]
-    set out [open $copy w]
-    puts $out [ota_copy]
-    puts $out [break_copy]
-    close $out
 
     set deck [list [circuit $dir $copy] [join $nodeset \n] .control "set num_threads=1"]
     set saved {}
