@@ -130,4 +130,5 @@ decks in `benches/` unless a sign-off run is named.
   | fast | 56.33° (q1, xa2, 69.0 MHz) | 63.49° (q1, xa1, 15.4 MHz) | 69.12° (158 kHz) | 5 min 58 s |
 
   Each row is one run of `signoff sim signoff/cretau.toml stability --corner CORNER` on the schematic, with
-  other simulations sharing the machine. Every margin meets the 45° limit.
+  other simulations sharing the machine. A rerun at tt after the bench's last change gave the same figures in
+  4 min 43 s. Every margin meets the 45° limit.
