@@ -1,0 +1,433 @@
+#!/usr/bin/env tclsh
+# Loop stability of every OTA in the filter, differential and common mode, and of the V-to-I loop
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl bench.tcl]
+source [file join $here .. tcl measure.tcl]
+
+namespace eval stability {
+    variable root [file dirname $::here]
+    # biquad instances of the filter and the OTAs in each
+    variable biquads {xq1 xq2 xq3}
+    variable otas {xa1 xa2}
+    # AC sweeps about half a decade beyond the crossovers seen at tt, slow and fast (diff 69 to
+    # 174 MHz, cm 10.5 to 16.7 MHz, vi 0.16 to 0.28 MHz). Each sweep begins with an operating point,
+    # which costs far more than its points, and 10 points a decade moved no margin at tt by more
+    # than 0.25 deg against 20.
+    variable sweeps {
+        ota {ac dec 10 3meg 500meg}
+        vi {ac dec 10 30k 1.5meg}
+    }
+}
+
+# Lines of a netlist with the continuation lines joined
+proc stability::joined {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match +* $line] && $lines ne {}} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# Each OTA with a second break, between its output stage's resistor and its pin. The OTA senses its
+# common mode at the pins, so only a break inside it opens the common-mode loop.
+proc stability::ota_copy {} {
+    variable root
+    if {[info exists ::env(SIGNOFF_NETLIST)]} {
+        set files [list $::env(SIGNOFF_NETLIST)]
+    } else {
+        set files [glob [file join $root build xschem ota_*.spice]]
+    }
+    set text {}
+    foreach path $files {
+        set in [open $path]
+        append text [read $in] \n
+        close $in
+    }
+    set out {}
+    set body {}
+    set name {}
+    foreach line [joined $text] {
+        if {[regexp -nocase {^\.subckt\s+(ota_\w+)\s+(.*)$} $line -> name ports]} {
+            set body {}
+            continue
+        }
+        if {$name eq {}} continue
+        if {![regexp -nocase {^\.ends} $line]} {
+            lappend body $line
+            continue
+        }
+        set drains {}
+        foreach element $body {
+            if {[regexp -nocase {^x\S*\s+(\S+)\s+\S+\s+\S+\s+\S+\s+sg13_[lh]v_[np]mos} $element -> drain]} {
+                lappend drains $drain
+            }
+        }
+        set extra {}
+        foreach side {p n} pin [lrange $ports 2 3] {
+            set hits [lsearch -all -regexp $body "(?i)^\[xr\]\\S*\\s+(\\S+\\s+$pin|$pin\\s+\\S+)\\s.*rppd"]
+            set hits [lmap k $hits {
+                lassign [lrange [regexp -all -inline {\S+} [lindex $body $k]] 1 2] a b
+                expr {($a eq $pin && $b in $drains) || ($b eq $pin && $a in $drains) ? $k : [continue]}
+            }]
+            if {[llength $hits] != 1} {
+                error "$name: [llength $hits] resistors between an output stage and pin $pin"
+            }
+            set k [lindex $hits 0]
+            set fields [regexp -all -inline {\S+} [lindex $body $k]]
+            set at [expr {[lindex $fields 1] eq $pin ? 1 : 2}]
+            lset body $k [join [lreplace $fields $at $at drive_$side]]
+            lappend extra "vbreak_$side drive_$side $pin dc 0 ac 0" "iinject_$side 0 $pin dc 0 ac 0"
+        }
+        lappend out ".subckt ${name}_break $ports" {*}$body {*}$extra .ends
+        set name {}
+    }
+    if {$out eq {}} {
+        error "no OTA subcircuit in [join $files]"
+    }
+    return [join $out \n]
+}
+
+# The biquads with each OTA's outputs on nodes of their own, joined to their nets by 0 V sources
+# in series with the pins, and the OTAs taken from their copies with the common-mode breaks
+proc stability::break_copy {} {
+    variable root
+    variable otas
+    set in [open [file join $root spice biquad.spice]]
+    set text [read $in]
+    close $in
+    set out {}
+    set found {}
+    set subckt {}
+    foreach line [joined $text] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+            set subckt $name
+        }
+        set pattern {^(xa[12])\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$}
+        if {![regexp -nocase $pattern $line -> ota inp inn outp outn rest]} {
+            lappend out $line
+            continue
+        }
+        set ota [string tolower $ota]
+        lappend found $subckt.$ota
+        lappend out "$ota $inp $inn ${ota}_outp ${ota}_outn [lrange $rest 0 end-1] [lindex $rest end]_break" \
+            "vbreak_${ota}_p ${ota}_outp $outp dc 0 ac 0" \
+            "vbreak_${ota}_n ${ota}_outn $outn dc 0 ac 0" \
+            "iinject_${ota}_p 0 $outp dc 0 ac 0" \
+            "iinject_${ota}_n 0 $outn dc 0 ac 0"
+    }
+    foreach subckt {biquad1 biquad2 biquad3} {
+        foreach ota $otas {
+            if {[llength [lsearch -all -exact $found $subckt.$ota]] != 1} {
+                error "no single $ota line in $subckt of spice/biquad.spice"
+            }
+        }
+    }
+    return [join $out \n]
+}
+
+# The whole circuit with the bias block's spare output ib8 on a net of its own (the product ties
+# it to vss), which the second front end reaches as xdut.ib8
+proc stability::cretau_copy {} {
+    variable root
+    set in [open [file join $root spice cretau.spice]]
+    set text [read $in]
+    close $in
+    set out {}
+    set found 0
+    set load 0
+    foreach line [joined $text] {
+        # the tie-off's comment
+        if {[string match "\\**ib8*" $line]} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $fields end]] eq "bias" && [string match -nocase x* $line]} {
+            if {[llength $fields] != 13 || [lindex $fields 9] ne "vss"} {
+                error "bias instance in spice/cretau.spice without ib8 on vss: $line"
+            }
+            set line [join [lreplace $fields 9 9 ib8]]
+            incr found
+            set load 1
+        } elseif {$load && [regexp -nocase {^\.ends} $line]} {
+            # wire load as on ib7
+            lappend out "cw_ib8 ib8 vss 30f"
+            set load 0
+        }
+        lappend out $line
+    }
+    if {$found != 1} {
+        error "$found bias instances in spice/cretau.spice"
+    }
+    return [join $out \n]
+}
+
+# The levels above the leaf cells, with files swapped for copies by name
+proc stability::levels {copies} {
+    variable root
+    set folder [file join $root benches common]
+    set in [open [file join $folder levels.spice]]
+    set text [read $in]
+    close $in
+    set lines {}
+    set swapped {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.include\s+(\S+)} $line -> path]} {
+            set path [file normalize [file join $folder $path]]
+            set name [file tail $path]
+            if {[dict exists $copies $name]} {
+                set path [dict get $copies $name]
+                lappend swapped $name
+            }
+            set line ".include $path"
+        }
+        lappend lines $line
+    }
+    if {[lsort $swapped] ne [lsort [dict keys $copies]]} {
+        error "levels.spice includes [join $swapped {, }] for copies of [join [dict keys $copies] {, }]"
+    }
+    return [join $lines \n]
+}
+
+# Filter, front end and bias at nominal codes, 4 MHz band, and a second front end for the V-to-I
+# loop. With a copy of the biquads the loops are broken.
+proc stability::circuit {dir biquads} {
+    variable root
+    set copies [dict create cretau.spice [file join $dir cretau_ib8.spice]]
+    if {$biquads ne {}} {
+        dict set copies biquad.spice $biquads
+    }
+    set preamble [bench::preamble]
+    set line ".include [file join $root benches common levels.spice]"
+    set at [string first $line $preamble]
+    if {$at < 0} {
+        error "no levels include in the preamble"
+    }
+    set preamble [string replace $preamble $at [expr {$at + [string length $line] - 1}] [levels $copies]]
+
+    return [join [list "Cretau loop stability" $preamble \
+        [bench::project_file benches/common/cretau_ports.spice] \
+        [bench::project_file benches/common/nominal.spice] \
+        ".param band=0" \
+        [bench::project_file benches/common/nominal_select.spice] \
+        [bench::project_file benches/common/codeset.spice] {
+vsup vdd 0 {vdd}
+vref_src vref_src 0 {vref}
+rref vref_src vref 1k
+iref vdd ibias {ibias}
+vcal_en cal_en 0 0
+vcal_rst cal_rst 0 0
+vip ip 0 {2*vref/3}
+vin in 0 {2*vref/3}
+rip ip inp 100
+rin in inn 100
+cop outp 0 2p
+con outn 0 2p
+
+* Second front end on the bias block's spare output, enabled and held in reset. It is built from
+* the schematic leaves because calfe will come from its extracted layout, where the V-to-I loop
+* has no node to break.
+rref_vi vref_src vref_vi 1k
+ven_vi cal_en_vi 0 {vdd}
+vrst_vi cal_rst_vi 0 {vdd}
+xvi vref_vi xdut.ib8 cal_en_vi fb vfb g pb nb en_b vdd 0 calfe_vi
+xramp g vref_vi nb cal_rst_vi ramp vdd 0 calfe_ramp
+xdiv vref_vi vth vcm_vi 0 calfe_div
+xcmp ramp vth pb en_b cmp_vi vdd 0 calfe_cmp} \
+        [expr {$biquads eq {} ? "vjoin_vi vfb fb 0" : {
+* V-to-I loop broken between the mirror output and the amplifier input
+vbreak_vi vfb fb dc 0 ac 0
+iinject_vi 0 fb dc 0 ac 0}}] \
+        "* 1 Tohm from every node: the idle band's resistor strings float between off switches, and KLU" \
+        "* found the seeded matrix singular at slow without it" \
+        ".options klu rshunt=1e12"] \n]
+}
+
+# Integrator nodes at the filter's common mode
+proc stability::common_mode {} {
+    variable biquads
+    set nodes {outp outn xdut.vcm xdut.xfilter.m1p xdut.xfilter.m1n xdut.xfilter.m2p xdut.xfilter.m2n}
+    foreach biquad $biquads {
+        foreach node {x1p x1n v1p v1n x2p x2n} {
+            lappend nodes xdut.xfilter.$biquad.$node
+        }
+    }
+    set lines {}
+    foreach node $nodes {
+        lappend lines ".nodeset v($node)={2*vref/3}"
+    }
+    return [join $lines \n]
+}
+
+# Node voltages of an ascii raw file with one point, without the devices' internal nodes
+proc stability::operating_point {path} {
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set variables [string first "\nVariables:\n" $text]
+    set values [string first "\nValues:\n" $text]
+    if {![regexp {No\. Points:\s+1\s} $text] || $variables < 0 || $values < $variables} {
+        error "$path holds no single operating point"
+    }
+    set names [regexp -all -inline {\S+} [string range $text $variables+12 $values]]
+    set numbers [lrange [regexp -all -inline {\S+} [string range $text $values+9 end]] 1 end]
+    if {[llength $names] != 3 * [llength $numbers]} {
+        error "$path: [llength $numbers] values for [expr {[llength $names] / 3}] variables"
+    }
+    set voltages [dict create]
+    foreach {index name type} $names value $numbers {
+        if {$type ne "voltage" || [string first # $name] >= 0} continue
+        if {![regexp {^v\((.+)\)$} $name -> node] || ![string is double -strict $value]} {
+            error "$path: $name = $value"
+        }
+        dict set voltages $node $value
+    }
+    return $voltages
+}
+
+# Control lines of one double injection into each loop of a group: a voltage pass, then a current
+# pass, then each loop gain T = (Tv Ti - 1) / (Tv + Ti + 2) written as |T| in dB and its phase in
+# degrees. A loop is {table sources phase}, its sources {voltage source, current source, node on the
+# loop's output side ...} and phase that of the n side.
+proc stability::injection {sweep loops} {
+    set lines {}
+    set computed {}
+    set k 0
+    foreach {table sources phase} $loops {
+        set voltage {}
+        set current {}
+        set first 1
+        foreach {vsource isource anode} $sources {
+            set angle [expr {$first ? 0 : $phase}]
+            lappend lines "alter @$vsource\[acmag\] = 1" "alter @$vsource\[acphase\] = $angle"
+            if {!$first} {
+                lappend voltage [expr {$phase == 180 ? "-" : "+"}]
+                lappend current [expr {$phase == 180 ? "-" : "+"}]
+            }
+            lappend voltage "v($anode)"
+            lappend current "i($vsource)"
+            set first 0
+        }
+        # the injected total is 2 in both the differential and the common-mode sum
+        set total [expr {[llength $sources] == 3 ? 1 : 2}]
+        lappend computed $k $table $sources $phase [join $voltage] [join $current] $total
+        incr k
+    }
+    lappend lines $sweep
+    foreach {k table sources phase voltage current total} $computed {
+        lappend lines "let va_$k = $voltage" "let tv_$k = -va_$k / (va_$k - $total)"
+    }
+    lappend lines "set voltage_plot = \$curplot"
+    foreach {k table sources phase voltage current total} $computed {
+        set first 1
+        foreach {vsource isource anode} $sources {
+            lappend lines "alter @$vsource\[acmag\] = 0" "alter @$isource\[acmag\] = 1" \
+                "alter @$isource\[acphase\] = [expr {$first ? 0 : $phase}]"
+            set first 0
+        }
+    }
+    lappend lines $sweep "set wr_singlescale"
+    foreach {k table sources phase voltage current total} $computed {
+        lappend lines "let ia_$k = $current" "let ti_$k = -ia_$k / (ia_$k + $total)" \
+            "let t_$k = ({\$voltage_plot}.tv_$k * ti_$k - 1) / ({\$voltage_plot}.tv_$k + ti_$k + 2)" \
+            "let tdb_$k = db(t_$k)" "let tph_$k = 180 / pi * cph(t_$k)" "wrdata $table tdb_$k tph_$k"
+        foreach {vsource isource anode} $sources {
+            lappend lines "alter @$isource\[acmag\] = 0"
+        }
+    }
+    lappend lines "destroy all"
+    return [join $lines \n]
+}
+
+# Every group of loops injected together: its sweep, then kind, name, sources and phase of each loop.
+# An OTA's differential and common-mode loops share their two sweeps. The circuit is symmetric, so
+# the common-mode injection moves no difference and the differential one no sum, and each loop
+# reads only its own half.
+proc stability::loops {} {
+    variable biquads
+    variable otas
+    variable sweeps
+    set groups {}
+    foreach biquad $biquads {
+        foreach ota $otas {
+            set path xdut.xfilter.$biquad
+            set pins {}
+            set inside {}
+            foreach side {p n} {
+                lappend pins v.$path.vbreak_${ota}_$side i.$path.iinject_${ota}_$side $path.${ota}_out$side
+                lappend inside v.$path.$ota.vbreak_$side i.$path.$ota.iinject_$side $path.$ota.drive_$side
+            }
+            set name [string range $biquad 1 end]_$ota
+            lappend groups [dict get $sweeps ota] [list diff $name $pins 180 cm $name $inside 0]
+        }
+    }
+    lappend groups [dict get $sweeps vi] {vi vi {vbreak_vi iinject_vi vfb} 0}
+    return $groups
+}
+
+proc stability::run {dir} {
+    set out [open [file join $dir cretau_ib8.spice] w]
+    puts $out [cretau_copy]
+    close $out
+    set copy [file join $dir biquad_breaks.spice]
+    set out [open $copy w]
+    puts $out [ota_copy]
+    puts $out [break_copy]
+    close $out
+
+    # plain circuit first, its operating point seeds the one with the breaks
+    set deck [list [circuit $dir {}] [common_mode] .control "set num_threads=1" op "set filetype=ascii" "write op.raw" \
+        .endc .end]
+    bench::ngspice $dir op [join $deck \n]
+    set nodeset {}
+    # the kit devices' own nodes (rppd's thermal node, the MIM's plate) are left out: they follow their
+    # terminals, and every nodeset costs a pass over the matrix in each iteration
+    dict for {name value} [operating_point [file join $dir op.raw]] {
+        if {![regexp {\.(dt|\d+)$} $name]} {
+            lappend nodeset ".nodeset v($name)=$value"
+        }
+    }
+
+    set deck [list [circuit $dir $copy] [join $nodeset \n] .control "set num_threads=1"]
+    set saved {}
+    foreach {sweep group} [loops] {
+        foreach {kind name sources phase} $group {
+            foreach {vsource isource anode} $sources {
+                lappend saved "v($anode)" "i($vsource)"
+            }
+        }
+    }
+    lappend deck "save [lsort -unique $saved]"
+    set tables {}
+    foreach {sweep group} [loops] {
+        set loops {}
+        foreach {kind name sources phase} $group {
+            set table [file join $dir ${kind}_$name.txt]
+            file delete $table
+            lappend loops $table $sources $phase
+            lappend tables $kind $name $table
+            lappend deck "* $kind loop $name"
+        }
+        lappend deck [injection $sweep $loops]
+    }
+    lappend deck .endc .end
+    bench::ngspice $dir loops [join $deck \n]
+    return $tables
+}
+
+if {[catch {
+    set dir [bench::folder stability]
+    set margins {}
+    foreach {kind name table} [stability::run $dir] {
+        lassign [measure::loop_margin $table] crossing margin
+        lappend margins $kind $name $crossing $margin
+    }
+} message]} {
+    puts stderr "stability: $message"
+    exit 1
+}
+foreach {kind name crossing margin} $margins {
+    bench::figure pm_${kind}_deg $margin %.2f
+    puts stderr [format "%-4s %-6s crossover %8.3g MHz, margin %6.2f deg" $kind $name [expr {$crossing / 1e6}] $margin]
+}
