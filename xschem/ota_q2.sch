@@ -16,7 +16,7 @@ C {iopin.sym} -380 10 0 0 {name=p8 lab=vss}
 T {bias} -40 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MPB
 l=0.4u
-w=6.5u
+w=9.75u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -26,10 +26,10 @@ C {lab_pin.sym} 20 -90 0 1 {name=l1 sig_type=std_logic lab=ib}
 C {lab_pin.sym} -20 -120 0 0 {name=l2 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 -150 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -120 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {ib diode, 1.5 uA/um like every pb mirror} 90 -140 0 0 0.2 0.2 {}
+T {ib diode, 1 uA/um like every pb mirror} 90 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 20 0 0 {name=MPC
 l=0.4u
-w=3.25u
+w=4.875u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -55,7 +55,7 @@ C {lab_pin.sym} 20 160 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {Vgs replica of M3C at its density} 90 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RBC1
 w=0.5e-6
-l=7.51e-6
+l=11.4e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -63,8 +63,8 @@ b=0
 m=1
 }
 C {lab_pin.sym} 0 270 0 1 {name=l13 sig_type=std_logic lab=pbc}
-C {lab_pin.sym} 0 330 0 1 {name=l14 sig_type=std_logic lab=pcg}
-T {4k: M3 Vds 0.2 V} 90 280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 330 0 1 {name=l14 sig_type=std_logic lab=pbm}
+T {6k: with RBC2, M3 Vds 0.21 V} 90 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 440 0 0 {name=RBC2
 w=0.5e-6
 l=65.9e-6
@@ -74,12 +74,12 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 0 410 0 1 {name=l15 sig_type=std_logic lab=pcg}
+C {lab_pin.sym} 0 410 0 1 {name=l15 sig_type=std_logic lab=pbm}
 C {lab_pin.sym} 0 470 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {34k: M1C gate 0.17 V} 90 420 0 0 0.2 0.2 {}
+T {34k} 90 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 580 0 0 {name=MT
 l=0.4u
-w=156u
+w=234u
 ng=24
 m=1
 model=sg13_lv_pmos
@@ -89,10 +89,10 @@ C {lab_pin.sym} 20 610 0 1 {name=l17 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 580 0 0 {name=l18 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 550 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 580 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {240 uA tail, Vsd 0.17 V at ss 1.08 V} 90 560 0 0 0.2 0.2 {}
+T {240 uA tail, 59 mV above saturation at ss 1.08 V} 90 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 720 0 0 {name=MCT
 l=0.4u
-w=6.5u
+w=9.75u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -105,7 +105,7 @@ C {lab_pin.sym} 20 720 0 1 {name=l24 sig_type=std_logic lab=vdd}
 T {10 uA CMFB tail} 90 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 860 0 0 {name=MPA
 l=0.4u
-w=3.25u
+w=4.875u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -190,8 +190,8 @@ T {1 pF: pb2 held to vdd} 90 1680 0 0 0.2 0.2 {}
 T {first stage} 480 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -120 0 0 {name=M1
 l=0.5u
-w=420u
-ng=42
+w=320u
+ng=32
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -199,12 +199,12 @@ spiceprefix=X
 C {lab_pin.sym} 540 -90 0 1 {name=l49 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 500 -120 0 0 {name=l50 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 540 -150 0 1 {name=l51 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 540 -120 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {420u/0.5u: gm 2.4 mS, 6 nV/rtHz; body at vdd lifts Vsg at ff} 610 -140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 -120 0 1 {name=l52 sig_type=std_logic lab=well}
+T {320u/0.5u: Vsg lifts the tail at ff; well at vdd lifts it further} 610 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 20 0 0 {name=M2
 l=0.5u
-w=420u
-ng=42
+w=320u
+ng=32
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -212,11 +212,11 @@ spiceprefix=X
 C {lab_pin.sym} 540 50 0 1 {name=l53 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 500 20 0 0 {name=l54 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 540 -10 0 1 {name=l55 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 540 20 0 1 {name=l56 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 20 0 1 {name=l56 sig_type=std_logic lab=well}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 160 0 0 {name=M1C
 l=0.15u
-w=80u
-ng=8
+w=160u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -228,8 +228,8 @@ C {lab_pin.sym} 540 160 0 1 {name=l60 sig_type=std_logic lab=tail}
 T {L 0.15u: d1 pole above 1 GHz} 610 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 300 0 0 {name=M2C
 l=0.15u
-w=80u
-ng=8
+w=160u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -265,8 +265,8 @@ C {lab_pin.sym} 540 610 0 1 {name=l71 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 540 580 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 720 0 0 {name=M3
 l=2.5u
-w=300u
-ng=60
+w=600u
+ng=120
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -275,11 +275,11 @@ C {lab_pin.sym} 540 690 0 1 {name=l73 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 500 720 0 0 {name=l74 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 540 750 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 720 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {2.5u long: flicker; CMFB slow path} 610 700 0 0 0.2 0.2 {}
+T {2.5u long: flicker; 600u: Vdsat near its floor at ff} 610 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 860 0 0 {name=M4
 l=2.5u
-w=300u
-ng=60
+w=600u
+ng=120
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -350,7 +350,7 @@ C {lab_pin.sym} 520 1870 0 1 {name=l98 sig_type=std_logic lab=vss}
 T {wire load estimate} 610 1820 0 0 0.2 0.2 {}
 T {second stage} 1000 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -120 0 0 {name=M5
-l=0.15u
+l=0.13u
 w=44u
 ng=8
 m=1
@@ -361,9 +361,9 @@ C {lab_pin.sym} 1060 -150 0 1 {name=l99 sig_type=std_logic lab=oip}
 C {lab_pin.sym} 1020 -120 0 0 {name=l100 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1060 -90 0 1 {name=l101 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 -120 0 1 {name=l102 sig_type=std_logic lab=vss}
-T {L 0.15u: x at 0.37 V at ff; gm2 3.8 mS} 1130 -140 0 0 0.2 0.2 {}
+T {L 0.13u: x near 0.40 V at ff for the NMOS cascode} 1130 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 20 0 0 {name=M6
-l=0.15u
+l=0.13u
 w=44u
 ng=8
 m=1
@@ -548,8 +548,8 @@ C {lab_pin.sym} 1580 550 0 1 {name=l145 sig_type=std_logic lab=ct}
 C {lab_pin.sym} 1580 580 0 1 {name=l146 sig_type=std_logic lab=ct}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 720 0 0 {name=MNB
 l=2.5u
-w=10u
-ng=2
+w=20u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -561,7 +561,7 @@ C {lab_pin.sym} 1580 720 0 1 {name=l150 sig_type=std_logic lab=vss}
 T {1/30 of M3: M3 off when outputs are high} 1650 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1560 860 0 0 {name=RNB
 w=0.5e-6
-l=389e-6
+l=97e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -570,7 +570,7 @@ m=1
 }
 C {lab_pin.sym} 1560 830 0 1 {name=l151 sig_type=std_logic lab=nbd}
 C {lab_pin.sym} 1560 890 0 1 {name=l152 sig_type=std_logic lab=nb}
-T {200k with 12 pF of M3 gates: start-up without overshoot} 1650 840 0 0 0.2 0.2 {}
+T {50k with 24 pF of M3 gates: CM loop gain at 1 MHz} 1650 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1000 0 0 {name=MC4
 l=0.5u
 w=2.5u
@@ -631,3 +631,68 @@ m=1
 C {lab_pin.sym} 1560 1670 0 1 {name=l169 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1560 1730 0 1 {name=l170 sig_type=std_logic lab=vss}
 T {wire load estimate} 1650 1680 0 0 0.2 0.2 {}
+T {quiet well} 480 1960 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 520 2100 0 0 {name=RW
+w=0.5e-6
+l=389e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 520 2070 0 1 {name=l171 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 2130 0 1 {name=l172 sig_type=std_logic lab=well}
+T {200k: the pair wells hold vdd's level without its ripple} 610 2080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 2240 0 0 {name=MCW1
+l=10u
+w=50u
+ng=5
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 540 2210 0 1 {name=l173 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 2240 0 0 {name=l174 sig_type=std_logic lab=well}
+C {lab_pin.sym} 540 2270 0 1 {name=l175 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 2240 0 1 {name=l176 sig_type=std_logic lab=vss}
+T {2 pF each, thick oxide: no gate leakage; pole 190 kHz} 610 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 2380 0 0 {name=MCW2
+l=10u
+w=50u
+ng=5
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 540 2350 0 1 {name=l177 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 2380 0 0 {name=l178 sig_type=std_logic lab=well}
+C {lab_pin.sym} 540 2410 0 1 {name=l179 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 2380 0 1 {name=l180 sig_type=std_logic lab=vss}
+T {cascode gate} -40 1820 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1940 0 0 {name=MR
+l=0.15u
+w=0.4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1970 0 1 {name=l181 sig_type=std_logic lab=pcg}
+C {lab_pin.sym} -20 1940 0 0 {name=l182 sig_type=std_logic lab=pcg}
+C {lab_pin.sym} 20 1910 0 1 {name=l183 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 20 1940 0 1 {name=l184 sig_type=std_logic lab=tail}
+T {replica of M1C, hung from the tail: M1 Vsd tracks its Vdsat} 90 1920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2080 0 0 {name=MS
+l=1u
+w=10u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2050 0 1 {name=l185 sig_type=std_logic lab=pcg}
+C {lab_pin.sym} -20 2080 0 0 {name=l186 sig_type=std_logic lab=na}
+C {lab_pin.sym} 20 2110 0 1 {name=l187 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2080 0 1 {name=l188 sig_type=std_logic lab=vss}
+T {5 uA, mirror of MNA} 90 2060 0 0 0.2 0.2 {}
