@@ -112,5 +112,9 @@ let ugb_cm_q1_mhz = fu1/1e6
 let ugb_cm_q2_mhz = fu2/1e6
 let ugb_cm_q3_mhz = fu3/1e6
 print pm_cm_q1_deg ugb_cm_q1_mhz pm_cm_q2_deg ugb_cm_q2_mhz pm_cm_q3_deg ugb_cm_q3_mhz
+* loop gain at 1 MHz, where the supply ripple of the psrr bench sits
+meas ac cm_q1_1meg_db find tdb1 at=1e6
+meas ac cm_q2_1meg_db find tdb2 at=1e6
+meas ac cm_q3_1meg_db find tdb3 at=1e6
 .endc
 .end
