@@ -44,6 +44,41 @@ decks in `benches/` unless a sign-off run is named.
 - **q3 unity-gain frequency 280 MHz at fast.** Larger output stage.
 - **Bias block 1.5 to 2 % off.** Its resistor went from 5.5 to 18 kΩ.
 
+## Supply rejection and headroom
+
+- **Supply rejection 30.2 dB in the 1 MHz band.** Ripple reached the summing nodes through the ON array switches,
+  whose gates the code drivers took from vdd, and through the input pairs, whose bodies sat on vdd. The code
+  drivers now run from a rail fed from vdd through 100 kΩ with about 20 pF of thick-oxide NMOS, and the pair
+  bodies from a well node fed through 200 kΩ with 4 pF. The `psrr` deck prints each band and the worse of the
+  two. Every attempt below was judged on the 12 mismatch samples at tt unless it says sample 6, which is the
+  worst sample of the first row, run by hand from that sample's sign-off deck in the 1 MHz band only.
+
+  | Attempt | Worst, 1 MHz band | Worst, 4 MHz band | Kept |
+  |---|---|---|---|
+  | Quiet driver rail and quiet well (the design as it stands) | 43.4 dB, sample 6 | 60.4 dB | yes |
+  | Pair bodies on the tail instead of the quiet well | 43.4 dB, sample 7 | 59.9 dB | no |
+  | Tail and its mirrors 1 µm long at the same density | not run: headroom at slow −94.7 mV | | no |
+  | Tail and its mirrors 1 µm long at a fifth of the density, sample 6 | 42.4 dB (headroom at slow 46.7 mV) | | no |
+  | Well resistor 400 kΩ, sample 6 | 43.5 dB | | no |
+  | Slow common-mode path 25 kΩ instead of 50 kΩ, sample 6 | 47.0 dB | | no |
+
+  Split by supply on sample 6, the OTAs give 42.3 dB, the code drivers 59.6 dB and everything else 118 dB. Within
+  the OTAs the tail source alone gives 44.8 dB, the common-mode injectors 51.7 dB, the well 70.9 dB and the
+  output stage 77.7 dB. The filter's output common mode moves by about 0.15 V for each volt of ripple, and mismatch turns
+  that into the differential output. The longer tail halved its output conductance at tt (62 to 31 µS) but left
+  that common mode where it was, so the tail current is not the whole path and the mechanism is still open.
+  The 25 kΩ common-mode filter adds 3.4 dB of loop gain at 1 MHz, but `benches/ota_cmfb_loop.sp` run at ss,
+  1.08 V and −40 °C gives biquad 3's common-mode loop 40.9° of margin (45.9° at 50 kΩ), and 43.2° at 33 kΩ. It
+  was dropped because the stability rows ask for 45°. The row's limit of 40 dB is met and the aim of 46 dB is not.
+- **Pair bodies on the tail took the cascodes out of saturation at fast.** With the bodies on the tail the pair's
+  Vsg falls most at ff and 85 °C, and the PMOS cascodes ended 27 mV inside triode there (48 mV least margin at
+  slow). A well held near vdd raises Vsg more at fast than at slow, which this stack needs, so the pair bodies
+  stay on the quiet well. The cascode gate stays where it is, since at fast the cascodes are the least margin
+  (51.3 mV) and a lower gate would take them under 50 mV.
+- **Headroom deck could pass on a renamed device.** ngspice keeps the old value when a device vector is missing.
+  The deck now writes a sentinel before each read and prints no figure when any device is missing, so the row
+  is not measured and fails. The cascode gate's current sink MS is read too.
+
 ## Calibration front end
 
 - **Count deck of eight minutes.** The two dividers held 600 unit resistors, and every unit is a kit rppd
