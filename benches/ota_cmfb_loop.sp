@@ -1,5 +1,6 @@
 OTA common-mode loop gain in an output integrator, double injection at both output stages
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../build/xschem/ota_q1.spice
@@ -111,5 +112,9 @@ let ugb_cm_q1_mhz = fu1/1e6
 let ugb_cm_q2_mhz = fu2/1e6
 let ugb_cm_q3_mhz = fu3/1e6
 print pm_cm_q1_deg ugb_cm_q1_mhz pm_cm_q2_deg ugb_cm_q2_mhz pm_cm_q3_deg ugb_cm_q3_mhz
+* loop gain at 1 MHz, where the supply ripple of the psrr bench sits
+meas ac cm_q1_1meg_db find tdb1 at=1e6
+meas ac cm_q2_1meg_db find tdb2 at=1e6
+meas ac cm_q3_1meg_db find tdb3 at=1e6
 .endc
 .end
