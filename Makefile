@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all build netlist test system nominal arrays clean
+.PHONY: all build netlist test system nominal arrays clean layout calfe-mismatch
 all: build system
 
 build: netlist rtl
@@ -31,6 +31,28 @@ arrays:
 
 nominal: build
 	tclsh scripts/nominal.tcl
+
+# calibration front end: drawn block, its LVS netlist and picture
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/calfe.gds build/layout/calfe_schematic.spice
+
+build/layout/calfe.gds: layout/calfe.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/calfe.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || (tail -20 build/layout/magic.log; exit 1)
+	klayout -zz -r layout/extblock.py -rd gds=$@
+
+build/layout/calfe_schematic.spice: spice/calfe.spice $(NETLISTS) scripts/calfe_schematic.tcl
+	tclsh scripts/calfe_schematic.tcl $@
+
+doc/figures/calfe_layout.png: build/layout/calfe.gds doc/figures/calfe_layout.py
+	klayout -zz -r doc/figures/calfe_layout.py -rd gds=build/layout/calfe.gds -rd png=$@
+
+# front-end mismatch at tt, 50 fixed seeds
+calfe-mismatch: netlist
+	tclsh scripts/calfe_mismatch.tcl 50
 
 clean:
 	rm -rf build

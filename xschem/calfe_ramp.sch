@@ -12,7 +12,7 @@ C {ipin.sym} -300 -70 0 0 {name=p4 lab=cal_rst}
 C {opin.sym} -300 -40 0 0 {name=p5 lab=ramp}
 C {iopin.sym} -300 -10 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 20 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Moa
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Moa[1:0]
 l=10u
 w=5u
 ng=1
@@ -22,10 +22,10 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=g}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=mom}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=mom[1:0]}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {one mirror unit: 0.3 uA} -40 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=Mob
+T {two mirror units against twenty: 0.3 uA, half the ratio error of one} -40 50 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=Mob[1:0]
 l=10u
 w=5u
 ng=1
@@ -33,7 +33,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=mom}
+C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=mom[1:0]}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=g}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=mo}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=vdd}

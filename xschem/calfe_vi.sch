@@ -130,7 +130,7 @@ C {lab_pin.sym} 420 220 0 1 {name=l34 lab=vss}
 T {0.9 uA: 0.6 uA pair, 0.3 uA cascode bias} 360 270 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 220 0 0 {name=M1a
 l=10u
-w=10u
+w=20u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -140,10 +140,10 @@ C {lab_pin.sym} 620 190 0 1 {name=l35 lab=c1}
 C {lab_pin.sym} 580 220 0 0 {name=l36 lab=fb}
 C {lab_pin.sym} 620 250 0 1 {name=l37 lab=m1m}
 C {lab_pin.sym} 620 220 0 1 {name=l38 lab=vss}
-T {pair 2 x 10u/10u: 200 um2 for 0.4 mV sigma, Vgs 0.33 V at slow leaves the cascode room} 560 270 0 0 0.18 0.18 {}
+T {pair 2 x 20u/10u: 400 um2 a side for 0.3 mV sigma, Vgs 0.33 V at slow leaves the cascode room} 560 270 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 220 0 0 {name=M1b
 l=10u
-w=10u
+w=20u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -155,7 +155,7 @@ C {lab_pin.sym} 820 250 0 1 {name=l41 lab=tail}
 C {lab_pin.sym} 820 220 0 1 {name=l42 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 220 0 0 {name=M2a
 l=10u
-w=10u
+w=20u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -168,7 +168,7 @@ C {lab_pin.sym} 1020 220 0 1 {name=l46 lab=vss}
 T {matches M1} 960 270 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M2b
 l=10u
-w=10u
+w=20u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -293,7 +293,7 @@ C {lab_pin.sym} 620 630 0 1 {name=l83 lab=ml2m}
 C {lab_pin.sym} 580 660 0 0 {name=l84 lab=d1}
 C {lab_pin.sym} 620 690 0 1 {name=l85 lab=g}
 C {lab_pin.sym} 620 660 0 1 {name=l86 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 660 0 0 {name=Mpa[9:0]
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 660 0 0 {name=Mpa[19:0]
 l=10u
 w=5u
 ng=1
@@ -303,10 +303,10 @@ spiceprefix=X
 }
 C {lab_pin.sym} 820 630 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 780 660 0 0 {name=l88 lab=g}
-C {lab_pin.sym} 820 690 0 1 {name=l89 lab=mpm[9:0]}
+C {lab_pin.sym} 820 690 0 1 {name=l89 lab=mpm[19:0]}
 C {lab_pin.sym} 820 660 0 1 {name=l90 lab=vdd}
-T {ten mirror units: 3 uA} 760 710 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 660 0 0 {name=Mpb[9:0]
+T {twenty mirror units of 0.15 uA} 760 710 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 660 0 0 {name=Mpb[19:0]
 l=10u
 w=5u
 ng=1
@@ -314,7 +314,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 630 0 1 {name=l91 lab=mpm[9:0]}
+C {lab_pin.sym} 1020 630 0 1 {name=l91 lab=mpm[19:0]}
 C {lab_pin.sym} 980 660 0 0 {name=l92 lab=g}
 C {lab_pin.sym} 1020 690 0 1 {name=l93 lab=vfb}
 C {lab_pin.sym} 1020 660 0 1 {name=l94 lab=vdd}
@@ -377,8 +377,8 @@ C {lab_pin.sym} 820 880 0 1 {name=l113 lab=vss}
 T {sense diode, small for a fast sense} 760 930 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 880 0 0 {name=Mrm
 l=1u
-w=2u
-ng=2
+w=4u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -387,7 +387,7 @@ C {lab_pin.sym} 1020 850 0 1 {name=l114 lab=j}
 C {lab_pin.sym} 980 880 0 0 {name=l115 lab=r}
 C {lab_pin.sym} 1020 910 0 1 {name=l116 lab=vss}
 C {lab_pin.sym} 1020 880 0 1 {name=l117 lab=vss}
-T {twice the sense current} 960 930 0 0 0.18 0.18 {}
+T {four times the sense current of a half-current unit} 960 930 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=Mjsrc
 l=2u
 w=1.6u
@@ -444,7 +444,7 @@ C {lab_pin.sym} 820 1100 0 1 {name=l133 lab=vss}
 T {thick oxide: pA off, so no offset current into g} 760 1150 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1100 0 0 {name=Mklim
 l=1u
-w=4u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -454,7 +454,7 @@ C {lab_pin.sym} 1020 1070 0 1 {name=l134 lab=kx}
 C {lab_pin.sym} 980 1100 0 0 {name=l135 lab=nb}
 C {lab_pin.sym} 1020 1130 0 1 {name=l136 lab=vss}
 C {lab_pin.sym} 1020 1100 0 1 {name=l137 lab=vss}
-T {about 4 uA: 0.45 V/us on the 9 pF gate} 960 1150 0 0 0.18 0.18 {}
+T {about 8 uA: 0.45 V/us on the 18 pF gate} 960 1150 0 0 0.18 0.18 {}
 C {capa.sym} 0 1320 0 0 {name=C1
 value=20f
 m=1
