@@ -366,15 +366,14 @@ proc caparray {name x0 y0} {
     return [expr {$xe + 3.45}]
 }
 
-# floorplan: buses at the bottom, arrays above them, transistor rows on top
+# floorplan: buses at the bottom, C_t and the divider array above them, transistor rows on top.
+# The comparator's load array sits among the rows, next to the comparator devices.
 set arraybase 30.0
-set xr1 [resarray divider 20.0 $arraybase 25 \
+set xcap [caparray caps 26.0 [expr {$arraybase + 12.0}]]
+set xr1 [resarray divider [expr {$xcap + 14.0}] $arraybase 25 \
     {d rt b a rt c rt d b rt rt b d rt c rt a b rt d} \
     {rt {vfb vss} a {vref vth} b {vth vss} c {vref vcm} d {vcm vss}}]
-set xr2 [resarray gain [expr {$xr1 + 12.0}] $arraybase 20 \
-    {ro ro2 ro ro2 ro ro2 ro ro2 ro ro2 ro} \
-    {ro {o1 da} ro2 {o2 d3}}]
-set xcap [caparray caps [expr {$xr2 + 12.0}] [expr {$arraybase + 12.0}]]
+set bottomarrays {caps divider}
 
 # transistor rows
 # mirror units are stacks of two 5 um fingers with the shared strip between them.
@@ -395,29 +394,37 @@ set ref [unit vfb g]
 set inverter_p {sg13_lv_pmos 1.12 0.13 1}
 set inverter_n {sg13_lv_nmos 0.74 0.13 1}
 
+# comparator and ramp devices on the left of each row, V-to-I devices to their right
 set y [expr {$arraybase + 140.0}]
 set rows {
     nmos_a {
+        {h vss {
+            {sg13_hv_nmos 6 0.45 1 {ramp vss} cal_rst}
+            {sg13_hv_nmos 2 0.45 1 {g kx} kon}
+        }}
         {n vss {
-            {sg13_lv_nmos 1 10 10 {[fingers 10 nb vss]} nb}
-            {sg13_lv_nmos 1 10 3 {[fingers 3 tail vss]} nb}
+            {sg13_lv_nmos 1 0.5 1 {o2 vss} en_b}
+            {sg13_lv_nmos 1 0.5 1 {o4 vss} en_b}
             {sg13_lv_nmos 1 10 3 {[fingers 3 vcas vss]} nb}
-            {sg13_lv_nmos 1 10 1 {vbc tail} vbc}
             {sg13_lv_nmos 4 0.5 1 {pb ib} cal_en}
             {sg13_lv_nmos 1 0.5 1 {ib vss} en_b}
             {sg13_lv_nmos 1 0.5 1 {nb vss} en_b}
             {sg13_lv_nmos 1 0.5 1 {vbc vss} en_b}
             {sg13_lv_nmos 1 0.5 1 {j vss} en_b}
-            {sg13_lv_nmos 1 0.5 1 {o2 vss} en_b}
-            {sg13_lv_nmos 1 0.5 1 {o4 vss} en_b}
-        }}
-        {h vss {
-            {sg13_hv_nmos 2 0.45 1 {g kx} kon}
-            {sg13_hv_nmos 6 0.45 1 {ramp vss} cal_rst}
+            {sg13_lv_nmos 1 10 10 {[fingers 10 nb vss]} nb}
+            {sg13_lv_nmos 1 10 3 {[fingers 3 tail vss]} nb}
+            {sg13_lv_nmos 1 10 1 {vbc tail} vbc}
         }}
     }
     nmos_b {
         {n vss {
+            {sg13_lv_nmos 10 5 8 {[fingers 8 da vss]} da}
+            {sg13_lv_nmos 10 5 8 {[fingers 8 o1 vss]} da}
+            {sg13_lv_nmos 12 1 1 {d3 vss} d3}
+            {sg13_lv_nmos 12 1 1 {o2 vss} d3}
+            {sg13_lv_nmos 3 2 1 {o4 vss} o2}
+            {$inverter_n {n1 vss} o4}
+            {$inverter_n {cmp vss} n1}
             {sg13_lv_nmos 10 10 4 {c1 m1 tail m1 c1} vfb}
             {sg13_lv_nmos 10 10 4 {c2 m2 tail m2 c2} vref}
             {sg13_lv_nmos 10 1 1 {d1 c1} vbc}
@@ -425,26 +432,20 @@ set rows {
             {sg13_lv_nmos 1 1 1 {r vss} r}
             {sg13_lv_nmos 1 1 4 {[fingers 4 j vss]} r}
             {sg13_lv_nmos 8 1 1 {kx vss} nb}
-            {sg13_lv_nmos 10 5 8 {[fingers 8 da vss]} da}
-            {sg13_lv_nmos 10 5 8 {[fingers 8 o1 vss]} da}
-            {sg13_lv_nmos 12 1 1 {d3 vss} d3}
-            {sg13_lv_nmos 12 1 1 {o2 vss} d3}
-            {sg13_lv_nmos 3 2 1 {o4 vss} o2}
             {$inverter_n {en_b vss} cal_en}
             {$inverter_n {kb vss} j}
             {$inverter_n {kon vss} kb}
-            {$inverter_n {n1 vss} o4}
-            {$inverter_n {cmp vss} n1}
         }}
     }
+    gain array
     pmos_other {
-        {p cs {
-            {sg13_lv_pmos 10 1 10 {[fingers 10 da cs]} ramp}
-            {sg13_lv_pmos 10 1 10 {[fingers 10 o1 cs]} vth}
-        }}
         {p cs2 {
             {sg13_lv_pmos 10 0.5 3 {[fingers 3 d3 cs2]} da}
             {sg13_lv_pmos 10 0.5 3 {[fingers 3 o2 cs2]} o1}
+        }}
+        {p cs {
+            {sg13_lv_pmos 10 1 10 {[fingers 10 da cs]} ramp}
+            {sg13_lv_pmos 10 1 10 {[fingers 10 o1 cs]} vth}
         }}
         {p mo {
             {sg13_lv_pmos 5 1 1 {ramp mo} vcas}
@@ -455,6 +456,11 @@ set rows {
     }
     pmos_bias {
         {p vdd {
+            {sg13_lv_pmos 4 2 20 {[fingers 20 cs vdd]} pb}
+            {sg13_lv_pmos 4 2 8 {[fingers 8 cs2 vdd]} pb}
+            {sg13_lv_pmos 4 2 1 {o4 vdd} pb}
+            {$inverter_p {n1 vdd} o4}
+            {$inverter_p {cmp vdd} n1}
             {sg13_lv_pmos 4 2 10 {[fingers 10 pb vdd]} pb}
             {sg13_lv_pmos 1 1 1 {pb vdd} cal_en}
             {sg13_lv_pmos 4 2 1 {nb vdd} pb}
@@ -463,14 +469,9 @@ set rows {
             {sg13_lv_pmos 2.5 5 2 {vdd - g} d1}
             {sg13_lv_pmos 1 1 1 {g vdd} cal_en}
             {sg13_lv_pmos 1.6 2 1 {j vdd} pb}
-            {sg13_lv_pmos 4 2 20 {[fingers 20 cs vdd]} pb}
-            {sg13_lv_pmos 4 2 8 {[fingers 8 cs2 vdd]} pb}
-            {sg13_lv_pmos 4 2 1 {o4 vdd} pb}
             {$inverter_p {en_b vdd} cal_en}
             {$inverter_p {kb vdd} j}
             {$inverter_p {kon vdd} kb}
-            {$inverter_p {n1 vdd} o4}
-            {$inverter_p {cmp vdd} n1}
         }}
     }
     mirror_a {
@@ -490,7 +491,18 @@ set rows {
     }
 }
 set rowx 20.0
+set rownames {}
 foreach {name groups} $rows {
+    if {$groups eq "array"} {
+        # the load array of the comparator, between its NMOS and PMOS rows
+        set y [expr {$y + 8.0}]
+        resarray $name [expr {$rowx + 12.0}] $y 20 \
+            {ro ro2 ro ro2 ro ro2 ro ro2 ro ro2 ro} \
+            {ro {o1 da} ro2 {o2 d3}}
+        set y [expr {$y + 12 * 6.0 + 8.0}]
+        continue
+    }
+    lappend rownames $name
     set groups [subst $groups]
     set height 0
     foreach g $groups {
@@ -504,100 +516,130 @@ foreach {name groups} $rows {
     }
     set y [expr {$rowtop($name) + 2.0 + [llength [lsort -unique $nets]] * 0.6}]
 }
+set top [expr {$y + 2.0}]
 
-# nets that leave their row: the ports, nets of the arrays, nets in two rows
-set ports {vref ib cal_en cal_rst cmp vcm vdd vss}
-set global $ports
-foreach name [array names sidetracks] {
-    foreach t $sidetracks($name) {lappend global [lindex $t 0]}
-}
-array set netrows {}
-foreach p $pins {
-    lassign $p row net
-    lappend netrows($net) $row
-}
-foreach net [array names netrows] {
-    if {[llength [lsort -unique $netrows($net)]] > 1} {lappend global $net}
-}
-set global [lsort -unique $global]
-
-# spine columns right of everything
-set right 0
-foreach {k v} [array get rowright] {set right [expr {max($right, $v)}]}
-set right [expr {max($right, $xcap)}]
-set i 0
-foreach net $global {
-    set spine($net) [expr {$right + 4.0 + $i * 0.8}]
-    incr i
-}
-
-# channels: metal2 up from every pin, a metal3 track per net above the row
-foreach {name groups} $rows {
+# channel tracks: a metal3 line per net above each row, metal2 up from every pin
+array set tracks {}
+foreach name $rownames {
     set nets {}
     foreach p $pins {
         if {[lindex $p 0] eq $name} {lappend nets [lindex $p 1]}
     }
-    set nets [lsort -unique $nets]
     set i 0
-    foreach net $nets {
+    foreach net [lsort -unique $nets] {
         set track [expr {$rowtop($name) + 2.0 + $i * 0.6}]
-        set xs {}
-        foreach p $pins {
-            lassign $p row pnet x yp
-            if {$row ne $name || $pnet ne $net} continue
-            rect metal2 [expr {$x - 0.13}] $yp [expr {$x + 0.13}] [expr {$track + 0.15}]
-            rect metal3 [expr {$x - 0.15}] [expr {$track - 0.15}] [expr {$x + 0.15}] [expr {$track + 0.15}]
-            rect via2 [expr {$x - 0.1}] [expr {$track - 0.1}] [expr {$x + 0.1}] [expr {$track + 0.1}]
-            lappend xs $x
-        }
-        if {[info exists spine($net)]} {
-            lappend xs $spine($net)
-            via 3 $spine($net) $track
-            spinepoint $net $track
-        }
-        hwire metal3 $track [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        lappend tracks($net) [list $name $track]
         incr i
     }
 }
+proc trackof {row net} {
+    global tracks
+    foreach t $tracks($net) {
+        if {[lindex $t 0] eq $row} {return [lindex $t 1]}
+    }
+}
+array set xs {}
+foreach p $pins {
+    lassign $p row net x yp
+    set track [trackof $row $net]
+    rect metal2 [expr {$x - 0.13}] $yp [expr {$x + 0.13}] [expr {$track + 0.15}]
+    rect metal3 [expr {$x - 0.15}] [expr {$track - 0.15}] [expr {$x + 0.15}] [expr {$track + 0.15}]
+    rect via2 [expr {$x - 0.1}] [expr {$track - 0.1}] [expr {$x + 0.1}] [expr {$track + 0.1}]
+    lappend xs($row,$net) $x
+}
 
-# buses under the arrays, one metal3 line per net, metal4 down from each array point
-set busnets {}
-foreach name [array names sidetracks] {
-    foreach t $sidetracks($name) {lappend busnets [lindex $t 0]}
-}
-set busnets [lsort -unique $busnets]
-set i 0
-foreach net $busnets {
-    set bus($net) [expr {$arraybase - 12.0 - $i * 0.8}]
-    incr i
-}
-foreach name [array names sidetracks] {
+# verticals on metal4: one per net that leaves its row, placed at its own array point where
+# it has one, so that the comparator and ramp nets stay short
+set ports {vref ib cal_en cal_rst cmp vcm vdd vss}
+array set vertical {}
+array set busx {}
+foreach name $bottomarrays {
     foreach t $sidetracks($name) {
         lassign $t net x yp
-        vwire metal4 $x $yp $bus($net)
-        via 3 $x $bus($net)
-        lappend busx($net) $x
+        lappend busx($net) [list $x $yp]
+        if {![info exists vertical($net)]} {
+            set vertical($net) [list $x $yp]
+        }
     }
 }
-foreach net $busnets {
-    hwire metal3 $bus($net) [tcl::mathfunc::min {*}$busx($net)] $spine($net)
-    via 3 $spine($net) $bus($net)
-    spinepoint $net $bus($net)
+foreach t $sidetracks(gain) {
+    lassign $t net x yp
+    if {$net eq "vss"} {
+        # dummies and ring of the load array: down to the vss track of the row below
+        set track [trackof nmos_b vss]
+        vwire metal4 $x $yp $track
+        via 3 $x $track
+        lappend xs(nmos_b,vss) $x
+    } else {
+        set vertical($net) [list $x $yp]
+    }
+}
+set used {}
+foreach net [array names vertical] {lappend used [lindex $vertical($net) 0]}
+set right 0
+foreach {k v} [array get rowright] {set right [expr {max($right, $v)}]}
+set right [expr {max($right, $xr1)}]
+set free [expr {$right + 4.0}]
+foreach net [lsort [array names tracks]] {
+    if {[info exists vertical($net)]} continue
+    if {[llength $tracks($net)] > 1 || [lsearch $ports $net] >= 0} {
+        set vertical($net) [list $free {}]
+        set free [expr {$free + 0.8}]
+    }
 }
 
-# spine lines, ports labelled at their top ends
-foreach net $global {
-    if {![info exists spinepoints($net)]} {
-        set spinepoints($net) [list [expr {$y - 2.0}]]
+foreach net [array names vertical] {
+    lassign $vertical($net) x yp
+    set ys {}
+    if {$yp ne {}} {lappend ys $yp}
+    if {[info exists tracks($net)]} {
+        foreach t $tracks($net) {
+            lassign $t row track
+            lappend ys $track
+            lappend xs($row,$net) $x
+            via 3 $x $track
+        }
     }
-    set ys $spinepoints($net)
-    set top [expr {max([tcl::mathfunc::max {*}$ys], $y)}]
-    vwire metal4 $spine($net) [tcl::mathfunc::min {*}$ys] [expr {[lsearch $ports $net] >= 0 ? $top : [tcl::mathfunc::max {*}$ys]}]
+    if {[lsearch $ports $net] >= 0} {lappend ys $top}
+    set ylo [tcl::mathfunc::min {*}$ys]
+    set yhi [tcl::mathfunc::max {*}$ys]
+    set vspan($net) [list $ylo $yhi]
 }
+
+# buses under the arrays for nets with more than one array point
+set i 0
+foreach net [lsort [array names busx]] {
+    if {[llength $busx($net)] < 2} continue
+    set y0 [expr {$arraybase - 12.0 - $i * 0.8}]
+    set bx {}
+    foreach point $busx($net) {
+        lassign $point x yp
+        vwire metal4 $x $yp $y0
+        via 3 $x $y0
+        lappend bx $x
+    }
+    hwire metal3 $y0 [tcl::mathfunc::min {*}$bx] [tcl::mathfunc::max {*}$bx]
+    lassign $vspan($net) ylo yhi
+    set vspan($net) [list [expr {min($ylo, $y0)}] $yhi]
+    incr i
+}
+foreach net [array names vertical] {
+    lassign $vspan($net) ylo yhi
+    vwire metal4 [lindex $vertical($net) 0] $ylo $yhi
+}
+
+# tracks from their first pin or vertical to their last
+foreach key [array names xs] {
+    lassign [split $key ,] row net
+    set track [trackof $row $net]
+    hwire metal3 $track [tcl::mathfunc::min {*}$xs($key)] [tcl::mathfunc::max {*}$xs($key)]
+}
+
+# ports labelled at the top of their verticals
 set index 1
 foreach net $ports {
-    set x $spine($net)
-    box [um [expr {$x - 0.15}]] [um [expr {$y - 0.3}]] [um [expr {$x + 0.15}]] [um $y]
+    set x [lindex $vertical($net) 0]
+    box [um [expr {$x - 0.15}]] [um [expr {$top - 0.3}]] [um [expr {$x + 0.15}]] [um $top]
     label $net FreeSans 0.3um 0 0 0 c metal4
     port make $index
     incr index
