@@ -366,13 +366,11 @@ proc caparray {name x0 y0} {
     return [expr {$xe + 3.45}]
 }
 
-# floorplan: buses at the bottom, C_t and the divider array above them, transistor rows on top.
-# The comparator's load array sits among the rows, next to the comparator devices.
+# floorplan: buses at the bottom, C_t above them with the transistor rows on top, the divider
+# array to the right of the rows. The comparator's load array sits among the rows, next to the
+# comparator devices.
 set arraybase 30.0
 set xcap [caparray caps 26.0 [expr {$arraybase + 12.0}]]
-set xr1 [resarray divider [expr {$xcap + 14.0}] $arraybase 25 \
-    {d rt b a rt c rt d b rt rt b d rt c rt a b rt d} \
-    {rt {vfb vss} a {vref vth} b {vth vss} c {vref vcm} d {vcm vss}}]
 set bottomarrays {caps divider}
 
 # transistor rows
@@ -395,7 +393,7 @@ set inverter_p {sg13_lv_pmos 1.12 0.13 1}
 set inverter_n {sg13_lv_nmos 0.74 0.13 1}
 
 # comparator and ramp devices on the left of each row, V-to-I devices to their right
-set y [expr {$arraybase + 140.0}]
+set y [expr {$arraybase + 64.0}]
 set rows {
     nmos_a {
         {h vss {
@@ -532,6 +530,21 @@ foreach name $rownames {
         incr i
     }
 }
+# the divider array right of the rows, past one vertical for each net that only joins rows
+set ports {vref ib cal_en cal_rst cmp vcm vdd vss}
+set arraynets {vfb vref vth vcm vss ramp o1 da o2 d3}
+set rowsright 0
+foreach {k v} [array get rowright] {set rowsright [expr {max($rowsright, $v)}]}
+set nfree 0
+foreach net [array names tracks] {
+    if {[lsearch $arraynets $net] < 0 && ([llength $tracks($net)] > 1 || [lsearch $ports $net] >= 0)} {
+        incr nfree
+    }
+}
+set xr1 [resarray divider [expr {$rowsright + 30.0 + $nfree * 0.8}] $arraybase 25 \
+    {d rt b a rt c rt d b rt rt b d rt c rt a b rt d} \
+    {rt {vfb vss} a {vref vth} b {vth vss} c {vref vcm} d {vcm vss}}]
+
 proc trackof {row net} {
     global tracks
     foreach t $tracks($net) {
@@ -550,7 +563,6 @@ foreach p $pins {
 
 # verticals on metal4: one per net that leaves its row, placed at its own array point where
 # it has one, so that the comparator and ramp nets stay short
-set ports {vref ib cal_en cal_rst cmp vcm vdd vss}
 array set vertical {}
 array set busx {}
 foreach name $bottomarrays {
@@ -576,10 +588,7 @@ foreach t $sidetracks(gain) {
 }
 set used {}
 foreach net [array names vertical] {lappend used [lindex $vertical($net) 0]}
-set right 0
-foreach {k v} [array get rowright] {set right [expr {max($right, $v)}]}
-set right [expr {max($right, $xr1)}]
-set free [expr {$right + 4.0}]
+set free [expr {$rowsright + 4.0}]
 foreach net [lsort [array names tracks]] {
     if {[info exists vertical($net)]} continue
     if {[llength $tracks($net)] > 1 || [lsearch $ports $net] >= 0} {
