@@ -306,6 +306,7 @@ proc resarray {name x0 y0 perrow order strings} {
     set gx1 [expr {$xdl - 2.2 - $count(left) * 0.8}]
     set gx2 [expr {$xdr + 2.2 + $count(right) * 0.8}]
     ring p $gx1 [expr {$yb - 5.0}] $gx2 [expr {$yt + 3.6}]
+    set ::arraybox($name) [list $gx1 [expr {$yb - 6.5}] $gx2 [expr {$yt + 3.6}]]
     stack [expr {$gx1 + 0.3}] [expr {$yb - 4.7}] 1 4
     lappend sidetracks($name) [list vss [expr {$gx1 + 0.3}] [expr {$yb - 4.7}]]
     return $gx2
@@ -588,13 +589,31 @@ foreach t $sidetracks(gain) {
 }
 set used {}
 foreach net [array names vertical] {lappend used [lindex $vertical($net) 0]}
-set free [expr {$rowsright + 4.0}]
+# the others just right of their last pin, clear of every other vertical and of the load array
+lassign $arraybox(gain) gx1 gy1 gx2 gy2
 foreach net [lsort [array names tracks]] {
     if {[info exists vertical($net)]} continue
-    if {[llength $tracks($net)] > 1 || [lsearch $ports $net] >= 0} {
-        set vertical($net) [list $free {}]
-        set free [expr {$free + 0.8}]
+    if {[llength $tracks($net)] < 2 && [lsearch $ports $net] < 0} continue
+    set x 0
+    set ys {}
+    foreach p $pins {
+        if {[lindex $p 1] eq $net} {set x [expr {max($x, [lindex $p 2])}]}
     }
+    foreach t $tracks($net) {lappend ys [lindex $t 1]}
+    if {[lsearch $ports $net] >= 0} {lappend ys $top}
+    set crosses [expr {[tcl::mathfunc::min {*}$ys] < $gy2 && [tcl::mathfunc::max {*}$ys] > $gy1}]
+    set x [expr {$x + 1.5}]
+    while 1 {
+        set clear 1
+        foreach u $used {
+            if {abs($u - $x) < 0.8} {set clear 0}
+        }
+        if {$crosses && $x > $gx1 - 1.0 && $x < $gx2 + 1.0} {set clear 0}
+        if {$clear} break
+        set x [expr {$x + 0.8}]
+    }
+    set vertical($net) [list $x {}]
+    lappend used $x
 }
 
 foreach net [array names vertical] {
