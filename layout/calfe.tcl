@@ -368,8 +368,8 @@ proc caparray {name x0 y0} {
 }
 
 # floorplan: buses at the bottom, C_t above them with the transistor rows on top, the divider
-# array to the right of the rows. The comparator's load array sits among the rows, next to the
-# comparator devices.
+# array to the right of the rows. The comparator's load array sits under its NMOS row, which
+# lies under its PMOS row, so that no comparator net runs past an array.
 set arraybase 30.0
 set xcap [caparray caps 26.0 [expr {$arraybase + 12.0}]]
 set bottomarrays {caps divider}
@@ -402,8 +402,6 @@ set rows {
             {sg13_hv_nmos 2 0.45 1 {g kx} kon}
         }}
         {n vss {
-            {sg13_lv_nmos 1 0.5 1 {o2 vss} en_b}
-            {sg13_lv_nmos 1 0.5 1 {o4 vss} en_b}
             {sg13_lv_nmos 1 10 3 {[fingers 3 vcas vss]} nb}
             {sg13_lv_nmos 4 0.5 1 {pb ib} cal_en}
             {sg13_lv_nmos 1 0.5 1 {ib vss} en_b}
@@ -415,15 +413,18 @@ set rows {
             {sg13_lv_nmos 1 10 1 {vbc tail} vbc}
         }}
     }
+    gain array
     nmos_b {
         {n vss {
-            {sg13_lv_nmos 10 5 8 {[fingers 8 da vss]} da}
-            {sg13_lv_nmos 10 5 8 {[fingers 8 o1 vss]} da}
             {sg13_lv_nmos 12 1 1 {d3 vss} d3}
             {sg13_lv_nmos 12 1 1 {o2 vss} d3}
-            {sg13_lv_nmos 3 2 1 {o4 vss} o2}
+            {sg13_lv_nmos 6 2 1 {o4 vss} o2}
+            {sg13_lv_nmos 1 0.5 1 {o2 vss} en_b}
+            {sg13_lv_nmos 1 0.5 1 {o4 vss} en_b}
             {$inverter_n {n1 vss} o4}
             {$inverter_n {cmp vss} n1}
+            {sg13_lv_nmos 10 5 8 {[fingers 8 da vss]} da}
+            {sg13_lv_nmos 10 5 8 {[fingers 8 o1 vss]} da}
             {sg13_lv_nmos 10 10 4 {c1 m1 tail m1 c1} vfb}
             {sg13_lv_nmos 10 10 4 {c2 m2 tail m2 c2} vref}
             {sg13_lv_nmos 10 1 1 {d1 c1} vbc}
@@ -436,8 +437,12 @@ set rows {
             {$inverter_n {kon vss} kb}
         }}
     }
-    gain array
     pmos_other {
+        {p vdd {
+            {sg13_lv_pmos 4 2 2 {o4 vdd o4} pb}
+            {$inverter_p {n1 vdd} o4}
+            {$inverter_p {cmp vdd} n1}
+        }}
         {p cs2 {
             {sg13_lv_pmos 10 0.5 3 {[fingers 3 d3 cs2]} da}
             {sg13_lv_pmos 10 0.5 3 {[fingers 3 o2 cs2]} o1}
@@ -457,9 +462,6 @@ set rows {
         {p vdd {
             {sg13_lv_pmos 4 2 20 {[fingers 20 cs vdd]} pb}
             {sg13_lv_pmos 4 2 8 {[fingers 8 cs2 vdd]} pb}
-            {sg13_lv_pmos 4 2 1 {o4 vdd} pb}
-            {$inverter_p {n1 vdd} o4}
-            {$inverter_p {cmp vdd} n1}
             {sg13_lv_pmos 4 2 10 {[fingers 10 pb vdd]} pb}
             {sg13_lv_pmos 1 1 1 {pb vdd} cal_en}
             {sg13_lv_pmos 4 2 1 {nb vdd} pb}
@@ -579,10 +581,10 @@ foreach t $sidetracks(gain) {
     lassign $t net x yp
     if {$net eq "vss"} {
         # dummies and ring of the load array: down to the vss track of the row below
-        set track [trackof nmos_b vss]
+        set track [trackof nmos_a vss]
         vwire metal4 $x $yp $track
         via 3 $x $track
-        lappend xs(nmos_b,vss) $x
+        lappend xs(nmos_a,vss) $x
     } else {
         set vertical($net) [list $x $yp]
     }

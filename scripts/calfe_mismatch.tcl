@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Front-end mismatch at tt: one DC deck a seed, count spread from trip voltage over ramp current
+# Front-end mismatch at tt: one deck a seed, count spread from the comparator trip voltage over the ramp current
 set root [file dirname [file dirname [file normalize [info script]]]]
 set samples [expr {[llength $argv] > 0 ? [lindex $argv 0] : 50}]
 set first [expr {[llength $argv] > 1 ? [lindex $argv 1] : 1}]

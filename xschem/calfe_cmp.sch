@@ -156,7 +156,7 @@ C {lab_pin.sym} 980 220 0 0 {name=l46 lab=vss}
 T {100 Ru: stage 2 stays linear and fast} 960 270 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=MS4
 l=2u
-w=3u
+w=6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -169,7 +169,7 @@ C {lab_pin.sym} 20 440 0 1 {name=l50 lab=vss}
 T {same density as the mirror before it: trips where its output meets its diode} -40 490 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 440 0 0 {name=Mt4
 l=2u
-w=4u
+w=8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -179,7 +179,7 @@ C {lab_pin.sym} 220 410 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 180 440 0 0 {name=l52 lab=pb}
 C {lab_pin.sym} 220 470 0 1 {name=l53 lab=o4}
 C {lab_pin.sym} 220 440 0 1 {name=l54 lab=vdd}
-T {1 uA} 160 490 0 0 0.18 0.18 {}
+T {2 uA: the output node carries about 40 fF of drawn wiring} 160 490 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 440 0 0 {name=Mlastdn
 l=0.5u
 w=1u

@@ -60,6 +60,22 @@ decks in `benches/` unless a sign-off run is named.
 - **Typical count of 205.** The mirror delivered 0.292 µA instead of 0.3 µA and the comparator added 27 ns, so the
   ramp took 6.40 µs against 6.19 µs from α·N·R_t·C_t (`benches/calfe_ramp.sp` at tt). C_t went from 94 to 92 units,
   for a ramp of about 200.6 periods.
+- **Count spread of 0.34 % at tt (about 1.0 % at 3σ against a 0.8 % share).** Runs with the kit's mismatch
+  left on for one group of devices at a time (20 seeds each, `scripts/calfe_mismatch.tcl` on copies of the
+  netlists, six for the resistors) put most of it in the ramp mirror's output side: 0.29 % of ramp current from
+  the output units alone, 0.06 % from the reference units, 0.06 % from the amplifier and its bias, and 0.07 % from the unit resistors.
+  The comparator's trip point adds 0.13 % of the count. The output side now has two units against twenty
+  reference units, so the ratio stays exact in repeated units; the replica sense mirror has four fingers and the
+  boost device is twice as wide, for the halved unit current and the doubled gate. The amplifier pair went from
+  10/10 to 20/10 µm a device. `make calfe-mismatch` (50 seeds at tt) now gives a count σ of 0.315 %, 0.94 % at
+  3σ, and an amplifier offset σ of 0.50 mV, so the share is still missed. Each output unit now carries half the
+  current, its gm/Id rises, and most of the gain from the doubled area is lost.
+- **Larger mirror units cost loop gain and settling.** Units of 10/20 µm a device (400 µm² a unit, one output
+  unit against ten) brought the ramp-current σ to 0.16 %, about 0.63 % at 3σ on the count. The V-to-I loop then
+  had 48 dB of DC gain at tt and 39 dB at fast instead of 60 and 51 dB (vfb 2.6 mV low at tt), and in the ramp
+  deck with the release 12 µs after `cal_en` the cold start still ran 18 % short at tt, where the two-unit mirror
+  settles fully. Units of 5/20 µm lowered the gate node by 130 mV and gave 47 dB. Neither was kept; the mismatch
+  share stays open until the loop is reworked for the larger gate.
 
 ## Controller
 
@@ -88,3 +104,68 @@ decks in `benches/` unless a sign-off run is named.
   ngspice falls back to did not finish within the bench's hour. The deck without the second front end converges
   but lands on vcm = 0.80 V, so the fault is not in the second front end alone. Not mended yet; the rows are
   listed at that corner.
+
+## Layout
+
+The front end is drawn by `layout/calfe.tcl` in Magic; `make layout` writes `build/layout/calfe.gds` and the LVS
+netlist `build/layout/calfe_schematic.spice` (the leaves without their wire-load estimates), and
+`signoff/calfe.toml` judges it. Every device comes from Magic's IHP generators, one generated cell per size,
+placed by the script, and every wire is drawn by the script.
+
+- C_t is four rows of 23 units joined on TopMetal1 and taken out on TopMetal2, inside a ring of dummy units whose
+  plates are both on vss. The divider capacitors (8 and 4 units) fill the row above. All bottom plates are one
+  Metal5 sheet on vss.
+- R_t and the two dividers share one array of 20 rows of 25 units. Each row belongs to one string, and the row
+  order is mirror-symmetric about the middle, so the five strings share a centroid. Units in a row are joined in
+  a serpentine on Metal1, and the rows of a string run in alternate directions, so each link between rows stays
+  on one side of the array. The comparator's 220 load units form a second array of 11 rows of 20. Each array has
+  a row and a column of dummies all round, shorted to vss, and a substrate tap ring.
+- The twenty reference units of the ramp mirror sit in three rows with the two output units centred in the outer
+  rows and the replica unit centred in the middle row, with a dummy at each row end. Each unit is one generated
+  device of two 5/10 µm fingers whose shared strip is the stack's middle node.
+- Transistors sit in rows, grouped by body net, each group in its own tap ring (an n-tap ring in one n-well for
+  PMOS). Every source, drain and gate goes up on Metal2 to a Metal3 track of its net above the row. Nets that
+  leave a row run on Metal4 verticals, taken at the net's own array point where it has one and otherwise just
+  right of its last pin, and the ports are labelled at the top of theirs.
+
+![calfe layout](figures/calfe_layout.png)
+
+*The drawn front end, from `doc/figures/calfe_layout.py` (`make doc/figures/calfe_layout.png`): C_t bottom
+left, the divider array right, the comparator load array between the comparator's NMOS rows, the mirror rows on
+top.*
+
+| Check (`signoff run signoff/calfe.toml`) | Result |
+|---|---|
+| DRC, KLayout deck, one thread | 0 errors |
+| LVS | 926 devices and 8 ports match |
+| Area | 114,140 µm² |
+| Planted fault `tests/faults/calfe_ct_unit_off.patch` | caught by LVS |
+| `ramp_tracking` | not run here: `benches/ramp.tcl` is not in this tree |
+
+- **Unit capacitors open in LVS.** Magic cuts a via only where the painted area holds the cut and Magic's own
+  border, which is 0.1 µm for TopVia1 and 0.5 µm for TopVia2, so the 0.42 µm and 0.9 µm squares gave no cuts. The
+  script paints 0.64 and 1.92 µm squares.
+- **Unit resistors were no devices.** Magic writes rppd without EXTBlock (111/0). `layout/extblock.py` adds it
+  over the pSD of every resistor after Magic has written the GDS.
+- **Minimum metal area (M1.d, M2.d, M3.d).** The lone bottom gate contacts of 0.13 to 0.5 µm gates and the
+  intermediate pads of via stacks were too small. A Metal1 bar now joins the bottom contacts as well as the top
+  ones, and stack pads are 0.4 µm.
+- **Vias beside the source and drain strips (V1.c, V1.c1, M1.b).** With the bottom gate contacts turned off, the
+  generator re-centres the device by 0.095 µm, so the vias at the computed strip ends hung off the Metal1. The
+  bottom contacts were kept and joined instead.
+- **GDS write failed on a second run.** `load calfe -force` read the cell saved by the previous run, whose
+  generated children were not saved. The script deletes that file first and writes only the GDS.
+- **Rows shorted to the divider array.** With the divider array right of the rows, row tracks that ran past it
+  to verticals on the far right crossed its Metal3 and Metal4. The verticals now lie left of the array.
+- **Comparator delay of 139 ns after extraction (27.6 ns on the schematic).** Every net that left a row ran to
+  a vertical beyond the right edge, so the comparator's nodes carried up to 340 fF. The load array moved next to
+  the comparator rows, verticals moved next to their pins, and the output stage went to 2 µA (which costs 4.6 ns
+  on the schematic, now 32 ns). The extracted front end's delay is 42 ns at tt (`benches/calfe_ramp.sp` run by
+  hand with the extracted netlist in place of the schematic).
+- **Ramp node 170 fF over its estimate.** 132 fF of it is between the ramp and vss nets inside the C_t array:
+  Magic's extraction counts the fringe from each unit's TopMetal1 top contact down to the Metal5 bottom plate,
+  about 1.4 fF a unit (2.7 % of C_t). A drawn filter array would carry the same fringe per unit, but the
+  schematic units do not. With the comparator delay, the drawn front end counts 206.8 at tt against 200.9 on the
+  schematic (ramp 4.4 % over α·N·R_t·C_t from the schematic units, against 1.4 % on the schematic), which the
+  `ramp_tracking` row's ±1.5 % will not pass unless its reference carries the same fringe. C_t was left at 92
+  units; trimming it to the extracted ramp is still to be decided with the bench.
