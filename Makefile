@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all build netlist test system nominal arrays clean layout calfe-mismatch
+.PHONY: all build netlist test system nominal arrays clean
 all: build system
 
 build: netlist rtl
@@ -33,6 +33,7 @@ nominal: build
 	tclsh scripts/nominal.tcl
 
 # calibration front end: drawn block, its LVS netlist and picture
+.PHONY: layout calfe-mismatch
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/calfe.gds build/layout/calfe_schematic.spice

@@ -106,14 +106,6 @@ proc pin {row net x y} {
     lappend pins [list $row $net $x $y]
 }
 
-# spine: a metal4 line per net that leaves its row or array
-array set spine {}
-array set spinepoints {}
-proc spinepoint {net y} {
-    global spinepoints
-    lappend spinepoints($net) $y
-}
-
 # transistors
 # a device is {kind finger_width length fingers strips gate}: strips are the nets of the
 # source and drain strips from left to right, "-" for a shared strip inside a stack
@@ -533,7 +525,7 @@ foreach name $rownames {
         incr i
     }
 }
-# the divider array right of the rows, past one vertical for each net that only joins rows
+# the divider array right of the rows, with room for the verticals placed beside the last pins
 set ports {vref ib cal_en cal_rst cmp vcm vdd vss}
 set arraynets {vfb vref vth vcm vss ramp o1 da o2 d3}
 set rowsright 0

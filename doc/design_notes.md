@@ -131,8 +131,7 @@ placed by the script, and every wire is drawn by the script.
 ![calfe layout](figures/calfe_layout.png)
 
 *The drawn front end, from `doc/figures/calfe_layout.py` (`make doc/figures/calfe_layout.png`): C_t bottom
-left, the divider array right, the comparator load array between the comparator's NMOS rows, the mirror rows on
-top.*
+left, the divider array right, the comparator load array between the two NMOS rows, the mirror rows on top.*
 
 | Check (`signoff run signoff/calfe.toml`) | Result |
 |---|---|
@@ -162,10 +161,10 @@ top.*
   the comparator rows, verticals moved next to their pins, and the output stage went to 2 µA (which costs 4.6 ns
   on the schematic, now 32 ns). The extracted front end's delay is 42 ns at tt (`benches/calfe_ramp.sp` run by
   hand with the extracted netlist in place of the schematic).
-- **Ramp node 170 fF over its estimate.** 132 fF of it is between the ramp and vss nets inside the C_t array:
+- **Ramp node with 172 fF of wiring against a 10 fF estimate.** 132 fF of it is between the ramp and vss nets:
   Magic's extraction counts the fringe from each unit's TopMetal1 top contact down to the Metal5 bottom plate,
   about 1.4 fF a unit (2.7 % of C_t). A drawn filter array would carry the same fringe per unit, but the
   schematic units do not. With the comparator delay, the drawn front end counts 206.8 at tt against 200.9 on the
-  schematic (ramp 4.4 % over α·N·R_t·C_t from the schematic units, against 1.4 % on the schematic), which the
-  `ramp_tracking` row's ±1.5 % will not pass unless its reference carries the same fringe. C_t was left at 92
-  units; trimming it to the extracted ramp is still to be decided with the bench.
+  schematic (the deck's `ramp_ratio` is 1.044 against 1.014). If the `ramp_tracking` reference is taken from
+  schematic units, that row will miss its ±1.5 %. C_t was left at 92 units; whether to trim it to the extracted
+  ramp is left until that bench runs on this layout.
