@@ -8,7 +8,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 .PHONY: all build netlist test system nominal arrays clean
 all: build system
 
-build: netlist rtl
+build: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -20,6 +20,7 @@ include flow/ctrl.mk
 
 # main job: the whole circuit at the typical corner
 system: build
+	@echo "system: the whole circuit at tt, a 36 us transient of about 10,000 nodes (minutes; ngspice prints its run times at the end)"
 	signoff sim signoff/cretau.toml system --corner tt
 
 test: build
@@ -57,3 +58,4 @@ calfe-mismatch: netlist
 
 clean:
 	rm -rf build
+
