@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {calibration ramp: 0.3 uA mirror output into C_t = 92 Cu} -400 -260 0 0 0.4 0.4 {}
+T {calibration ramp: 0.3 uA mirror output into C_t = 89 Cu} -400 -260 0 0 0.4 0.4 {}
 C {ipin.sym} -300 -160 0 0 {name=p1 lab=g}
 C {ipin.sym} -300 -130 0 0 {name=p2 lab=vref}
 C {ipin.sym} -300 -100 0 0 {name=p3 lab=nb}
@@ -89,12 +89,12 @@ C {lab_pin.sym} 980 0 0 0 {name=l22 lab=cal_rst}
 C {lab_pin.sym} 1020 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1020 0 0 1 {name=l24 lab=vss}
 T {thick oxide reset: pA off at fast, 0.3 mV on at slow} 960 50 0 0 0.18 0.18 {}
-C {ucap.sym} 0 220 0 0 {name=xct[91:0]
+C {ucap.sym} 0 220 0 0 {name=xct[88:0]
 }
 C {lab_pin.sym} 0 190 0 0 {name=l25 lab=ramp}
 C {lab_pin.sym} 0 250 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} -20 220 0 0 {name=l27 lab=vss}
-T {C_t = 92 Cu: mirror 2.5 % low and 27 ns comparator delay at tt} -40 270 0 0 0.18 0.18 {}
+T {C_t = 89 Cu: the drawn block adds 1.4 fF of fringe a unit} -40 270 0 0 0.18 0.18 {}
 C {capa.sym} 200 220 0 0 {name=C1
 value=10f
 m=1
