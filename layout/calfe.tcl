@@ -328,7 +328,7 @@ proc caparray {name x0 y0} {
 
     # top plates joined on TopMetal1, row by row
     # C_t is 89 units: the last unit of rows 1 to 3 is a dummy on the vss column, because each
-    # unit's own TopMetal1 plate adds 1.4 fF of extracted fringe to the ramp node
+    # unit's TopMetal1 plate and strap add about 1.4 fF of extracted fringe to the ramp node
     foreach {r c1 c2} {0 0 24  1 1 22  1 23 24  2 1 22  2 23 24  3 1 22  3 23 24  4 1 23  5 0 24  6 1 8  6 9 12  6 13 24} {
         rect metal6 [cx $c1] [expr {[cy $r] - 1.0}] [cx $c2] [expr {[cy $r] + 1.0}]
     }
