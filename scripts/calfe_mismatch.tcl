@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Front-end mismatch at tt: one deck a seed, count spread from the comparator trip voltage over the ramp current
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl measure.tcl]
 set samples [expr {[llength $argv] > 0 ? [lindex $argv 0] : 50}]
 set first [expr {[llength $argv] > 1 ? [lindex $argv 1] : 1}]
 set work [file join $root build calfe_mismatch]
@@ -85,20 +86,12 @@ for {set seed $first} {$seed < $first + $samples} {incr seed} {
     lappend values(count) [expr {[lindex $values(trip_v) end] / [lindex $values(iramp_ua) end]}]
 }
 
-proc stats {list} {
-    set n [llength $list]
-    set mean [expr {[tcl::mathop::+ {*}$list] / double($n)}]
-    set sum 0.0
-    foreach x $list {set sum [expr {$sum + ($x - $mean) ** 2}]}
-    return [list $mean [expr {sqrt($sum / ($n - 1))}]]
-}
-
 # spread
 foreach name {offset_mv iramp_ua vth_v trip_v} {
-    lassign [stats $values($name)] mean sigma
+    lassign [measure::spread $values($name)] mean sigma
     puts [format "%-10s mean %.5g  sigma %.4g" $name $mean $sigma]
 }
-lassign [stats $values(count)] mean sigma
+lassign [measure::spread $values(count)] mean sigma
 set pct [expr {100.0 * $sigma / $mean}]
 puts [format "samples = %d" $samples]
 puts [format "count_sigma_pct = %.3f" $pct]

@@ -182,3 +182,22 @@ proc measure::window {rows t_from t_to} {
     }
     return $kept
 }
+
+# Mean and sample standard deviation of a list of numbers
+proc measure::spread {values} {
+    if {[llength $values] < 2} {
+        error "a spread needs two values or more, got [llength $values]"
+    }
+    foreach x $values {
+        if {![string is double -strict $x]} {
+            error "not a number: $x"
+        }
+    }
+    set n [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($n)}]
+    set sum 0.0
+    foreach x $values {
+        set sum [expr {$sum + ($x - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($sum / ($n - 1))}]]
+}

@@ -154,4 +154,23 @@ test settle-empty {no samples in the window} -body {
 test window-bounds {rows inside the window only} -body {
     measure::window {{0 1} {1 2} {2 3} {3 4}} 1 2
 } -result {{1 2} {2 3}}
+
+test spread-known {mean 3 and sample sigma sqrt(2.5) of 1 to 5} -body {
+    lassign [measure::spread {1 2 3 4 5}] mean sigma
+    expr {abs($mean - 3) < 1e-12 && abs($sigma - sqrt(2.5)) < 1e-12}
+} -result 1
+
+test spread-order {the same spread in either order, about a negative mean} -body {
+    lassign [measure::spread {-2 -6}] mean1 sigma1
+    lassign [measure::spread {-6 -2}] mean2 sigma2
+    list $mean1 $mean2 [expr {abs($sigma1 - sqrt(8)) < 1e-12}] [expr {$sigma1 == $sigma2}]
+} -result {-4.0 -4.0 1 1}
+
+test spread-one {a single value has no spread} -body {
+    measure::spread {1.0}
+} -returnCodes error -match glob -result {*two values*}
+
+test spread-garbled {a word among the numbers} -body {
+    measure::spread {1.0 nan? 2.0}
+} -returnCodes error -match glob -result {not a number*}
 cleanupTests
