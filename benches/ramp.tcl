@@ -117,8 +117,8 @@ echo "slope_v_us = \$&slope_v_us"
 }
 
 # The ramp node with mirror and reset switch off, started at the threshold
-proc leak_deck {} {
-    return [join [list "Ramp node leakage" [front_end] {
+proc leak_deck {supply} {
+    return [join [list "Ramp node leakage" [front_end] [subst -nocommands {
 vsup vdd 0 {vdd}
 vref_src vref_src 0 {vref}
 rref vref_src vref 1k
@@ -129,6 +129,9 @@ xbuf_en cal_en en_logic vdd 0 sg13g2_buf_1
 xbuf_rst cal_rst rst_logic vdd 0 sg13g2_buf_1
 xdut vref ib cal_en cal_rst cmp vcm vdd 0 calfe
 .ic v(xdut.ramp)={2*vref/3}
+* Hint the controls' idle levels: without them the operating point failed at tt, and the transient
+* op that took over dropped the .ic and left the ramp at 56 mV
+.nodeset v(xdut.g)=$supply v(xdut.pb)=$supply v(xdut.en_b)=$supply v(xdut.nb)=0
 .options reltol=1e-5 klu
 .control
 set num_threads=1
@@ -137,9 +140,10 @@ tran 10n 4u 0 20n
 meas tran v_start find v(xdut.ramp) at=1u
 meas tran v_end find v(xdut.ramp) at=4u
 let drift_v_us = (v_end - v_start) / 3
-echo "drift_v_us = $&drift_v_us"
+echo "start_v = \$&v_start"
+echo "drift_v_us = \$&drift_v_us"
 .endc
-.end}] \n]
+.end}]] \n]
 }
 
 proc run {dir name text keys} {
@@ -169,7 +173,11 @@ if {[catch {
     set release [format "pwl(0 %g 0.5u %g 0.5005u 0)" $supply $supply]
     set settled [run $dir ramp_settled [ramp_deck "Ramp, settled start" $supply $release 10u [expr {$supply / 2}]] {ramp_us}]
 
-    set leak [run $dir leak [leak_deck] {drift_v_us}]
+    set leak [run $dir leak [leak_deck $supply] {start_v drift_v_us}]
+    set threshold [expr {2 * [bench::corner vref 0.6] / 3}]
+    if {abs([dict get $leak start_v] - $threshold) > 1e-3} {
+        error "leak deck started at [dict get $leak start_v] V, not at the $threshold V threshold"
+    }
 } message]} {
     puts stderr "ramp: $message"
     exit 1

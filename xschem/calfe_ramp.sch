@@ -94,18 +94,18 @@ C {ucap.sym} 0 220 0 0 {name=xct[88:0]
 C {lab_pin.sym} 0 190 0 0 {name=l25 lab=ramp}
 C {lab_pin.sym} 0 250 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} -20 220 0 0 {name=l27 lab=vss}
-T {C_t = 89 Cu: the drawn block adds 1.4 fF of fringe a unit} -40 270 0 0 0.18 0.18 {}
+T {C_t = 89 Cu: each drawn unit adds 1.4 fF of fringe} -40 270 0 0 0.18 0.18 {}
 C {capa.sym} 200 220 0 0 {name=C1
-value=10f
+value=139f
 m=1
 }
 C {lab_pin.sym} 200 190 0 0 {name=l28 lab=ramp}
 C {lab_pin.sym} 200 250 0 0 {name=l29 lab=vss}
-T {wire load estimate} 160 270 0 0 0.18 0.18 {}
+T {drawn block: ramp to vss, vdd and pb, unit fringe included} 160 270 0 0 0.18 0.18 {}
 C {capa.sym} 400 220 0 0 {name=C2
-value=5f
+value=17f
 m=1
 }
 C {lab_pin.sym} 400 190 0 0 {name=l30 lab=mo}
 C {lab_pin.sym} 400 250 0 0 {name=l31 lab=vss}
-T {wire load estimate} 360 270 0 0 0.18 0.18 {}
+T {wire load of the drawn block} 360 270 0 0 0.18 0.18 {}

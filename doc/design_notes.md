@@ -81,6 +81,17 @@ decks in `benches/` unless a sign-off run is named.
   deck with the release 12 µs after `cal_en` the cold start still ran 18 % short at tt, where the two-unit mirror
   settles fully. Units of 5/20 µm lowered the gate node by 130 mV and gave 47 dB. Neither was kept; the mismatch
   share stays open until the loop is reworked for the larger gate.
+- **Count share still missed with C_t of 89 units.** `make calfe-mismatch` (`scripts/calfe_mismatch.tcl 50`,
+  seeds 1 to 50 at tt on the schematic) was run again after the change of C_t below. C_t does not enter this
+  count, which is the trip voltage over the ramp current, so the figures stay where the two-unit mirror left them.
+  No further change was tried in this round.
+
+  | Figure, 50 seeds at tt | Result | Budget |
+  |---|---|---|
+  | Count σ | 0.317 % | |
+  | Count 3σ | 0.952 % | 0.8 % |
+  | V-to-I offset σ (vfb against vref) | 0.499 mV | 0.5 mV |
+  | V-to-I offset mean | −0.71 mV | |
 
 ## Controller
 
@@ -188,9 +199,30 @@ left, the divider array right, the comparator load array between the two NMOS ro
   on the schematic, now 32 ns). The extracted front end's delay is 42 ns at tt (`benches/calfe_ramp.sp` run by
   hand with the extracted netlist in place of the schematic).
 - **Ramp node with 172 fF of wiring against a 10 fF estimate.** 132 fF of it is between the ramp and vss nets:
-  Magic's extraction counts the fringe from each unit's TopMetal1 top contact down to the Metal5 bottom plate,
-  about 1.4 fF a unit (2.7 % of C_t). A drawn filter array would carry the same fringe per unit, but the
-  schematic units do not. With the comparator delay, the drawn front end counts 206.8 at tt against 200.9 on the
-  schematic (the deck's `ramp_ratio` is 1.044 against 1.014). If the `ramp_tracking` reference is taken from
-  schematic units, that row will miss its ±1.5 %. C_t was left at 92 units; whether to trim it to the extracted
-  ramp is left until that bench runs on this layout.
+  Magic's extraction counts the fringe from each unit's TopMetal1 down to the Metal5 bottom plate, about 1.4 fF
+  a unit (2.7 % of C_t). The schematic units do not carry it.
+- **Ramp 3.4 % long on the extracted block (`ramp_tracking` missed at every corner).** The first full sign-off
+  run, with C_t of 92 units, gave the ramp times below. The tracking errors at slow and fast are worked out from
+  those ramp times and the unit R·C ratios that the bench printed for the same corners in the second attempt,
+  because the bench ran out of time there before it printed them.
+
+  | Attempt | tt | slow | fast |
+  |---|---|---|---|
+  | C_t of 92 units, ramp time | 6.4614 µs | 7.6557 µs | 5.3802 µs |
+  | C_t of 92 units, tracking error | +3.38 % | +2.58 % | +4.58 % |
+  | C_t of 89 units, ramp time | 6.2608 µs | 7.4168 µs | 5.2138 µs |
+  | C_t of 89 units, tracking error | +0.17 % | −0.62 % | +1.35 % |
+
+  Before choosing between fewer units and less fringe, rows of kit units were extracted alone with the same
+  Magic commands as sign-off. One unit with no strap has 1.10 fF between its plates besides the device. Rows of
+  10 and 20 units on the 2 µm TopMetal1 strap over a Metal5 sheet have 1.37 and 1.38 fF a unit, and a 1.64 µm
+  strap gives 1.09 fF a unit but 2.4 fF more to the substrate over the row. So about four fifths of the fringe
+  comes from the 5.3 µm TopMetal1 plate that the kit's generator draws over each unit, and only the last 0.3 fF
+  from the strap. Less fringe by drawing would need a unit of our own in place of the kit's, so C_t went to 89
+  units instead. The last unit of C_t rows 1 to 3 is now a dummy, its top plate joined to the vss column, and the
+  schematic `calfe_ramp` has 89 units. The count at tt is 200.3 and the row is met at every corner, with 0.15 %
+  to spare at fast. One unit fewer would move every corner by about −1.1 % and miss at slow.
+- **Wire-load estimates of `calfe_ramp` far below the drawn block.** With 89 units and the old 10 fF estimate the
+  schematic would count about 3 % low, under the whole circuit's 196 to 204. The estimate on the ramp node is now
+  139 fF, the extracted load from ramp to vss, vdd and pb (couplings to the comparator's inner nodes, which follow
+  the ramp, are left out), and the one on mo is 17 fF as extracted. LVS drops both.
