@@ -141,6 +141,16 @@ decks in `benches/` unless a sign-off run is named.
   ngspice falls back to did not finish within the bench's hour. The deck without the second front end converges
   but lands on vcm = 0.80 V, so the fault is not in the second front end alone. Not mended yet; the rows are
   listed at that corner.
+- **Ramp-node leakage read at 56 mV at tt.** In the ramp bench's leakage deck the operating point failed at tt
+  on the extracted block, and the transient operating point that ngspice fell back to dropped the `.ic`, so the
+  ramp sat at 56 mV and the bench printed a drift of −0.19 % of the ramp slope that was no leakage. The fast
+  corner, where the row is judged, had converged and read 0.017 %. Hints at the idle levels of g, pb, en_b and
+  nb let the operating point hold the `.ic` at tt (0.016 %, run by hand on the extracted deck). Setting
+  `rshunt=1e12` instead also converged, but its 4 µs transient had not finished after 7 minutes, against about
+  one minute without it. The bench now prints the ramp's start and fails when it is more than 1 mV from 2·vref/3.
+- **Ramp bench over its 10 minutes.** In a full sign-off run the three corners run at once, and slow and fast
+  were still in the leakage deck at 10 minutes. Alone, each corner took 7.6 (tt), 8.5 (slow) and 8.5 (fast)
+  minutes with one other simulation beside it, so the bench now has 14 minutes.
 
 ## Layout
 
@@ -149,8 +159,8 @@ netlist `build/layout/calfe_schematic.spice` (the leaves without their wire-load
 `signoff/calfe.toml` judges it. Every device comes from Magic's IHP generators, one generated cell per size,
 placed by the script, and every wire is drawn by the script.
 
-- C_t is four rows of 23 units joined on TopMetal1 and taken out on TopMetal2, inside a ring of dummy units whose
-  plates are both on vss. The divider capacitors (8 and 4 units) fill the row above. All bottom plates are one
+- C_t is 89 units in four rows of 23 places, joined on TopMetal1 and taken out on TopMetal2, inside a ring of
+  dummy units whose plates are both on vss. The last place of the lower three rows is a dummy too. The divider capacitors (8 and 4 units) fill the row above. All bottom plates are one
   Metal5 sheet on vss.
 - R_t and the two dividers share one array of 20 rows of 25 units. Each row belongs to one string, and the row
   order is mirror-symmetric about the middle, so the five strings share a centroid. Units in a row are joined in
@@ -170,13 +180,23 @@ placed by the script, and every wire is drawn by the script.
 *The drawn front end, from `doc/figures/calfe_layout.py` (`make doc/figures/calfe_layout.png`): C_t bottom
 left, the divider array right, the comparator load array between the two NMOS rows, the mirror rows on top.*
 
-| Check (`signoff run signoff/calfe.toml`) | Result |
+| Check (`signoff run signoff/calfe.toml`, C_t of 89 units) | Result |
 |---|---|
 | DRC, KLayout deck, one thread | 0 errors |
-| LVS | 926 devices and 8 ports match |
-| Area | 114,140 µm² |
-| Planted fault `tests/faults/calfe_ct_unit_off.patch` | caught by LVS |
-| `ramp_tracking` | not run here: `benches/ramp.tcl` is not in this tree |
+| LVS | match, 120 devices and 62 nets after parallel devices are merged |
+| Extraction | capacitance only, 3,365 fF of wiring |
+| Area | 114,139 µm² |
+| Planted fault `tests/faults/calfe_ct_unit_off.patch` | caught by LVS (one cap_cmim top plate left unmatched) |
+| Verdict | SIGNOFF PASS |
+
+| `ramp` bench on the extracted block | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Ramp time | 6.2608 µs | 7.4168 µs | 5.2138 µs | |
+| Unit R·C over its typical value | 1.0000 | 1.1941 | 0.8231 | |
+| `ramp_tracking` | +0.173 % | −0.623 % | +1.345 % | ±1.5 % |
+| `ramp_settle_shift` | −0.001 % | 0.000 % | +0.012 % | ±0.2 % |
+| `ramp_reset_leak` | 0.0152 % | 0.0008 % | 0.0175 % | 0.1 % at fast |
+| Wall time, three corners at once | 8.4 min | 6.8 min | 9.6 min | 14 min |
 
 - **Unit capacitors open in LVS.** Magic cuts a via only where the painted area holds the cut and Magic's own
   border, which is 0.1 µm for TopVia1 and 0.5 µm for TopVia2, so the 0.42 µm and 0.9 µm squares gave no cuts. The
@@ -221,7 +241,8 @@ left, the divider array right, the comparator load array between the two NMOS ro
   from the strap. Less fringe by drawing would need a unit of our own in place of the kit's, so C_t went to 89
   units instead. The last unit of C_t rows 1 to 3 is now a dummy, its top plate joined to the vss column, and the
   schematic `calfe_ramp` has 89 units. The count at tt is 200.3 and the row is met at every corner, with 0.15 %
-  to spare at fast. One unit fewer would move every corner by about −1.1 % and miss at slow.
+  to spare at fast. By the share of one unit (not run), 88 units would move every corner by about −1.1 % and put
+  slow near −1.7 %.
 - **Wire-load estimates of `calfe_ramp` far below the drawn block.** With 89 units and the old 10 fF estimate the
   schematic would count about 3 % low, under the whole circuit's 196 to 204. The estimate on the ramp node is now
   139 fF, the extracted load from ramp to vss, vdd and pb (couplings to the comparator's inner nodes, which follow
