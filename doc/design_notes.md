@@ -151,6 +151,13 @@ decks in `benches/` unless a sign-off run is named.
 - **Ramp bench over its 10 minutes.** In a full sign-off run the three corners run at once, and slow and fast
   were still in the leakage deck at 10 minutes. Alone, each corner took 7.6 (tt), 8.5 (slow) and 8.5 (fast)
   minutes with one other simulation beside it, so the bench now has 14 minutes.
+- **Ramp bench on the typical schematic fails its operating points (open).** Run without sign-off
+  (`tclsh benches/ramp.tcl`, tt schematic), both the ramp deck and the leakage deck fail gmin and source
+  stepping and fall back to the transient op. With the 139 fF ramp estimate, `cmp` then rose when `cal_en` rose
+  and stayed high, so the ramp time read −11.9 µs; with 169 fF the same deck gave 6.2900 µs, and with the old
+  10 fF it gave 6.0779 µs but the leakage deck started at 49 mV, which the bench now refuses. The idle-level hints
+  that mend the extracted leakage deck did not mend the schematic ramp deck and were not kept there. The
+  extracted block converges by dynamic gmin stepping in every ramp deck at every corner. Not mended yet.
 
 ## Layout
 
