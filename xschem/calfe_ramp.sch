@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {calibration ramp: 0.3 uA mirror output into C_t = 92 Cu} -400 -260 0 0 0.4 0.4 {}
+T {calibration ramp: 0.3 uA mirror output into C_t = 89 Cu} -400 -260 0 0 0.4 0.4 {}
 C {ipin.sym} -300 -160 0 0 {name=p1 lab=g}
 C {ipin.sym} -300 -130 0 0 {name=p2 lab=vref}
 C {ipin.sym} -300 -100 0 0 {name=p3 lab=nb}
@@ -12,7 +12,7 @@ C {ipin.sym} -300 -70 0 0 {name=p4 lab=cal_rst}
 C {opin.sym} -300 -40 0 0 {name=p5 lab=ramp}
 C {iopin.sym} -300 -10 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 20 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Moa
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Moa[1:0]
 l=10u
 w=5u
 ng=1
@@ -22,10 +22,10 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=g}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=mom}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=mom[1:0]}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {one mirror unit: 0.3 uA} -40 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=Mob
+T {two mirror units against twenty: 0.3 uA, half the ratio error of one} -40 50 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=Mob[1:0]
 l=10u
 w=5u
 ng=1
@@ -33,7 +33,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=mom}
+C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=mom[1:0]}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=g}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=mo}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=vdd}
@@ -89,23 +89,23 @@ C {lab_pin.sym} 980 0 0 0 {name=l22 lab=cal_rst}
 C {lab_pin.sym} 1020 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1020 0 0 1 {name=l24 lab=vss}
 T {thick oxide reset: pA off at fast, 0.3 mV on at slow} 960 50 0 0 0.18 0.18 {}
-C {ucap.sym} 0 220 0 0 {name=xct[91:0]
+C {ucap.sym} 0 220 0 0 {name=xct[88:0]
 }
 C {lab_pin.sym} 0 190 0 0 {name=l25 lab=ramp}
 C {lab_pin.sym} 0 250 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} -20 220 0 0 {name=l27 lab=vss}
-T {C_t = 92 Cu: mirror 2.5 % low and 27 ns comparator delay at tt} -40 270 0 0 0.18 0.18 {}
+T {C_t = 89 Cu: each drawn unit adds 1.4 fF of fringe} -40 270 0 0 0.18 0.18 {}
 C {capa.sym} 200 220 0 0 {name=C1
-value=10f
+value=139f
 m=1
 }
 C {lab_pin.sym} 200 190 0 0 {name=l28 lab=ramp}
 C {lab_pin.sym} 200 250 0 0 {name=l29 lab=vss}
-T {wire load estimate} 160 270 0 0 0.18 0.18 {}
+T {drawn block: ramp to vss, vdd and pb, unit fringe included} 160 270 0 0 0.18 0.18 {}
 C {capa.sym} 400 220 0 0 {name=C2
-value=5f
+value=17f
 m=1
 }
 C {lab_pin.sym} 400 190 0 0 {name=l30 lab=mo}
 C {lab_pin.sym} 400 250 0 0 {name=l31 lab=vss}
-T {wire load estimate} 360 270 0 0 0.18 0.18 {}
+T {wire load of the drawn block} 360 270 0 0 0.18 0.18 {}

@@ -100,6 +100,33 @@ decks in `benches/` unless a sign-off run is named.
 - **Typical count of 205.** The mirror delivered 0.292 µA instead of 0.3 µA and the comparator added 27 ns, so the
   ramp took 6.40 µs against 6.19 µs from α·N·R_t·C_t (`benches/calfe_ramp.sp` at tt). C_t went from 94 to 92 units,
   for a ramp of about 200.6 periods.
+- **Count spread of 0.34 % at tt (about 1.0 % at 3σ against a 0.8 % share).** Runs with the kit's mismatch
+  left on for one group of devices at a time (20 seeds each, `scripts/calfe_mismatch.tcl` on copies of the
+  netlists, six for the resistors) put most of it in the ramp mirror's output side: 0.29 % of ramp current from
+  the output units alone, 0.06 % from the reference units, 0.06 % from the amplifier and its bias, and 0.07 % from the unit resistors.
+  The comparator's trip point adds 0.13 % of the count. The output side now has two units against twenty
+  reference units, so the ratio stays exact in repeated units; the replica sense mirror has four fingers and the
+  boost device is twice as wide, for the halved unit current and the doubled gate. The amplifier pair went from
+  10/10 to 20/10 µm a device. `make calfe-mismatch` (50 seeds at tt) now gives a count σ of 0.315 %, 0.94 % at
+  3σ, and an amplifier offset σ of 0.50 mV, so the share is still missed. Each output unit now carries half the
+  current, its gm/Id rises, and most of the gain from the doubled area is lost.
+- **Larger mirror units cost loop gain and settling.** Units of 10/20 µm a device (400 µm² a unit, one output
+  unit against ten) brought the ramp-current σ to 0.16 %, about 0.63 % at 3σ on the count. The V-to-I loop then
+  had 48 dB of DC gain at tt and 39 dB at fast instead of 60 and 51 dB (vfb 2.6 mV low at tt), and in the ramp
+  deck with the release 12 µs after `cal_en` the cold start still ran 18 % short at tt, where the two-unit mirror
+  settles fully. Units of 5/20 µm lowered the gate node by 130 mV and gave 47 dB. Neither was kept; the mismatch
+  share stays open until the loop is reworked for the larger gate.
+- **Count share still missed with C_t of 89 units.** `make calfe-mismatch` (`scripts/calfe_mismatch.tcl 50`,
+  seeds 1 to 50 at tt on the schematic) was run again after the change of C_t below. C_t does not enter this
+  count, which is the trip voltage over the ramp current, so the figures stay where the two-unit mirror left them.
+  No further change was tried in this round.
+
+  | Figure, 50 seeds at tt | Result | Budget |
+  |---|---|---|
+  | Count σ | 0.317 % | |
+  | Count 3σ | 0.952 % | 0.8 % |
+  | V-to-I offset σ (vfb against vref) | 0.499 mV | 0.5 mV |
+  | V-to-I offset mean | −0.71 mV | |
 
 ## Controller
 
@@ -178,6 +205,119 @@ decks in `benches/` unless a sign-off run is named.
   Each row is one run of `signoff sim signoff/cretau.toml stability --corner CORNER` on the schematic, with
   other simulations sharing the machine. A rerun at tt after the bench's last change gave the same figures in
   4 min 43 s. Every margin meets the 45° limit.
+- **Ramp-node leakage read at 56 mV at tt.** In the ramp bench's leakage deck the operating point failed at tt
+  on the extracted block, and the transient operating point that ngspice fell back to dropped the `.ic`, so the
+  ramp sat at 56 mV and the bench printed a drift of −0.19 % of the ramp slope that was no leakage. The fast
+  corner, where the row is judged, had converged and read 0.017 %. Hints at the idle levels of g, pb, en_b and
+  nb let the operating point hold the `.ic` at tt (0.016 %, run by hand on the extracted deck). Setting
+  `rshunt=1e12` instead also converged, but its 4 µs transient had not finished after 7 minutes, against about
+  one minute without it. The bench now prints the ramp's start and fails when it is more than 1 mV from 2·vref/3.
+- **Ramp bench over its 10 minutes.** In a full sign-off run the three corners run at once, and slow and fast
+  were still in the leakage deck at 10 minutes. Alone, each corner took 7.6 (tt), 8.5 (slow) and 8.5 (fast)
+  minutes with one other simulation beside it, so the bench now has 14 minutes.
+- **Ramp bench on the typical schematic fails its operating points (open).** Run without sign-off
+  (`tclsh benches/ramp.tcl`, tt schematic), both the ramp deck and the leakage deck fail gmin and source
+  stepping and fall back to the transient op. With the 139 fF ramp estimate, `cmp` then rose when `cal_en` rose
+  and stayed high, so the ramp time read −11.9 µs; with 169 fF the same deck gave 6.2900 µs, and with the old
+  10 fF it gave 6.0779 µs but the leakage deck started at 49 mV, which the bench now refuses. The idle-level hints
+  that mend the extracted leakage deck did not mend the schematic ramp deck and were not kept there. The
+  extracted block converges by dynamic gmin stepping in every ramp deck at every corner. Not mended yet.
+
+## Layout
+
+The front end is drawn by `layout/calfe.tcl` in Magic; `make layout` writes `build/layout/calfe.gds` and the LVS
+netlist `build/layout/calfe_schematic.spice` (the leaves without their wire-load estimates), and
+`signoff/calfe.toml` judges it. Every device comes from Magic's IHP generators, one generated cell per size,
+placed by the script, and every wire is drawn by the script.
+
+- C_t is 89 units in four rows of 23 places, joined on TopMetal1 and taken out on TopMetal2, inside a ring of
+  dummy units whose plates are both on vss. The last place of the lower three rows is a dummy too. The divider capacitors (8 and 4 units) fill the row above. All bottom plates are one
+  Metal5 sheet on vss.
+- R_t and the two dividers share one array of 20 rows of 25 units. Each row belongs to one string, and the row
+  order is mirror-symmetric about the middle, so the five strings share a centroid. Units in a row are joined in
+  a serpentine on Metal1, and the rows of a string run in alternate directions, so each link between rows stays
+  on one side of the array. The comparator's 220 load units form a second array of 11 rows of 20. Each array has
+  a row and a column of dummies all round, shorted to vss, and a substrate tap ring.
+- The twenty reference units of the ramp mirror sit in three rows with the two output units centred in the outer
+  rows and the replica unit centred in the middle row, with a dummy at each row end. Each unit is one generated
+  device of two 5/10 µm fingers whose shared strip is the stack's middle node.
+- Transistors sit in rows, grouped by body net, each group in its own tap ring (an n-tap ring in one n-well for
+  PMOS). Every source, drain and gate goes up on Metal2 to a Metal3 track of its net above the row. Nets that
+  leave a row run on Metal4 verticals, taken at the net's own array point where it has one and otherwise just
+  right of its last pin, and the ports are labelled at the top of theirs.
+
+![calfe layout](figures/calfe_layout.png)
+
+*The drawn front end, from `doc/figures/calfe_layout.py` (`make doc/figures/calfe_layout.png`): C_t bottom
+left, the divider array right, the comparator load array between the two NMOS rows, the mirror rows on top.*
+
+| Check (`signoff run signoff/calfe.toml`, C_t of 89 units) | Result |
+|---|---|
+| DRC, KLayout deck, one thread | 0 errors |
+| LVS | match, 120 devices and 62 nets after parallel devices are merged |
+| Extraction | capacitance only, 3,365 fF of wiring |
+| Area | 114,139 µm² |
+| Planted fault `tests/faults/calfe_ct_unit_off.patch` | caught by LVS (one cap_cmim top plate left unmatched) |
+| Verdict | SIGNOFF PASS |
+
+| `ramp` bench on the extracted block | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Ramp time | 6.2608 µs | 7.4168 µs | 5.2138 µs | |
+| Unit R·C over its typical value | 1.0000 | 1.1941 | 0.8231 | |
+| `ramp_tracking` | +0.173 % | −0.623 % | +1.345 % | ±1.5 % |
+| `ramp_settle_shift` | −0.001 % | 0.000 % | +0.012 % | ±0.2 % |
+| `ramp_reset_leak` | 0.0152 % | 0.0008 % | 0.0175 % | 0.1 % at fast |
+| Wall time, three corners at once | 8.4 min | 6.8 min | 9.6 min | 14 min |
+
+- **Unit capacitors open in LVS.** Magic cuts a via only where the painted area holds the cut and Magic's own
+  border, which is 0.1 µm for TopVia1 and 0.5 µm for TopVia2, so the 0.42 µm and 0.9 µm squares gave no cuts. The
+  script paints 0.64 and 1.92 µm squares.
+- **Unit resistors were no devices.** Magic writes rppd without EXTBlock (111/0). `layout/extblock.py` adds it
+  over the pSD of every resistor after Magic has written the GDS.
+- **Minimum metal area (M1.d, M2.d, M3.d).** The lone bottom gate contacts of 0.13 to 0.5 µm gates and the
+  intermediate pads of via stacks were too small. A Metal1 bar now joins the bottom contacts as well as the top
+  ones, and stack pads are 0.4 µm.
+- **Vias beside the source and drain strips (V1.c, V1.c1, M1.b).** With the bottom gate contacts turned off, the
+  generator re-centres the device by 0.095 µm, so the vias at the computed strip ends hung off the Metal1. The
+  bottom contacts were kept and joined instead.
+- **GDS write failed on a second run.** `load calfe -force` read the cell saved by the previous run, whose
+  generated children were not saved. The script deletes that file first and writes only the GDS.
+- **Rows shorted to the divider array.** With the divider array right of the rows, row tracks that ran past it
+  to verticals on the far right crossed its Metal3 and Metal4. The verticals now lie left of the array.
+- **Comparator delay of 139 ns after extraction (27.6 ns on the schematic).** Every net that left a row ran to
+  a vertical beyond the right edge, so the comparator's nodes carried up to 340 fF. The load array moved next to
+  the comparator rows, verticals moved next to their pins, and the output stage went to 2 µA (which costs 4.6 ns
+  on the schematic, now 32 ns). The extracted front end's delay is 42 ns at tt (`benches/calfe_ramp.sp` run by
+  hand with the extracted netlist in place of the schematic).
+- **Ramp node with 172 fF of wiring against a 10 fF estimate.** 132 fF of it is between the ramp and vss nets:
+  Magic's extraction counts the fringe from each unit's TopMetal1 down to the Metal5 bottom plate, about 1.4 fF
+  a unit (2.7 % of C_t). The schematic units do not carry it.
+- **Ramp 3.4 % long on the extracted block (`ramp_tracking` missed at every corner).** The first full sign-off
+  run, with C_t of 92 units, gave the ramp times below. The tracking errors at slow and fast are worked out from
+  those ramp times and the unit R·C ratios that the bench printed for the same corners in the second attempt,
+  because the bench ran out of time there before it printed them.
+
+  | Attempt | tt | slow | fast |
+  |---|---|---|---|
+  | C_t of 92 units, ramp time | 6.4614 µs | 7.6557 µs | 5.3802 µs |
+  | C_t of 92 units, tracking error | +3.38 % | +2.58 % | +4.58 % |
+  | C_t of 89 units, ramp time | 6.2608 µs | 7.4168 µs | 5.2138 µs |
+  | C_t of 89 units, tracking error | +0.17 % | −0.62 % | +1.35 % |
+
+  Before choosing between fewer units and less fringe, rows of kit units were extracted alone with the same
+  Magic commands as sign-off. One unit with no strap has 1.10 fF between its plates besides the device. Rows of
+  10 and 20 units on the 2 µm TopMetal1 strap over a Metal5 sheet have 1.37 and 1.38 fF a unit, and a 1.64 µm
+  strap gives 1.09 fF a unit but 2.4 fF more to the substrate over the row. So about four fifths of the fringe
+  comes from the 5.3 µm TopMetal1 plate that the kit's generator draws over each unit, and only the last 0.3 fF
+  from the strap. Less fringe by drawing would need a unit of our own in place of the kit's, so C_t went to 89
+  units instead. The last unit of C_t rows 1 to 3 is now a dummy, its top plate joined to the vss column, and the
+  schematic `calfe_ramp` has 89 units. The count at tt is 200.3 and the row is met at every corner, with 0.15 %
+  to spare at fast. By the share of one unit (not run), 88 units would move every corner by about −1.1 % and put
+  slow near −1.7 %.
+- **Wire-load estimates of `calfe_ramp` far below the drawn block.** With 89 units and the old 10 fF estimate the
+  schematic would count about 3 % low, under the whole circuit's 196 to 204. The estimate on the ramp node is now
+  139 fF, the extracted load from ramp to vss, vdd and pb (couplings to the comparator's inner nodes, which follow
+  the ramp, are left out), and the one on mo is 17 fF as extracted. LVS drops both.
 
 ## Crossings
 
