@@ -20,17 +20,15 @@ SR1 to SR4 come from a second reading of the plan. Where a result is not met yet
        20 dB deep, 5.4 dB peaking, 25 dB at 1.3125 fc).
      - high
      - Rd across C2, Cz uncrossed into the same integrator (``spice/biquad.spice``).
-     - ``benches/notch.sp`` prints each biquad's notch depth at tt (project row ``notch_depth``); rows
-       ``attenuation_4m``, ``ripple_4m``, ``ripple_1m``. At tt the notches are 33.6, 30.5 and 39.9 dB deep, short
-       of 40 dB and listed; attenuation is 41.4 dB and ripple 0.21 dB at worst, both met.
+     - ``benches/notch.sp`` prints each biquad's notch depth (project row ``notch_depth``); rows
+       ``attenuation_4m``, ``ripple_4m``, ``ripple_1m``. The first cut's notches of 33.6, 30.5 and 39.9 dB at tt
+       were filled by the lead capacitor, which RV7 mends.
    * - DR2
      - The ramp written as α·R_t·C_t/M gives Nt of about 2.
      - high
      - 10:1 divide-down mirror, t = α·N·R_t·C_t.
-     - ``benches/calfe_ramp.sp`` prints the ramp time against α·N·R_t·C_t from the same corner's unit values
-       (6.27 µs against 6.06 µs for 92 units at tt, ratio 1.035, from the comparator delay and the ramp-node load;
-       the deck still computes the formula for 94 units). The deck sets its own temperature, so sign-off does not
-       run it at slow and fast yet. Row ``function_tt``.
+     - The ``ramp`` bench of ``signoff/calfe.toml`` times the drawn block's ramp against 6.25 µs scaled by the
+       corner's unit R·C (row ``ramp_tracking``, see RV2). Row ``function_tt``.
    * - DR3
      - Minimum-length array switches have almost no overdrive at slow, so Ron grows 5 to 8 times and R_t, which
        has no switch, stops tracking.
@@ -138,7 +136,7 @@ trial copies that changed one thing each. Rows RV1 to RV11 are its findings and 
      - ``cal_en`` rises on the first start-up cycle, 383 periods (11.97 µs) before ``cal_rst`` falls
        (``rtl/cretau_ctrl.sv``); the controller bench checks both times.
      - Project row ``ramp_settle_shift`` of ``signoff/calfe.toml`` (controller's release against a release from
-       a settled loop, ±0.2 %): @RV1@
+       a settled loop, ±0.2 %): −0.001 % (tt), 0.000 % (slow), +0.012 % (fast) on the extracted block, met. ``calibrate`` at the crossing that found it (ss, bcs passives, 1.08 V, −40 °C): count 163, 0.56 % and 0.14 %, met (design notes, Crossings).
    * - RV2
      - The ramp deck set its own models, temperature and supply, named no row, and computed the formula for 94
        units against the 92 built.
@@ -146,19 +144,19 @@ trial copies that changed one thing each. Rows RV1 to RV11 are its findings and 
      - ``benches/ramp.tcl`` takes the corner from sign-off and measures one ``ures`` and one ``ucap`` at the
        corner and at the kit's typical sections.
      - Locked row ``ramp_tracking`` and project rows ``ramp_settle_shift`` and ``ramp_reset_leak`` of
-       ``signoff/calfe.toml``: @RV2@
+       ``signoff/calfe.toml``: ``ramp_tracking`` +0.17 % (tt), −0.62 % (slow), +1.35 % (fast) on the extracted block after C_t went to 89 units; ``ramp_reset_leak`` 0.018 % at fast. All met.
    * - RV3
      - Supply rejection 30.2 dB at the worst of 12 samples in the 1 MHz band. Ripple reached the summing nodes
        through the ON switches' channel capacitance and the input pairs' Cgs.
      - high
-     - @RV3FIX@
-     - Row ``psrr``: @RV3@
+     - The code drivers run from a rail fed from vdd through 100 kΩ with about 20 pF of thick-oxide NMOS, and the input pair bodies from a well node fed through 200 kΩ with 4 pF. Bodies on the tail were tried and dropped, since they took the PMOS cascodes into triode at fast. ``benches/psrr.sp`` prints both bands and the worse.
+     - Row ``psrr``: 43.4 dB at the worst of 12 samples (1 MHz band, sample 6), 60.4 dB in the 4 MHz band, met. The aim of 46 dB is not reached. The attempts are in the design notes.
    * - RV4
      - The stability deck's break sources shorted each OTA's output resistor, and the deck had no operating
        point at fast.
      - high
-     - @RV4FIX@
-     - Rows ``stability_diff``, ``stability_cm``, ``stability_vi``: @RV4@
+     - ``benches/stability.tcl``: each loop broken in series on a node of its own (differential at the OTA pins, common mode inside the OTA between its output resistor and pin, V-to-I between the mirror output and the amplifier input), the broken circuit seeded from the unbroken one's operating point, the V-to-I loop biased from ``ib8``, one injection template, 15 minutes.
+     - Rows ``stability_diff``, ``stability_cm``, ``stability_vi``: @RV4RESULT@
    * - RV5
      - The filter decks fixed the input common mode and the node hints at 0.40 V whatever vref was.
      - medium
@@ -172,23 +170,23 @@ trial copies that changed one thing each. Rows RV1 to RV11 are its findings and 
      - medium
      - ``calibration::input_noise`` drives ±0.5 of one source onto the two inputs.
      - ``tests/calibration.test`` checks the bench's procedure on two 100 Ω resistors (1.820 nV/√Hz) and on a
-       half-gain divider (2.574 nV/√Hz); stretch row ``noise``: @RV6@
+       half-gain divider (2.574 nV/√Hz); stretch row ``noise``: 55.4 nV/√Hz at tt against 40 nV/√Hz, printed unmet.
    * - RV7
      - Notches of 33.6, 30.5 and 39.9 dB: the lead capacitor across Rb adds s·Cl/Rc to the numerator.
      - medium
      - Cx, a 5-bit array of Cu/4 units on the lead code (half of Cl), from the opposite input into the first
        summing node (``carray_cross``).
-     - Project row ``notch_depth`` at tt: 47.6, 50.3 and 64.3 dB, met. @RV7@
+     - Project row ``notch_depth`` at tt: 47.6, 50.3 and 64.3 dB, met. Crossings (nominal codes, windows widened to 30 % either side): 47.1 dB at ss with bcs passives, 46.7 dB at ff with wcs passives, 50.7 dB at fast and 1.08 V.
    * - RV8
      - Input pairs 36 mV and tails 56 mV from saturation at ss, 1.08 V, −40 °C.
      - medium
-     - @RV8FIX@
-     - Project row ``ota_headroom``: @RV8@
+     - ``benches/headroom.sp`` prints the least vds − vdsat over the six OTAs and fails when a device it reads is missing. The cascode gate and the pair bodies were left as they are, because bodies on the tail or a gate 30 mV lower take the cascodes under 50 mV at fast (design notes, Supply rejection and headroom).
+     - Project row ``ota_headroom``: 54.6 mV (tt), 52.6 mV (slow), 51.3 mV (fast), met.
    * - RV9
      - ``cal_fail`` was printed and never judged, so a dead front end passed every tt row on N0.
      - medium
      - Rows on ``cal_fail``.
-     - Project rows ``calibrate_no_fail`` and ``system_no_fail`` at every corner: @RV9@
+     - Project rows ``calibrate_no_fail`` and ``system_no_fail`` at every corner: 0 at tt, slow and fast in the CI run, and 0 at the three crossings.
    * - RV10
      - Ideal bridge edges straight onto analog gates, ``cmp`` unloaded, no wire load on ``vcm``, ``ib1`` to
        ``ib7`` and the nets between biquads, ``ib8`` floating.
@@ -196,9 +194,9 @@ trial copies that changed one thing each. Rows RV1 to RV11 are its findings and 
      - Kit buffers on the rippled supply drive ``cal_en`` and ``cal_rst``, a kit flip-flop's D input loads
        ``cmp`` (``benches/common/ctrl.spice``, ``benches/ramp.tcl``), wire-load estimates in
        ``spice/filter.spice`` and ``spice/cretau.spice``, ``ib8`` tied off at its own rail.
-     - ``calibrate`` and ``system`` at every corner: @RV10@
+     - ``calibrate`` and ``system`` at every corner: met in the CI run (counts and cutoff errors in the README).
    * - RV11
      - Front-end count σ of 0.34 % at tt (about 1.0 % at 3σ against a 0.8 % share).
      - low
-     - @RV11FIX@
-     - ``make calfe-mismatch``: @RV11@; row ``cutoff_error_4m_mismatch``.
+     - The ramp mirror's output side has two units against twenty reference units and the amplifier pair went from 10/10 to 20/10 µm. Larger mirror units (10/20 µm) brought the count 3σ to 0.63 % but cost the V-to-I loop 12 dB of gain and slowed its settling, so they were not kept.
+     - ``make calfe-mismatch``: 50 seeds at tt give a count σ of 0.317 % (0.952 % at 3σ, against the 0.8 % share, missed and listed) and a V-to-I offset σ of 0.499 mV (budget 0.5 mV); row ``cutoff_error_4m_mismatch``.
