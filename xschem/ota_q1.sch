@@ -561,7 +561,7 @@ C {lab_pin.sym} 1580 720 0 1 {name=l150 sig_type=std_logic lab=vss}
 T {1/30 of M3: M3 off when outputs are high} 1650 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1560 860 0 0 {name=RNB
 w=0.5e-6
-l=97e-6
+l=194e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -570,7 +570,7 @@ m=1
 }
 C {lab_pin.sym} 1560 830 0 1 {name=l151 sig_type=std_logic lab=nbd}
 C {lab_pin.sym} 1560 890 0 1 {name=l152 sig_type=std_logic lab=nb}
-T {50k with 24 pF of M3 gates: CM loop gain at 1 MHz} 1650 840 0 0 0.2 0.2 {}
+T {100k with 24 pF of M3 gates: slow CM path well below the fast one} 1650 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1000 0 0 {name=MC4
 l=0.5u
 w=2.5u

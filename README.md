@@ -87,13 +87,15 @@ make
 make test
 ```
 
-`make` netlists the xschem leaves, compiles the controller for ngspice's d_cosim and runs the whole-circuit
-bench at the typical corner. `make test` runs the Tcl measurement tests and the controller's Icarus tests.
+`make` netlists the xschem leaves, compiles the controller for ngspice's d_cosim, draws the calibration front
+end with Magic (`make layout`) and runs the whole-circuit bench at the typical corner. `make test` runs the Tcl measurement tests and the controller's Icarus tests.
+`make calfe-mismatch` runs the front end's 50-seed mismatch count at tt.
 `make nominal` trims the nominal codes at the typical corner and rewrites `rtl/cretau_codes.svh` and
 `benches/common/nominal.spice`, and `make arrays` rewrites the array schematics from `scripts/arrays.tcl`.
 
 The project needs the IHP SG13G2 kit in `$PDK_ROOT`, ngspice 45 with d_cosim, xschem, Icarus Verilog, the
-OpenROAD flow scripts in `$FLOW_HOME`, tclsh with tcllib, and `signoff`, the sign-off command. `.ci/run` builds,
+OpenROAD flow scripts in `$FLOW_HOME`, Magic, Netgen and KLayout (with its Python) for the drawn front end, tclsh
+with tcllib, and `signoff`, the sign-off command. `.ci/run` builds,
 runs `make test` and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list, which
 holds every row, cell and planted fault not met or not built yet, each with its reason.
@@ -103,6 +105,7 @@ holds every row, cell and planted fault not met or not built yet, each with its 
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf schematics: unit cells, arrays, OTAs, bias, front-end leaves |
+| `layout/` | Magic Tcl script that draws the calibration front end |
 | `spice/` | Hand-written levels above the leaves: biquads, filter, front end, top |
 | `rtl/` | Controller and its d_cosim wrapper |
 | `benches/` | ngspice decks and Tcl command benches |

@@ -55,12 +55,13 @@ decks in `benches/` unless a sign-off run is named.
 
   | Attempt | Worst, 1 MHz band | Worst, 4 MHz band | Kept |
   |---|---|---|---|
-  | Quiet driver rail and quiet well (the design as it stands) | 43.4 dB, sample 6 | 60.4 dB | yes |
+  | Quiet driver rail and quiet well, slow common-mode path 50 kΩ | 43.4 dB, sample 6 | 60.4 dB | until the crossing below |
   | Pair bodies on the tail instead of the quiet well | 43.4 dB, sample 7 | 59.9 dB | no |
   | Tail and its mirrors 1 µm long at the same density | not run: headroom at slow −94.7 mV | | no |
   | Tail and its mirrors 1 µm long at a fifth of the density, sample 6 | 42.4 dB (headroom at slow 46.7 mV) | | no |
   | Well resistor 400 kΩ, sample 6 | 43.5 dB | | no |
   | Slow common-mode path 25 kΩ instead of 50 kΩ, sample 6 | 47.0 dB | | no |
+  | Slow common-mode path 100 kΩ (the design as it stands) | 41.0 dB, sample 11 | 56.4 dB | yes |
 
   Split by supply on sample 6, the OTAs give 42.3 dB, the code drivers 59.6 dB and everything else 118 dB. Within
   the OTAs the tail source alone gives 44.8 dB, the common-mode injectors 51.7 dB, the well 70.9 dB and the
@@ -70,6 +71,11 @@ decks in `benches/` unless a sign-off run is named.
   The 25 kΩ common-mode filter adds 3.4 dB of loop gain at 1 MHz, but `benches/ota_cmfb_loop.sp` run at ss,
   1.08 V and −40 °C gives biquad 3's common-mode loop 40.9° of margin (45.9° at 50 kΩ), and 43.2° at 33 kΩ. It
   was dropped because the stability rows ask for 45°. The row's limit of 40 dB is met and the aim of 46 dB is not.
+- **Common-mode margin of 44.6° at ss with bcs passives.** The stability bench at that crossing (1.08 V, −40 °C)
+  gave one common-mode loop 44.6°, against 49.0° at slow, because the smaller capacitors raise its crossover.
+  The slow common-mode path now has 100 kΩ (194 µm of rppd) in place of 50 kΩ, which keeps its pole further below
+  the fast path's crossover. The crossing gives 47.9° and slow 52.7°, while supply rejection falls to 41.0 dB at
+  its worst sample (12 samples at tt, 1 MHz band) and start-up from the supply at slow takes 2.50 µs.
 - **Pair bodies on the tail took the cascodes out of saturation at fast.** With the bodies on the tail the pair's
   Vsg falls most at ff and 85 °C, and the PMOS cascodes ended 27 mV inside triode there (48 mV least margin at
   slow). A well held near vdd raises Vsg more at fast than at slow, which this stack needs, so the pair bodies
