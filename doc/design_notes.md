@@ -184,6 +184,13 @@ decks in `benches/` unless a sign-off run is named.
   same 8 µs, but the Icarus bridge reported 189 time reversals, because the analog solver went back past events
   already sent to Icarus. A controller that sees time run backwards cannot be trusted, so the clock stays an
   analog source through the input bridge, and the run stays near 20 minutes.
+- **Every count twice as long with the extracted front end.** Magic's netlist of `calfe` holds 7,421
+  capacitors, 5,381 of them couplings under 0.1 fF (194 fF of the 3,365 fF), and 246 shorted dummies (160 rppd,
+  74 MIM, 12 MOS). A count deck that took about 7 minutes with the schematic front end takes about 15 on the
+  extracted one. A trial without the couplings under 0.1 fF ran the first 10 µs of the count in 217 s against
+  280 s, with the same time points, so they explain only a quarter of it. The whole-circuit run at tt did not
+  finish within 40 minutes. The time-outs of `calibrate`, `im3`, `noise` and `system` were raised to what these
+  runs take on a loaded machine.
 - **Notch missed at a crossing by the bench's windows.** At ss transistors with bcs passives the notch deck
   printed 32.6 dB. Its windows were set around the tt notches, and with nominal codes the bcs passives move the
   notches 22 % up, out of the window, so the deck read the window's edge. The windows now reach 30 % either side,
