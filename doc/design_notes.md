@@ -335,17 +335,31 @@ left, the divider array right, the comparator load array between the two NMOS ro
 ## Crossings
 
 The corners of the specification pair slow transistors with slow passives and fast with fast. Each block's
-shortest bench was also run once, outside CI, where the ranges cross, from `tests/cases/crossings.toml`, which
-adds three corners to `signoff/cretau.toml`: ss_bcs (ss, bcs passives, 1.08 V, −40 °C), ff_wcs (ff, wcs
-passives, 1.32 V, 85 °C) and fast_low (ff, bcs, 1.08 V, 85 °C). Slow and cold is the slow corner itself. Each
-line is `signoff sim tests/cases/crossings.toml BENCH --corner CORNER --samples 0`, on the schematic front end.
+shortest bench was also run once, outside CI, where the ranges cross, from `tests/cases/crossings.toml` (and
+`tests/cases/crossings_calfe.toml` for the front end's `ramp`), which add three corners: ss_bcs (ss, bcs
+passives, 1.08 V, −40 °C), ff_wcs (ff, wcs passives, 1.32 V, 85 °C) and fast_low (ff, bcs, 1.08 V, 85 °C).
+Slow and cold is the slow corner itself. Each entry is one run of
+`signoff sim tests/cases/crossings.toml BENCH --corner CORNER --samples 0`.
 
 | Bench | ss_bcs | ff_wcs | fast_low |
 |---|---|---|---|
-| calibrate: count, error 4 / 1 MHz, drift 4 / 1 MHz | 163, 0.56 / 0.14 %, 1.11 / 1.13 % | 242, 1.03 / 0.21 %, 1.59 / 1.22 % | 166, 1.00 / 1.21 %, 1.40 / 2.34 % |
-| calibrate: attenuation, ripple 4 / 1 MHz | 50.25 dB, 0.60 / 0.28 dB | 50.93 dB, 0.65 / 0.23 dB | 50.25 dB, 0.11 / 0.12 dB |
-| latch: start-up from the supply | 2.28 µs | 2.56 µs | 2.01 µs |
-| notch: least depth (nominal codes) | 47.1 dB | 46.7 dB | 50.7 dB |
+| calibrate: count, error 4 / 1 MHz, drift 4 / 1 MHz (a) | 163, 0.56 / 0.14 %, 1.11 / 1.13 % | 242, 1.03 / 0.21 %, 1.59 / 1.22 % | 166, 1.00 / 1.21 %, 1.40 / 2.34 % |
+| calibrate: attenuation, ripple 4 / 1 MHz (a) | 50.25 dB, 0.60 / 0.28 dB | 50.93 dB, 0.65 / 0.23 dB | 50.25 dB, 0.11 / 0.12 dB |
+| latch: start-up from the supply (a) | 2.28 µs | 2.56 µs | 2.01 µs |
+| notch: least depth, nominal codes (a) | 47.1 dB | 46.7 dB | 50.7 dB |
+| ramp: tracking error, extracted front end | +0.63 % | −0.05 % | +1.19 % |
+| stability: least differential, common-mode, V-to-I margin | 55.4°, 47.9°, 60.3° | 64.5°, 61.2°, 65.2° | 57.3°, 51.0°, 69.3° (b) |
+| headroom: least vds − vdsat | 52.2 mV | **17.1 mV** | **25.8 mV** |
+
+(a) Run before the front end was extracted into the filter benches and before the slow common-mode path went to
+100 kΩ, on the schematic front end. (b) With the 50 kΩ path; the run with 100 kΩ did not finish within the
+bench's 15 minutes on a loaded machine. Every other stability entry has the 100 kΩ path.
 
 The count of 163 at ss_bcs is the case that found RV1 (175 and 6.74 / 7.92 % before `cal_en` moved to the first
-start-up cycle).
+start-up cycle). The common-mode margin at ss_bcs was 44.6° with the 50 kΩ path, which led to the 100 kΩ path.
+
+Two crossings miss the project row `ota_headroom` (at least 50 mV) and are listed in `signoff/pending`. At ff
+transistors and 85 °C the PMOS cascodes of the input pairs (`xm1c`, `xm2c`) are the least, 17.1 mV at 1.32 V with
+wcs passives and 25.8 mV at 1.08 V with bcs, against 51.3 mV at the fast corner. The filter still calibrates
+and meets its rows there, with the 50 kΩ path. The cascode gate comes from a diode off the tail, and the cause
+of the fall with wcs passives has not been found yet.
