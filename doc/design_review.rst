@@ -156,7 +156,7 @@ trial copies that changed one thing each. Rows RV1 to RV11 are its findings and 
        point at fast.
      - high
      - ``benches/stability.tcl``: each loop broken in series on a node of its own (differential at the OTA pins, common mode inside the OTA between its output resistor and pin, V-to-I between the mirror output and the amplifier input), the broken circuit seeded from the unbroken one's operating point, the V-to-I loop biased from ``ib8``, one injection template, 15 minutes.
-     - Rows ``stability_diff``, ``stability_cm``, ``stability_vi``: @RV4RESULT@
+     - Rows ``stability_diff``, ``stability_cm``, ``stability_vi``: least differential, common-mode and V-to-I margins 58.1°, 52.7° and 55.1° over tt, slow and fast in the CI run (60.1°, 56.3°, 63.9° at tt), met at every corner. The bench takes 9 to 12 minutes a corner under CI load.
    * - RV5
      - The filter decks fixed the input common mode and the node hints at 0.40 V whatever vref was.
      - medium
@@ -186,7 +186,7 @@ trial copies that changed one thing each. Rows RV1 to RV11 are its findings and 
      - ``cal_fail`` was printed and never judged, so a dead front end passed every tt row on N0.
      - medium
      - Rows on ``cal_fail``.
-     - Project rows ``calibrate_no_fail`` and ``system_no_fail`` at every corner: 0 at tt, slow and fast in the CI run, and 0 at the three crossings.
+     - Project rows ``calibrate_no_fail`` and ``system_no_fail`` at every corner: 0 at tt, slow and fast and in all ten mismatch samples in the CI run, and 0 at the three crossings (calibrate), met.
    * - RV10
      - Ideal bridge edges straight onto analog gates, ``cmp`` unloaded, no wire load on ``vcm``, ``ib1`` to
        ``ib7`` and the nets between biquads, ``ib8`` floating.
@@ -194,7 +194,7 @@ trial copies that changed one thing each. Rows RV1 to RV11 are its findings and 
      - Kit buffers on the rippled supply drive ``cal_en`` and ``cal_rst``, a kit flip-flop's D input loads
        ``cmp`` (``benches/common/ctrl.spice``, ``benches/ramp.tcl``), wire-load estimates in
        ``spice/filter.spice`` and ``spice/cretau.spice``, ``ib8`` tied off at its own rail.
-     - ``calibrate`` and ``system`` at every corner: met in the CI run (counts and cutoff errors in the README).
+     - ``calibrate`` and ``system`` at every corner: counts 200, 237 and 166 in the whole circuit and cutoff errors of 1.35 % at worst in the CI run, met.
    * - RV11
      - Front-end count σ of 0.34 % at tt (about 1.0 % at 3σ against a 0.8 % share).
      - low

@@ -12,7 +12,9 @@ set rows {}
 foreach bench [glob -nocomplain -type d -directory $spec *] {
     foreach folder [glob -nocomplain -type d -directory $bench *] {
         set times {}
+        # links (the controller's compiled model) carry their target's time
         foreach file [glob -nocomplain -type f -directory $folder *] {
+            if {[file type $file] eq "link"} continue
             lappend times [file mtime $file]
         }
         if {[llength $times] < 2} continue

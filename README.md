@@ -19,50 +19,71 @@ so that the cutoff holds within 5 % of its programmed value after one count.
 
 ## Results
 
-Figures from the schematic with estimated wire loads (no layout is extracted yet), at the corners tt (1.2 V,
-27 °C), slow (ss, 1.08 V, −40 °C, resistors and capacitors wcs) and fast (ff, 1.32 V, 85 °C, bcs). Each comes
-from the sign-off run `signoff run signoff/cretau.toml` of `.ci/run`; the worst over corners and samples is given.
+Figures from the sign-off runs of `.ci/run` (`signoff run signoff/cretau.toml` and `signoff run
+signoff/calfe.toml`, 86 minutes (5,160 s) on 8 cores), at the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C,
+resistors and capacitors wcs) and fast (ff, 1.32 V, 85 °C, bcs). The calibration front end is simulated from its
+extracted layout in every bench that holds it. The OTAs, arrays and bias are schematics with estimated wire loads,
+and the V-to-I loop of the stability bench runs on the front end's schematic leaves, because its break needs a
+node inside the drawn block. The worst over corners and samples is given.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
-| Cutoff error after calibration, 4 MHz band | ≤ 5 % | 1.17 % (0.14 % tt, 0.85 % slow) | fast | met |
-| Cutoff error after calibration, 1 MHz band | ≤ 5 % | 1.38 % (0.30 % tt, 0.96 % slow) | fast | met |
-| Same, 4 MHz band, 10 mismatch samples | ≤ 5 % | 1.10 % | tt, sample 3 | met |
-| Cutoff error before calibration, 4 / 1 MHz | printed | 22.7 / 21.8 % | fast | stretch |
-| Attenuation at 1.3125 fc, 4 MHz band | ≥ 30 dB | 41.4 dB | slow | met |
-| Passband ripple, 4 MHz band | ≤ 1.0 dB | 0.21 dB | slow | met |
-| Passband ripple, 1 MHz band | ≤ 1.0 dB | 0.17 dB | tt | met |
-| IM3, 1.9 + 2.1 MHz at 0.25 Vppd each | ≤ −55 dBc | −95.6 dBc (−98.5 dBc tt) | fast | met |
-| Supply rejection at 1 MHz, 12 samples | ≥ 40 dB | 30.2 dB (1 MHz band; 48.7 dB in the 4 MHz band) | tt, sample 10 | missed |
-| Supply current | ≤ 8 mA | 5.67 mA (4.96 slow, 6.27 fast) | tt | met |
-| Input-referred noise at 1 MHz (.noise) | < 40 nV/√Hz | 29.5 nV/√Hz | fast | stretch, met |
+| Cutoff error after calibration, 4 MHz band | ≤ 5 % | 1.30 % (0.22 % tt, 0.79 % slow) | fast | met |
+| Cutoff error after calibration, 1 MHz band | ≤ 5 % | 1.35 % (0.24 % tt, 0.66 % slow) | fast | met |
+| Same, 4 MHz band, 10 mismatch samples | ≤ 5 % | 0.89 % | tt, sample 10 | met |
+| Cutoff error before calibration, 4 / 1 MHz | printed | 22.8 / 21.7 % | fast | stretch |
+| Attenuation at 1.3125 fc, 4 MHz band | ≥ 30 dB | 49.4 dB | slow | met |
+| Passband ripple, 4 MHz band | ≤ 1.0 dB | 0.29 dB | slow | met |
+| Passband ripple, 1 MHz band | ≤ 1.0 dB | 0.19 dB | slow | met |
+| IM3, 1.9 + 2.1 MHz at 0.25 Vppd each | ≤ −55 dBc | −96.3 dBc (−98.2 dBc tt) | fast | met |
+| Supply rejection at 1 MHz, 12 samples | ≥ 40 dB | 41.0 dB (1 MHz band; 56.4 dB in the 4 MHz band) | tt, sample 11 | met |
+| Supply current | ≤ 8 mA | 5.72 mA (5.00 slow, 6.32 fast) | tt | met |
+| Input-referred noise at 1 MHz (.noise) | < 40 nV/√Hz | 60.5 nV/√Hz (56.6 tt) | fast | stretch, missed |
 | Model cutoff against transistors | ≤ 2 % | no model yet | | open |
-| Calibration count, whole circuit | 196..204 | 201 (241 slow, 167 fast) | tt | met |
-| Whole circuit, 5.25 MHz tone below its input | ≥ 30 dB | 41.5 dB | fast | met |
-| Start-up, OTA common modes within 10 mV | ≤ 10 µs | 2.35 µs | slow | met |
-| Phase margin, OTA differential loops | ≥ 45° | 60.5° (not measured at fast) | tt | open |
-| Phase margin, common-mode loops | ≥ 45° | 60.1° (not measured at fast) | slow | open |
-| Phase margin, V-to-I loop | ≥ 45° | 56.4° (not measured at fast) | slow | open |
+| Calibration count, whole circuit | 196..204 | 200 (237 slow, 166 fast) | tt | met |
+| Whole circuit, 5.25 MHz tone below its input | ≥ 30 dB | 46.7 dB (50.2 dB tt) | slow | met |
+| Start-up, OTA common modes within 10 mV | ≤ 10 µs | 2.08 µs (1.39 µs tt) | slow | met |
+| Phase margin, OTA differential loops | ≥ 45° | 58.1° (60.1° tt, 62.6° slow) | fast | met |
+| Phase margin, common-mode loops | ≥ 45° | 52.7° (56.3° tt, 56.1° fast) | slow | met |
+| Phase margin, V-to-I loop (schematic leaves) | ≥ 45° | 55.1° (63.9° tt, 69.1° fast) | slow | met |
 | Controller bench, reset test | 0 failures, 0 unknown | 0, 0 | | met |
-| Controller layout: violations, setup, hold | 0, ≥ 0, ≥ 0 ns | 0, 1.79 ns, 0.13 ns | slow and fast | met |
+| Controller layout: violations, setup, hold | 0, ≥ 0, ≥ 0 ns | 0, 1.86 ns, 0.13 ns | slow and fast | met |
 
 The project adds rows of its own for the review's cases:
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
-| Notch depth of each biquad | ≥ 40 dB | 30.5 dB (biquad 2; 33.6 and 39.9 dB) | tt | missed |
+| Notch depth of each biquad, nominal codes | ≥ 40 dB | 49.2 dB (biquad 1; 55.0 and 75.1 dB) | tt | met |
 | Array switch Ron over its string | ≤ 0.3 % | 0.278 % | slow | met |
-| Cutoff error with the codes held at the other temperature end, 4 / 1 MHz | ≤ 5 % | 1.48 / 2.43 % | fast, measured at −40 °C | met |
-| Start-up with every OTA output at the supply | ≤ 10 µs | 2.69 µs | slow | met |
-| Whole circuit, 3.25 MHz gain | −1..1 dB | −0.16 dB | tt | met |
-| Whole circuit, 5.25 MHz below the 3.25 MHz gain | ≥ 30 dB | 41.5 dB | fast | met |
+| Cutoff error with the codes held at the other temperature end, 4 / 1 MHz | ≤ 5 % | 1.72 / 2.47 % | fast, measured at −40 °C | met |
+| Start-up with every OTA output at the supply | ≤ 10 µs | 2.50 µs | slow | met |
+| Least vds − vdsat over the OTA devices | ≥ 50 mV | 51.3 mV (54.6 tt, 52.6 slow) | fast | met |
+| cal_fail after the count, calibrate and whole circuit | 0 | 0 | every corner | met |
+| Whole circuit, 3.25 MHz gain | −1..1 dB | −0.20 dB (+0.04 dB tt) | slow | met |
+| Whole circuit, 5.25 MHz below the 3.25 MHz gain | ≥ 30 dB | 46.5 dB | slow | met |
 
-Every open item, with its reason, is in `signoff/pending`.
+The drawn calibration front end (`signoff run signoff/calfe.toml`, SIGNOFF PASS) is clean in KLayout's DRC and
+in LVS, 114,139 µm², with 3,365 fF of extracted wiring. Its own bench on the extracted block:
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Ramp tracking against 6.25 µs × (Ru·Cu)typ / (Ru·Cu)corner | ±1.5 % | +0.17 % | −0.62 % | +1.35 % |
+| Ramp shift, controller's release against a settled loop | ±0.2 % | −0.001 % | 0.000 % | +0.012 % |
+| Ramp-node leakage over the ramp current | ≤ 0.1 % | | | 0.018 % |
+
+Two planted faults are caught: an array switch drawn at minimum length (`switch_ron` misses at slow) and one C_t
+unit left off its strap (LVS). Every open item, with its reason, is in `signoff/pending`: the real-number model,
+its agreement row and its two faults, the front end's mismatch share and the OTA headroom at two crossings of
+the corners (`doc/design_notes.md`, Crossings).
 
 ![Calibrated response](doc/figures/response.png)
 
-The calibrated response in both bands at tt, slow and fast, from the `calibrate` bench of the sign-off run in
-`.ci/run` (schematic), drawn by `scripts/plot_response.tcl` with gnuplot.
+The calibrated response in both bands at tt, slow and fast, from the `calibrate` bench of an earlier sign-off
+run on the schematic front end, drawn by `scripts/plot_response.tcl` with gnuplot.
+
+![Front-end layout](doc/figures/calfe_layout.png)
+
+The drawn front end, from `make doc/figures/calfe_layout.png` on the layout of this revision.
 
 ## Ports
 
@@ -97,7 +118,10 @@ The project needs the IHP SG13G2 kit in `$PDK_ROOT`, ngspice 45 with d_cosim, xs
 OpenROAD flow scripts in `$FLOW_HOME`, Magic, Netgen and KLayout (with its Python) for the drawn front end, tclsh
 with tcllib, and `signoff`, the sign-off command. `.ci/run` builds,
 runs `make test` and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
-Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list, which
+Only a last line of SIGNOFF PASS is signed off. The two configurations run side by side, and the quoted run
+took 86 minutes on 8 cores. Its length is set by the benches that simulate the extracted front end: the whole
+circuit takes 41 to 44 minutes a corner, and each count 14 to 24 minutes, and `.ci/run` prints every bench's wall
+time. On 2 cores the same run would take several hours. SIGNOFF OPEN means every failure is on the pending list, which
 holds every row, cell and planted fault not met or not built yet, each with its reason.
 
 ## Layout of the repository
