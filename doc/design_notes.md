@@ -191,6 +191,14 @@ decks in `benches/` unless a sign-off run is named.
   280 s, with the same time points, so they explain only a quarter of it. The whole-circuit run at tt did not
   finish within 40 minutes. The time-outs of `calibrate`, `im3`, `noise` and `system` were raised to what these
   runs take on a loaded machine.
+- **CI of 86 minutes on 8 cores, against an aim of 30.** In the run quoted in the README, the whole circuit took
+  41 to 44 minutes a corner, `calibrate` 22 to 24 minutes at the corners and 14 to 17 for each of its ten
+  samples, `im3` 23 minutes and `noise` 12. Sign-off starts the command benches before the decks, so the three
+  whole-circuit runs began about 35 minutes in and set the end. Each count with the extracted front end takes
+  about 15 minutes of the 19 counts' share, and the mismatch samples now skip the 1 MHz band, the nominal codes
+  and the drift, which their row does not judge. A netlist of our own with the couplings under 0.1 fF and the
+  shorted dummies left out would save about a quarter of each count; the clock edges cost half of the
+  whole-circuit run (above).
 - **Notch missed at a crossing by the bench's windows.** At ss transistors with bcs passives the notch deck
   printed 32.6 dB. Its windows were set around the tt notches, and with nominal codes the bcs passives move the
   notches 22 % up, out of the window, so the deck read the window's edge. The windows now reach 30 % either side,
