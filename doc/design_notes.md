@@ -193,8 +193,8 @@ decks in `benches/` unless a sign-off run is named.
   runs take on a loaded machine.
 - **CI of 86 minutes on 8 cores, against an aim of 30.** In the run quoted in the README, the whole circuit took
   41 to 44 minutes a corner, `calibrate` 22 to 24 minutes at the corners and 14 to 17 for each of its ten
-  samples, `im3` 23 minutes and `noise` 12. Sign-off starts the command benches before the decks, so the three
-  whole-circuit runs began about 35 minutes in and set the end. Nineteen counts run on the extracted front end
+  samples, `im3` 23 minutes and `noise` 12. Sign-off started the three whole-circuit runs about 35 minutes in,
+  after the runs of `calibrate` and `im3`, although they come first in the configuration, and they set the end. Nineteen counts run on the extracted front end
   (one in each run of `calibrate`, `im3` and `noise`), about 15 minutes each, and the mismatch samples now skip the 1 MHz band, the nominal codes
   and the drift, which their row does not judge. A netlist of our own with the couplings under 0.1 fF and the
   shorted dummies left out would save about a quarter of each count; the clock edges cost half of the
