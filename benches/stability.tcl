@@ -94,11 +94,8 @@ proc stability::ota_copy {} {
 # The biquads with each OTA's outputs on nodes of their own, joined to their nets by 0 V sources
 # in series with the pins, and the OTAs taken from their copies with the common-mode breaks
 proc stability::break_copy {} {
-    variable root
     variable otas
-    set in [open [file join $root spice biquad.spice]]
-    set text [read $in]
-    close $in
+    set text [bench::project_file spice/biquad.spice]
     set out {}
     set found {}
     set subckt {}
@@ -132,10 +129,7 @@ proc stability::break_copy {} {
 # The whole circuit with the bias block's spare output ib8 on a net of its own (the product ties
 # it to vss), which the second front end reaches as xdut.ib8
 proc stability::cretau_copy {} {
-    variable root
-    set in [open [file join $root spice cretau.spice]]
-    set text [read $in]
-    close $in
+    set text [bench::project_file spice/cretau.spice]
     set out {}
     set found 0
     set load 0
@@ -167,9 +161,7 @@ proc stability::cretau_copy {} {
 proc stability::levels {copies} {
     variable root
     set folder [file join $root benches common]
-    set in [open [file join $folder levels.spice]]
-    set text [read $in]
-    close $in
+    set text [bench::project_file benches/common/levels.spice]
     set lines {}
     set swapped {}
     foreach line [split $text \n] {
