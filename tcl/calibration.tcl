@@ -68,6 +68,7 @@ proc calibration::alter {codes band} {
 proc calibration::count {dir} {
     variable reads
     set supply [bench::corner vdd 1.2]
+    set nodes [concat cal_done cal_fail count8 count7 count6 count5 count4 count3 count2 count1 count0 [nodes]]
     set deck [list "Cretau calibration count" [bench::preamble] [bench::project_file benches/common/ctrl.spice] {
 * supply with 30 mVpp at 32 MHz, reference through 1 kohm, bias current
 vsup vdd 0 dc {vdd} sin({vdd} 0.015 32meg)
@@ -88,12 +89,12 @@ vrst rst_n 0 pwl(0 0 1u 0 1.002u {vdd})
 vband band 0 pwl(0 {vdd} 5u {vdd} 5.002u 0 30u 0 30.002u {vdd})
 .options method=gear klu
 .control
-set num_threads=1
-tran 1n 32u 0 4n
+set num_threads=1}]
+    # only the read-out nodes: saving every node took four times the memory
+    lappend deck "save [join $nodes]" {tran 1n 32u 0 4n
 meas tran done_us when v(cal_done)=0.5 rise=1
 let done = done_us * 1e6
-echo "done_us = $&done"}]
-    set nodes [concat cal_done cal_fail count8 count7 count6 count5 count4 count3 count2 count1 count0 [nodes]]
+echo "done_us = $&done"}
     foreach {label time} $reads {
         foreach node $nodes {
             lappend deck "meas tran ${label}_$node find v($node) at=$time" "echo \"${label}_$node = \$&${label}_$node\""

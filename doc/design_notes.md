@@ -366,8 +366,34 @@ bench's 15 minutes on a loaded machine. Every other stability entry has the 100 
 The count of 163 at ss_bcs is the case that found RV1 (175 and 6.74 / 7.92 % before `cal_en` moved to the first
 start-up cycle). The common-mode margin at ss_bcs was 44.6° with the 50 kΩ path, which led to the 100 kΩ path.
 
-Two crossings miss the project row `ota_headroom` (at least 50 mV) and are listed in `signoff/pending`. At ff
-transistors and 85 °C the PMOS cascodes of the input pairs (`xm1c`, `xm2c`) are the least, 17.1 mV at 1.32 V with
-wcs passives and 25.8 mV at 1.08 V with bcs, against 51.3 mV at the fast corner. The filter still calibrates
-and meets its rows there, with the 50 kΩ path. The cascode gate comes from a diode off the tail, and the cause
-of the fall with wcs passives has not been found yet.
+Two crossings miss the project row `ota_headroom` (at least 50 mV) and are listed in `signoff/pending`. The
+filter still calibrates and meets its rows there, with the 50 kΩ path. A rerun of the headroom deck at all six
+corners (tt, slow, fast, ss_bcs, ff_wcs, fast_low; `xq1.xa1` shown, the other OTAs within 2 mV) splits the
+misses into two causes:
+
+| Corner | xm1 | xm1c | xm3c | xm3 | Least |
+|---|---|---|---|---|---|
+| tt | 54.8 | 63.1 | 152 | 89.7 | 54.6 (xm2) |
+| slow | 52.9 | 80.2 | 255 | 125 | 52.6 (xm1) |
+| fast | 52.6 | 53.4 | 56.0 | 54.1 | 51.3 (xm2c) |
+| ss_bcs | 52.8 | 80.6 | 289 | 88.6 | 52.2 (xm2) |
+| ff_wcs | 52.7 | 53.0 | **17.1** | 94.6 | **17.1** (xm4c) |
+| fast_low | 49.8 | **27.0** | 55.9 | 51.6 | **25.8** (xm2c) |
+
+- ff_wcs differs from fast only in its passives. The NMOS cascode gate `nbc` is a diode on RBC1 + RBC2 (rppd)
+  fed from the bias current, so it rises with the wcs sheet resistance while the folding node is held by the
+  second stage's Vgs: 40 mV moves from the cascode to the sink (17 / 95 mV against 56 / 54 mV at fast). No
+  fixed RBC serves both, since fast has 110 mV of slack over the pair and ff_wcs 112 mV. The repair is a gate
+  bias that tracks the transistors, not rppd (a triode NMOS in place of RBC2, the wide-swing cascode bias);
+  not tried yet.
+- fast_low differs from fast only in its supply (1.08 V against 1.32 V). The PMOS side has 77 mV of slack in
+  all over xm1 and xm1c against 106 mV at fast, and needs 100 mV; the tail keeps 146 mV, fixed by the input
+  common mode of 2·vref/3. Not tried yet.
+
+## Run time of the count
+
+The count deck saved every node of the extracted front end. A 4 µs profile at tt (ngspice `rusage`) gave
+79.5 s, of which 46 s device load and 15.6 s factorisation, and 287 MB. Saving only the read-out nodes gave
+76.6 s and 72 MB; the count itself is unchanged (200, done at 26.16 µs, noise bench at tt). Dropping couplings
+under 0.1 fF gave 57.0 s (factorisation 5.6 s) and is not taken, since the simulated netlist is sign-off's
+extraction.
