@@ -384,8 +384,20 @@ misses into two causes:
   fed from the bias current, so it rises with the wcs sheet resistance while the folding node is held by the
   second stage's Vgs: 40 mV moves from the cascode to the sink (17 / 95 mV against 56 / 54 mV at fast). No
   fixed RBC serves both, since fast has 110 mV of slack over the pair and ff_wcs 112 mV. The repair is a gate
-  bias that tracks the transistors, not rppd (a triode NMOS in place of RBC2, the wide-swing cascode bias);
-  not tried yet.
+  bias that tracks the transistors, not rppd: a triode NMOS (gate on `nbc`) in place of RBC2. Three trials, run
+  on the headroom deck at all six corners with the netlist edited in the build tree and then put back, none
+  kept (least margin, mV, tt / slow / fast / ss_bcs / ff_wcs / fast_low):
+
+  | Trial | tt | slow | fast | ss_bcs | ff_wcs | fast_low |
+  |---|---|---|---|---|---|---|
+  | 1: 0.5/2 µm | 55.0 | 52.8 | −75.3 | 52.7 | −76.2 | −75.5 |
+  | 2: 1.5/1 µm | 16.6 | 25.8 | 8.8 | 23.9 | 10.9 | 9.9 |
+  | 3: 0.6/1 µm | 54.6 | 52.4 | 21.1 | 52.3 | 19.8 | 18.7 |
+
+  Each trial gives fast and ff_wcs within 2 mV of each other, so the dependence on the passives is gone.
+  Trial 1 set `nbc` too high and trial 2 too low. Trial 3 still leaves the cascode at ff with 20 mV against the
+  sink's 90. A size between trials 3 and 2 (about 0.9/1 µm) should balance the two at ff. The transistors'
+  spread from ss to ff then decides whether 50 mV holds at both ends. Not run yet.
 - fast_low differs from fast only in its supply (1.08 V against 1.32 V). The PMOS side has 77 mV of slack in
   all over xm1 and xm1c against 106 mV at fast, and needs 100 mV; the tail keeps 146 mV, fixed by the input
   common mode of 2·vref/3. Not tried yet.
