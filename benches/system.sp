@@ -22,9 +22,10 @@ rin in inn 100
 cop outp 0 2p
 con outn 0 2p
 
-* 32 MHz clock with 1 ns edges through 50 ohm, stopped after calibration
-vclock clock 0 pulse(0 1 0 1n 1n 14.625n 31.25n)
-bclk clk_src 0 v = {vdd} * v(clock) * u(30.5u - time)
+* 32 MHz clock through 50 ohm, stopped after calibration: a triangle, edges at its corners
+* (benches/common/ctrl.spice)
+vclock clock 0 pwl(0 1 15.625n 0 31.25n 1) r=0
+bclk clk_src 0 v = {vdd} * v(clock) * u(30.515625u - time)
 rclk clk_src clk 50
 vrst rst_n 0 pwl(0 0 2u 0 2.002u {vdd})
 vband band 0 0

@@ -3,8 +3,9 @@ package provide cretau::calibration 1.0
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
 namespace eval calibration {
     variable arrays {c1 7 c2 7 cz 7 ld 5}
-    # read-out times: nominal codes of each band during the start-up wait, then the written ones
-    variable reads {nominal_1m 4e-6 nominal_4m 6e-6 written_4m 29.5e-6 written_1m 31.5e-6}
+    # read-out times: nominal codes of each band during the start-up wait, then the written ones;
+    # with the reset released at 0.25 us, a count of 265 ends by 27.4 us
+    variable reads {nominal_1m 4e-6 nominal_4m 6e-6 written_4m 27.75e-6 written_1m 28.5e-6}
 }
 
 # Every code node, as named at the cretau ports
@@ -55,11 +56,25 @@ proc calibration::params {codes band} {
     return ".param [join $words]"
 }
 
-# alterparam lines for a code set and band
-proc calibration::alter {codes band} {
-    set lines [list "alterparam band=$band"]
+# alter lines that set the code and band sources of benches/common/codeset.spice for a code set
+# and band: a source takes a new value without the netlist being parsed again, as alterparam needs
+proc calibration::alter {codes band supply} {
+    variable arrays
+    set widths [dict create]
+    foreach {array bits} $arrays {
+        dict set widths $array $bits
+    }
+    set lines [list "alter vband dc = [expr {$band ? $supply : 0}]"]
     dict for {name value} $codes {
-        lappend lines "alterparam $name=$value"
+        if {![regexp {^q[123](c1|c2|cz|ld)$} $name -> array]} {
+            error "no code array $name"
+        }
+        if {$value < 0 || $value >= (1 << [dict get $widths $array])} {
+            error "code $name = $value out of its [dict get $widths $array] bits"
+        }
+        for {set k 0} {$k < [dict get $widths $array]} {incr k} {
+            lappend lines "alter v${name}_$k dc = [expr {($value >> $k) & 1 ? $supply : 0}]"
+        }
     }
     return [join $lines \n]
 }
@@ -82,16 +97,16 @@ xcal vref ib7 cal_en cal_rst cmp vcm vdd 0 calfe
 * the six CMFB inputs on vcm, as the filter loads it
 ccm vcm 0 50f
 
-* clock, reset and band
-vclock clock 0 pulse(0 {vdd} 0 1n 1n 14.625n 31.25n)
+* clock as a triangle, edges at its corners (benches/common/ctrl.spice), reset and band
+vclock clock 0 pwl(0 {vdd} 15.625n 0 31.25n {vdd}) r=0
 rclk clock clk 50
-vrst rst_n 0 pwl(0 0 1u 0 1.002u {vdd})
-vband band 0 pwl(0 {vdd} 5u {vdd} 5.002u 0 30u 0 30.002u {vdd})
+vrst rst_n 0 pwl(0 0 0.25u 0 0.252u {vdd})
+vband band 0 pwl(0 {vdd} 5u {vdd} 5.002u 0 28u 0 28.002u {vdd})
 .options method=gear klu
 .control
 set num_threads=1}]
     # only the read-out nodes: saving every node took four times the memory
-    lappend deck "save [join $nodes]" {tran 1n 32u 0 4n
+    lappend deck "save [join $nodes]" {tran 1n 28.55u 0 4n
 meas tran done_us when v(cal_done)=0.5 rise=1
 let done = done_us * 1e6
 echo "done_us = $&done"}
@@ -115,8 +130,8 @@ echo "done_us = $&done"}
     foreach node $nodes {
         dict set last $node [dict get $values written_1m_$node]
     }
-    if {[dict get $last cal_done] < 0.9 * $supply} {
-        error "cal_done not set by [lindex $reads end] s"
+    if {[dict get $values written_4m_cal_done] < 0.9 * $supply} {
+        error "cal_done not set by the first read-out of the written codes, [lindex $reads 5] s"
     }
     set nt 0
     for {set k 8} {$k >= 0} {incr k -1} {
@@ -146,13 +161,15 @@ vin in 0 dc {vicm} ac -0.5}]
 
 # Gain tables of the filter, one per {label codes band}
 proc calibration::responses {dir name temperature cases} {
+    set supply [bench::corner vdd 1.2]
+    # the direct Newton iteration never reaches the filter's operating point: straight to gmin stepping
     set deck [list [filter_deck "Cretau filter response" $temperature] \
         [params [lindex $cases 1] [lindex $cases 2]] \
-        ".options method=gear" ".control" "set num_threads=1"]
+        ".options method=gear klu noopiter" ".control" "set num_threads=1"]
     set tables {}
     foreach {label codes band} $cases {
         if {$tables ne {}} {
-            lappend deck [alter $codes $band] reset
+            lappend deck [alter $codes $band $supply]
         }
         # from half the reference frequency, 0.025 fc, to the top of the plotted range
         set start [expr {$band ? "12.5k" : "50k"}]

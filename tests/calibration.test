@@ -45,6 +45,24 @@ test params-line {.param line with band} -body {
     calibration::params {q1c1 95 q1c2 93} 1
 } -result {.param band=1 q1c1=95 q1c2=93}
 
+test alter-bits {code 5 sets bits 0 and 2 of its array, band 1 sets vband, at the given supply} -body {
+    set lines [split [calibration::alter {q2cz 5} 1 1.08] \n]
+    list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] [lindex $lines 3] [lindex $lines 7] [llength $lines]
+} -result {{alter vband dc = 1.08} {alter vq2cz_0 dc = 1.08} {alter vq2cz_1 dc = 0} {alter vq2cz_2 dc = 1.08} {alter vq2cz_6 dc = 0} 8}
+
+test alter-lead-width {a lead code has five bits; band 0 grounds vband} -body {
+    set lines [split [calibration::alter {q3ld 16} 0 1.2] \n]
+    list [lindex $lines 0] [lindex $lines end] [llength $lines]
+} -result {{alter vband dc = 0} {alter vq3ld_4 dc = 1.2} 6}
+
+test alter-range {a code wider than its array fails} -body {
+    calibration::alter {q1ld 32} 0 1.2
+} -returnCodes error -match glob -result {code q1ld = 32 out of its 5 bits}
+
+test alter-name {an unknown array fails} -body {
+    calibration::alter {q4c1 10} 0 1.2
+} -returnCodes error -match glob -result {no code array q4c1}
+
 # two 100 ohm source resistors alone: sqrt(4kT x 200 ohm) = 1.820 nV/rtHz at 27 C
 set folder [file join [file dirname [file normalize [info script]]] .. build work noise_test]
 file mkdir $folder

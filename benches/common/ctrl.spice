@@ -1,5 +1,6 @@
 * controller in Icarus through d_cosim, bit order as in rtl/cretau_ctrl_cosim.sv
-ain [clk rst_n cmp band] [d_clk d_rst_n d_cmp d_band] ctrl_in_bridge
+aclk [clk] [d_clk] ctrl_clk_bridge
+ain [rst_n cmp band] [d_rst_n d_cmp d_band] ctrl_in_bridge
 actrl [d_clk d_rst_n d_cmp d_band] [
 + d_cal_en d_cal_rst d_cal_done d_cal_fail d_count8 d_count7 d_count6 d_count5 d_count4
 + d_count3 d_count2 d_count1 d_count0 d_q1c1_6 d_q1c1_5 d_q1c1_4 d_q1c1_3 d_q1c1_2 d_q1c1_1
@@ -43,6 +44,10 @@ xcmp_load cmp_q cmp_qn 0 cmp vdd vdd 0 sg13g2_dfrbp_1
 
 * one threshold at half supply, edges set: the defaults are 1 ns
 .model ctrl_in_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
+* the clock, a triangle between 0 and vdd: 1 at its peak, 0 at its trough, unknown between,
+* which the controller's wrapper holds through; ngspice restarts its time step at every
+* corner of a source, and a pulse clock's four corners a period made the count 1.9 times as long
+.model ctrl_clk_bridge adc_bridge(in_low={0.001*vdd} in_high={0.999*vdd} rise_delay=0.1n fall_delay=0.1n)
 .model ctrl_out_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 + t_rise=0.5n t_fall=0.5n)
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cretau_ctrl_cosim.vvp"]

@@ -409,3 +409,35 @@ The count deck saved every node of the extracted front end. A 4 µs profile at t
 76.6 s and 72 MB; the count itself is unchanged (200, done at 26.16 µs, noise bench at tt). Dropping couplings
 under 0.1 fF gave 57.0 s (factorisation 5.6 s) and is not taken, since the simulated netlist is sign-off's
 extraction.
+
+The time step, not the front end, set the rest. ngspice cuts its step to a tenth at every corner of a
+source and then doubles it, and the 32 MHz pulse clock has four corners a period (1 ns edges): 26 time
+points a period. The clock now comes as a triangle between 0 and vdd whose peak and trough are the edges;
+its bridge gives 1 at the peak, 0 at the trough and unknown between, and the controller's d_cosim wrapper
+holds its clock through the unknown. The wrapper also shows the count only once `cal_done` is set, since
+the live count moved its bridge's nodes every cycle. That leaves 13 time points a period. A clock
+generated inside the co-simulation (Icarus delays, or XSPICE `d_osc`) is not usable: the Icarus bridge
+reports "time reversal" whenever ngspice rejects a step after a clock event.
+
+| Count deck at tt, alone on the machine | Time points, first 4 µs | Analysis, 4 µs | Whole count | Count | Codes |
+|---|---|---|---|---|---|
+| pulse clock, live count | 3913 | 44.6 s | 302.6 s | 200 | as before |
+| triangle clock, count shown at `cal_done` | 2075 | 26.1 s | 161.0 s | 200 | identical, both bands |
+
+Through sign-off (`signoff sim signoff/cretau.toml noise --corner tt`) the count then took 191 s beside
+other runs, `cal_done` at 26.158 µs, and the noise bench still printed 56.64 nV/√Hz.
+
+The count deck then releases the reset at 0.25 µs instead of 1 µs (24 clock and ripple periods earlier, so
+every phase stays as it was) and reads the written codes at 27.75 and 28.5 µs: a count of 265, the
+largest accepted, ends by 27.4 µs. The deck runs 28.55 µs instead of 32.
+
+## Run time of the filter decks
+
+A filter deck spends little in its sweep: one AC case at tt took 2.1 s of sweep, about 21 s of operating
+point (554 iterations: the direct Newton iteration fails after 100 and gmin stepping then converges) and
+about 11 s of parsing the 307,000-line netlist. `calibration::responses` therefore moves from one case to
+the next by `alter` on the code and band sources, which needs no new parse (the 1 MHz case matched the
+alterparam-and-reset result within 1e-7 dB), and runs KLU with `noopiter`, straight to gmin stepping
+(453 iterations). The calibrate bench at tt fell from 434 to about 240 s beside its ten samples. Its
+figures were unchanged except one: the 4 MHz drift case at 85 °C, 0.164 % before and 0.183 % after,
+with up to 0.02 dB between the two responses below 4.5 MHz; both are converged operating points.
