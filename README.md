@@ -20,7 +20,7 @@ so that the cutoff holds within 5 % of its programmed value after one count.
 ## Results
 
 Figures from the sign-off runs of `.ci/run` (`signoff run signoff/cretau.toml` and `signoff run
-signoff/calfe.toml`, 86 minutes (5,160 s) on 8 cores), at the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C,
+signoff/calfe.toml`, 25 minutes (1,475 s) on 8 cores), at the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C,
 resistors and capacitors wcs) and fast (ff, 1.32 V, 85 °C, bcs). The calibration front end is simulated from its
 extracted layout in every bench that holds it. The OTAs, arrays and bias are schematics with estimated wire loads,
 and the V-to-I loop of the stability bench runs on the front end's schematic leaves, because its break needs a
@@ -41,7 +41,7 @@ node inside the drawn block. The worst over corners and samples is given.
 | Input-referred noise at 1 MHz (.noise) | < 40 nV/√Hz | 60.5 nV/√Hz (56.6 tt) | fast | stretch, missed |
 | Model cutoff against transistors | ≤ 2 % | no model yet | | open |
 | Calibration count, whole circuit | 196..204 | 200 (237 slow, 166 fast) | tt | met |
-| Whole circuit, 5.25 MHz tone below its input | ≥ 30 dB | 46.7 dB (50.2 dB tt) | slow | met |
+| Whole circuit, 5.25 MHz tone below its input | ≥ 30 dB | 46.6 dB (50.0 dB tt) | slow | met |
 | Start-up, OTA common modes within 10 mV | ≤ 10 µs | 2.08 µs (1.39 µs tt) | slow | met |
 | Phase margin, OTA differential loops | ≥ 45° | 58.1° (60.1° tt, 62.6° slow) | fast | met |
 | Phase margin, common-mode loops | ≥ 45° | 52.7° (56.3° tt, 56.1° fast) | slow | met |
@@ -59,8 +59,8 @@ The project adds rows of its own for the review's cases:
 | Start-up with every OTA output at the supply | ≤ 10 µs | 2.50 µs | slow | met |
 | Least vds − vdsat over the OTA devices | ≥ 50 mV | 51.3 mV (54.6 tt, 52.6 slow) | fast | met |
 | cal_fail after the count, calibrate and whole circuit | 0 | 0 | every corner | met |
-| Whole circuit, 3.25 MHz gain | −1..1 dB | −0.20 dB (+0.04 dB tt) | slow | met |
-| Whole circuit, 5.25 MHz below the 3.25 MHz gain | ≥ 30 dB | 46.5 dB | slow | met |
+| Whole circuit, 3.25 MHz gain | −1..1 dB | −0.21 dB (+0.02 dB tt) | slow | met |
+| Whole circuit, 5.25 MHz below the 3.25 MHz gain | ≥ 30 dB | 46.4 dB | slow | met |
 
 The drawn calibration front end (`signoff run signoff/calfe.toml`, SIGNOFF PASS) is clean in KLayout's DRC and
 in LVS, 114,139 µm², with 3,365 fF of extracted wiring. Its own bench on the extracted block:
@@ -119,9 +119,10 @@ OpenROAD flow scripts in `$FLOW_HOME`, Magic, Netgen and KLayout (with its Pytho
 with tcllib, and `signoff`, the sign-off command. `.ci/run` builds,
 runs `make test` and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 Only a last line of SIGNOFF PASS is signed off. The two configurations run side by side, and the quoted run
-took 86 minutes on 8 cores. Its length is set by the benches that simulate the extracted front end: the whole
-circuit takes 41 to 44 minutes a corner, and each count 14 to 24 minutes, and `.ci/run` prints every bench's wall
-time. On 2 cores the same run would take several hours. SIGNOFF OPEN means every failure is on the pending list, which
+(`.ci/run` on a clean clone of c14d69f) took 25 minutes (1,475 s) on 8 cores. The whole-circuit run sets its end: 12.4 to 12.6 minutes a corner, started
+about 9 minutes in; `calibrate` took 5 to 7 minutes a corner and 3 to 4 a sample, and `im3` 8. `.ci/run` prints
+every bench's wall time. Those times add up to 171 minutes of one core, so a 2-core machine should need about
+90 minutes; that is an estimate, not a run. SIGNOFF OPEN means every failure is on the pending list, which
 holds every row, cell and planted fault not met or not built yet, each with its reason.
 
 ## Layout of the repository

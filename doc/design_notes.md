@@ -199,6 +199,13 @@ decks in `benches/` unless a sign-off run is named.
   and the drift, which their row does not judge. A netlist of our own with the couplings under 0.1 fF and the
   shorted dummies left out would save about a quarter of each count; the clock edges cost half of the
   whole-circuit run (above).
+- **CI of 25 minutes.** The clock as a triangle (Run time of the count, below) halved the count and the
+  whole circuit, and the filter decks stopped parsing their netlist again for each case (Run time of the filter
+  decks). `.ci/run` on a clean clone of c14d69f took 1,475 s on 8 cores: the whole circuit 744 to 756 s a corner,
+  started 9 minutes in, `im3` 455 to 471 s, `calibrate` 317 to 432 s a corner and 182 to 243 s a sample, and
+  the figures of the rows as before within 0.15 dB. The same run's `stability` took 168 to 192 s against 465 to
+  582 s in the 86-minute run with the same deck, so part of the gain is the machine that ran it. The time-outs
+  are now about two and a half times each bench's longest run there.
 - **Notch missed at a crossing by the bench's windows.** At ss transistors with bcs passives the notch deck
   printed 32.6 dB. Its windows were set around the tt notches, and with nominal codes the bcs passives move the
   notches 22 % up, out of the window, so the deck read the window's edge. The windows now reach 30 % either side,
