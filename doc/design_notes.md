@@ -400,14 +400,36 @@ misses into two causes:
   | 1: 0.5/2 µm | 55.0 | 52.8 | −75.3 | 52.7 | −76.2 | −75.5 |
   | 2: 1.5/1 µm | 16.6 | 25.8 | 8.8 | 23.9 | 10.9 | 9.9 |
   | 3: 0.6/1 µm | 54.6 | 52.4 | 21.1 | 52.3 | 19.8 | 18.7 |
+  | 4: 0.9/1 µm | 54.4 | 52.2 | 51.1 | 52.0 | 52.0 | 25.8 |
 
   Each trial gives fast and ff_wcs within 2 mV of each other, so the dependence on the passives is gone.
-  Trial 1 set `nbc` too high and trial 2 too low. Trial 3 still leaves the cascode at ff with 20 mV against the
-  sink's 90. A size between trials 3 and 2 (about 0.9/1 µm) should balance the two at ff. The transistors'
-  spread from ss to ff then decides whether 50 mV holds at both ends. Not run yet.
+  Trial 1 set `nbc` too high and trial 2 too low; trial 3 still left the cascode at ff with 20 mV against the
+  sink's 90. Trial 4 holds 50 mV at every corner but fast_low, whose miss is the PMOS side (below). It went
+  into the three schematics and was taken out again: `signoff sim signoff/cretau.toml psrr --corner tt` gave
+  37.7 dB at sample 11 in the 1 MHz band, against 41.0 dB before and the 40 dB row, while stability at fast
+  moved by under 1.5°. The triode device's resistance falls as `nbc` rises, so the bias branch passes more of
+  the supply's ripple to the cascode gates than the rppd did. A bias that tracks the transistors without that
+  path is still to be found.
 - fast_low differs from fast only in its supply (1.08 V against 1.32 V). The PMOS side has 77 mV of slack in
-  all over xm1 and xm1c against 106 mV at fast, and needs 100 mV; the tail keeps 146 mV, fixed by the input
-  common mode of 2·vref/3. Not tried yet.
+  all over xm1 and xm1c against 106 mV at fast, and needs 100 mV. The pair's source sits at the input common
+  mode (2·vref/3) plus the pair's |Vgs|, which also sets the tail's room, and the cascode gate `pcg` follows
+  the tail through the diode XMR, so the pair's vds is |Vgs(XMR)| − |Vgs(XM1C)| and the cascode takes what is
+  left above x1 (the second stage's Vgs). Three trials, with the same six-corner headroom runs on the build
+  netlists of all three OTAs, put back after each (least margin, mV; then xm1 / xm1c of `xq1.xa1` at fast_low):
+
+  | Trial | tt | slow | fast | ss_bcs | ff_wcs | fast_low | xm1 / xm1c at fast_low |
+  |---|---|---|---|---|---|---|---|
+  | none | 54.6 | 52.6 | 51.3 | 52.2 | 17.1 | 25.8 | 49.8 / 27.0 |
+  | 1: cascodes 320 µm (from 160) | 40.0 | 58.6 | 26.8 | 60.1 | 17.1 | 1.4 | 79.8 / 2.6 |
+  | 2: pair 200 µm (from 320) | 48.3 | 40.0 | 45.6 | 41.4 | 16.9 | 43.8 | 43.8 / 48.7 |
+  | 3: pair 240 µm, cascodes 320 µm, XMR 0.6 µm | 40.3 | 36.0 | 41.8 | 35.7 | 17.0 | 40.3 | 40.3 / 52.2 |
+
+  Trial 1 lowers the cascodes' vdsat but mostly moves room from the cascode to the pair (5 mV gained in all).
+  Trial 2 raises the pair's |Vgs| and gains 15.5 mV on the PMOS side at fast_low, but the tail at slow then
+  falls to 40 mV: the tail at ss, 1.08 V and −40 °C and the stack at ff, 1.08 V and 85 °C share the one node,
+  and together they are about 10 mV short. Trial 3 shows that rebalancing the pair and cascode does not change
+  the sum. None is kept. Closing it needs lower vdsat in the tail and the stack together (wider tail and
+  bias mirror at the same current), or an input common mode that follows the PMOS threshold; neither is built.
 
 ## Run time of the count
 
