@@ -60,19 +60,16 @@ proc calibration::params {codes band} {
 # and band: a source takes a new value without the netlist being parsed again, as alterparam needs
 proc calibration::alter {codes band supply} {
     variable arrays
-    set widths [dict create]
-    foreach {array bits} $arrays {
-        dict set widths $array $bits
-    }
     set lines [list "alter vband dc = [expr {$band ? $supply : 0}]"]
     dict for {name value} $codes {
-        if {![regexp {^q[123](c1|c2|cz|ld)$} $name -> array]} {
+        if {![regexp {^q[123](.+)$} $name -> array] || ![dict exists $arrays $array]} {
             error "no code array $name"
         }
-        if {$value < 0 || $value >= (1 << [dict get $widths $array])} {
-            error "code $name = $value out of its [dict get $widths $array] bits"
+        set bits [dict get $arrays $array]
+        if {$value < 0 || $value >= (1 << $bits)} {
+            error "code $name = $value out of its $bits bits"
         }
-        for {set k 0} {$k < [dict get $widths $array]} {incr k} {
+        for {set k 0} {$k < $bits} {incr k} {
             lappend lines "alter v${name}_$k dc = [expr {($value >> $k) & 1 ? $supply : 0}]"
         }
     }
@@ -131,7 +128,7 @@ echo "done_us = $&done"}
         dict set last $node [dict get $values written_1m_$node]
     }
     if {[dict get $values written_4m_cal_done] < 0.9 * $supply} {
-        error "cal_done not set by the first read-out of the written codes, [lindex $reads 5] s"
+        error "cal_done not set by the first read-out of the written codes, [dict get $reads written_4m] s"
     }
     set nt 0
     for {set k 8} {$k >= 0} {incr k -1} {
