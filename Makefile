@@ -17,6 +17,8 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $< build/xschem
 
 include flow/ctrl.mk
+include model/model.mk
+include model/params.mk
 
 # main job: the whole circuit at the typical corner
 system: build

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Controller testbench in Icarus, prints failures = N
+# Controller testbench in Icarus with the model around it, prints failures = N
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -26,11 +26,12 @@ proc fail {message} {
 }
 
 # Compile and run one bench, return its output
-proc icarus_run {root folder name sources} {
+proc icarus_run {root folder name sources {plusargs {}}} {
     set image [file join $folder $name.vvp]
     set log [file join $folder $name.log]
     file delete -force $image $log
-    set command [list [tool IVERILOG iverilog] -g2012 -Wall -I [file join $root rtl] -o $image]
+    set command [list [tool IVERILOG iverilog] -g2012 -Wall -I [file join $root rtl] \
+        -I [file join $root model] -o $image]
     foreach source $sources {
         lappend command [file join $root $source]
     }
@@ -42,7 +43,7 @@ proc icarus_run {root folder name sources} {
     }
     set here [pwd]
     cd $folder
-    set status [catch {exec [tool VVP vvp] -n $image 2>@1} output]
+    set status [catch {exec [tool VVP vvp] -n $image {*}$plusargs 2>@1} output]
     cd $here
     set channel [open $log w]
     puts $channel $output
@@ -69,8 +70,10 @@ proc figure {output name} {
 
 if {[file normalize [info script]] eq [file normalize $argv0]} {
     set folder [run_folder $root]
+    # the model around the controller, with the parameters of the typical corner
     set output [icarus_run $root $folder tb_cretau_ctrl \
-        {tests/ctrl/tb_cretau_ctrl.sv rtl/cretau_ctrl.sv}]
+        {tests/ctrl/tb_cretau_ctrl.sv rtl/cretau_ctrl.sv model/calfe_model.sv model/biquad_model.sv
+         model/filter_model.sv} [list +params=[file join $root model params tt.params]]]
     set failures [figure $output failures]
     if {[figure $output checks] == 0} {
         fail "the bench ran no checks"

@@ -1,12 +1,5 @@
 Cretau filter start-up with every OTA output held at the supply
-.include $ROOT/benches/common/levels.spice
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/benches/common/cretau_ports.spice
-.include $ROOT/benches/common/nominal.spice
-.param band=0
-.include $ROOT/benches/common/nominal_select.spice
-.include $ROOT/benches/common/codeset.spice
-.include $ROOT/benches/common/harness.spice
+.include $ROOT/benches/common/filter.spice
 
 vsup vdd 0 {vdd}
 vip ip 0 {vicm}

@@ -1,12 +1,5 @@
 Cretau rejection of a 1 MHz supply ripple at the differential output, both bands
-.include $ROOT/benches/common/levels.spice
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/benches/common/cretau_ports.spice
-.include $ROOT/benches/common/nominal.spice
-.param band=0
-.include $ROOT/benches/common/nominal_select.spice
-.include $ROOT/benches/common/codeset.spice
-.include $ROOT/benches/common/harness.spice
+.include $ROOT/benches/common/filter.spice
 .include $ROOT/benches/common/nodeset.spice
 
 vsup vdd 0 dc {vdd} ac 1

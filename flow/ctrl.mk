@@ -14,13 +14,12 @@ ctrl-test:
 	tclsh tests/ctrl/ctrl_bench.test
 	tclsh tests/ctrl/ctrl_reset.test
 	tclsh tests/ctrl/ctrl_flow.test
-	tclsh benches/ctrl_bench.tcl
-	tclsh benches/ctrl_reset.tcl
+	tclsh tests/ctrl/icarus.test
 
 ctrl-cosim: $(CTRL_COSIM)
 	@mkdir -p build/work/ctrl
 	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/work/ctrl/
-	cd build/work/ctrl && ngspice -b ../../../benches/ctrl_cosim_demo.sp
+	cd build/work/ctrl && ngspice -b ../../../benches/hand/ctrl_cosim_demo.sp
 
 ctrl-flow:
 	tclsh benches/ctrl_flow.tcl

@@ -1,4 +1,10 @@
-// Cretau calibration controller
+// The calibration controller times one RC ramp of the front end in periods of the 32 MHz clock and scales
+// every capacitor code of both bands by that count. After reset it holds the ramp in reset for 384 cycles with
+// the front end on, counts from the ramp's release until the comparator trips, and a restoring divider then
+// sets each code to round(N0 x 200 / (Nt + 0.5)) from its nominal N0 in eighths and the count Nt.
+// cal_fail is set when the count falls outside 150..265, the comparator never trips within 320 periods, or a
+// code falls outside its array, and the nominal codes then stay in use. band picks the stored or nominal set of
+// its band combinationally, so it needs no clock after calibration.
 `include "cretau_codes.svh"
 `timescale 1ns / 1ps
 

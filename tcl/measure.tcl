@@ -34,6 +34,9 @@ proc measure::read_table {path} {
 
 # Gain in dB at f, interpolated linearly in log frequency
 proc measure::gain_at {table f} {
+    if {$f < [lindex $table 0 0]} {
+        error "frequency $f outside the table"
+    }
     set previous {}
     foreach row $table {
         lassign $row x y
@@ -114,6 +117,10 @@ proc measure::tone {samples f} {
         set t0 [lindex $row 0]
     }
     set t0 [lindex $samples 0 0]
+    set periods [expr {$f * ([lindex $samples end 0] - $t0)}]
+    if {round($periods) < 1 || abs($periods - round($periods)) > 1e-4} {
+        error "the window holds [format %.4f $periods] periods of $f, not a whole number"
+    }
     set re 0.0
     set im 0.0
     set w [expr {2.0 * acos(-1) * $f}]
@@ -152,21 +159,38 @@ proc measure::phase_margin {rows} {
     error "loop gain never falls through 0 dB"
 }
 
-# Time from t_from until y last leaves +-tolerance, up to t_to; t_to - t_from if it never settles
+# Time from t_from until y last leaves +-tolerance, in a record that covers t_from to t_to
 proc measure::settle {rows tolerance t_from t_to} {
+    if {[llength $rows] < 2} {
+        error "no samples between $t_from and $t_to"
+    }
+    set slack [expr {1e-6 * ($t_to - $t_from)}]
+    set start [lindex $rows 0 0]
+    set end [lindex $rows end 0]
+    if {$start > $t_from + $slack} {
+        error "the record starts at $start, after $t_from"
+    }
+    if {$end < $t_to - $slack} {
+        error "the record ends at $end, before $t_to"
+    }
     set last $t_from
     set seen 0
+    set outside 0
     foreach row $rows {
         lassign $row t y
         if {$t < $t_from} continue
         if {$t > $t_to} break
         incr seen
-        if {abs($y) > $tolerance} {
+        set outside [expr {abs($y) > $tolerance}]
+        if {$outside} {
             set last $t
         }
     }
     if {$seen < 2} {
         error "no samples between $t_from and $t_to"
+    }
+    if {$outside} {
+        error "still outside +-$tolerance at $last, the end of the window, so it never settles"
     }
     return [expr {$last - $t_from}]
 }

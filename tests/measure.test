@@ -55,6 +55,14 @@ test gain-outside {frequency past the table} -body {
     measure::gain_at {{1e5 0.0} {1e6 -1.0}} 2e6
 } -returnCodes error -match glob -result {*outside*}
 
+test gain-below {10 kHz on a 100 kHz to 1 MHz table is not extrapolated} -body {
+    measure::gain_at {{1e5 0.0} {1e6 -1.0}} 1e4
+} -returnCodes error -match glob -result {*outside*}
+
+test gain-first-row {the first row itself is in the table} -body {
+    measure::gain_at {{1e5 -0.5} {1e6 -1.0}} 1e5
+} -result -0.5
+
 test ripple-dip-then-peak {max minus min, either order} -body {
     list [measure::ripple {{1e5 0} {1e6 -0.3} {2e6 0.5} {3e6 0} {9e6 -9}} 1e5 3e6] \
          [measure::ripple {{1e5 0} {1e6 0.5} {2e6 -0.3} {3e6 0} {9e6 -9}} 1e5 3e6]
@@ -88,6 +96,14 @@ test im3-worst-product {the worse product is taken, whichever side it is on} -bo
     set expected [expr {20 * log10(3e-4 / 0.12)}]
     list [expr {abs($lower - $expected) < 1e-3}] [expr {abs($upper - $expected) < 1e-3}]
 } -result {1 1}
+
+test tone-partial {a 1.05 MHz tone in a 10 us window holds 10.5 periods} -body {
+    measure::tone [waveform {1.05e6 1.0}] 1.05e6
+} -returnCodes error -match glob -result {*whole number*}
+
+test tone-whole {the same tone over 20 us, 21 periods, reads back} -body {
+    format %.5f [measure::tone [waveform {1.05e6 1.0} 4001 20e-6] 1.05e6]
+} -result 1.00000
 
 test tone-uneven {samples must be uniform} -body {
     measure::tone [linsert [waveform {1e6 1} 100] 50 {5.01e-6 0}] 1e6
@@ -143,12 +159,25 @@ test settle-negative {a negative excursion counts as much as a positive one} -bo
     expr {[measure::settle {{0 0} {1e-6 -0.02} {2e-6 0.0} {3e-6 0.0}} 0.01 0 3e-6] == 1e-6}
 } -result 1
 
-test settle-never {a level that never settles gives the whole window} -body {
-    expr {[measure::settle {{0 0.5} {1e-6 0.5} {2e-6 0.5}} 0.01 0 2e-6] == 2e-6}
-} -result 1
+test settle-never {an exponential of 10 us from 100 mV is still at 37 mV after 10 us} -body {
+    set rows {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set t [expr {$i * 10e-9}]
+        lappend rows [list $t [expr {0.1 * exp(-$t / 10e-6)}]]
+    }
+    measure::settle $rows 0.01 0 10e-6
+} -returnCodes error -match glob -result {*never settles}
+
+test settle-short {a 3 us record against a 10 us window} -body {
+    measure::settle {{0 0.05} {1e-6 0.0} {2e-6 0.0} {3e-6 0.0}} 0.01 0 10e-6
+} -returnCodes error -match glob -result {the record ends at 3e-6, before 10e-6}
+
+test settle-late {a record that starts after the window} -body {
+    measure::settle {{2e-6 0.0} {3e-6 0.0} {10e-6 0.0}} 0.01 1e-6 10e-6
+} -returnCodes error -match glob -result {the record starts at 2e-6, after 1e-6}
 
 test settle-empty {no samples in the window} -body {
-    measure::settle {{0 0} {1e-6 0}} 0.01 5e-6 6e-6
+    measure::settle {{0 0} {10e-6 0}} 0.01 5e-6 6e-6
 } -returnCodes error -match glob -result {no samples*}
 
 test window-bounds {rows inside the window only} -body {

@@ -1,4 +1,4 @@
-# Tests of benches/ctrl_reset.tcl against stub simulators
+# How benches/ctrl_reset.tcl reads its figure, exit status and compile errors, with stub tools
 source [file join [file dirname [file normalize [info script]]] stub.tcl]
 namespace import tcltest::*
 

@@ -1,9 +1,11 @@
-// Self-checking bench of cretau_ctrl against a behavioural front end
+// Self-checking bench of cretau_ctrl with the model of the front end and the filter around it
 `include "cretau_codes.svh"
+`include "cretau_model_pkg.svh"
 `timescale 1ns / 1ps
 
 module tb_cretau_ctrl;
   import cretau_codes::*;
+  import cretau_model_pkg::*;
 
   localparam real PERIOD = 31.25;
   localparam int VARIANTS = 4;
@@ -15,6 +17,12 @@ module tb_cretau_ctrl;
   localparam real TOTAL_LIMIT_NS = 30000.0;
   localparam real RELEASE_PHASE = 0.3;
   localparam int RELEASE_EDGES = 2;
+  localparam real CUTOFF_LIMIT_PCT = 2.5;
+
+  // R.C spreads of the sweep: past both ends of the count window
+  localparam real SPREAD_LOW = 0.72;
+  localparam real SPREAD_HIGH = 1.37;
+  localparam real SPREAD_STEP = 0.004;
 
   function automatic logic [TABLE_BITS - 1:0] patched(logic [TABLE_BITS - 1:0] base, int entry,
                                                       int eighths);
@@ -34,8 +42,12 @@ module tb_cretau_ctrl;
   logic clk = 1'b0;
   logic clock_running = 1'b0;
   logic rst_n = 1'b1;
-  logic cmp = 1'b0;
   logic band = 1'b0;
+  logic cmp;
+  logic front_end_cmp;
+  bit   stuck_high = 1'b0;
+  real  vref;
+  real  rc_scale = 1.0;
 
   logic [VARIANTS - 1:0] cal_en, cal_rst, cal_done, cal_fail;
   logic [8:0]            count [VARIANTS];
@@ -53,41 +65,48 @@ module tb_cretau_ctrl;
     );
   end
 
+  // Models around the stock controller
+  calfe_model front_end (
+    .vref, .cal_en(cal_en[0]), .cal_rst(cal_rst[0]), .rc_scale, .cmp(front_end_cmp)
+  );
+
+  real fc_hz, ripple_db, atten_db;
+
+  // Icarus passes no change of an array word through a port, so the stock codes get nets of their own
+  wire [2:0][6:0] stock_c1 = c1_code[0];
+  wire [2:0][6:0] stock_c2 = c2_code[0];
+  wire [2:0][6:0] stock_cz = cz_code[0];
+  wire [2:0][4:0] stock_lead = lead_code[0];
+
+  filter_model filter (
+    .band, .c1_code(stock_c1), .c2_code(stock_c2), .cz_code(stock_cz), .lead_code(stock_lead),
+    .rc_scale, .fc_hz, .ripple_db, .atten_db
+  );
+
+  // a comparator stuck high is forced here, since no spread of the model gives it
+  assign cmp = stuck_high ? 1'b1 : front_end_cmp;
+
   // Clock, stops low
   always begin
     #(PERIOD / 2);
     if (clock_running || clk) clk = ~clk;
   end
 
-  // Front end: cmp rises trip_periods + trip_fraction periods after cal_rst falls
-  int  trip_periods;
-  real trip_fraction;
-  bit  trip_enable;
-  bit  stuck_high;
-  int  run_number = 0;
-
-  always @(negedge cal_rst[0]) begin : front_end
-    int this_run;
-    this_run = run_number;
-    if (trip_enable) begin
-      #((trip_periods + trip_fraction) * PERIOD);
-      if (!cal_rst[0] && run_number == this_run) cmp = 1'b1;
-    end
-  end
-
-  always @(posedge cal_rst[0] or negedge rst_n) cmp = stuck_high;
-
   // Event times
-  realtime release_time, enable_rise_time, reset_fall_time, done_time, enable_fall_time;
+  realtime release_time, enable_rise_time, reset_fall_time, done_time, enable_fall_time, trip_time;
 
   always @(posedge cal_en[0]) enable_rise_time = $realtime;
   always @(negedge cal_en[0]) enable_fall_time = $realtime;
   always @(negedge cal_rst[0]) reset_fall_time = $realtime;
   always @(posedge cal_done[0]) done_time = $realtime;
+  always @(posedge front_end_cmp) trip_time = $realtime;
 
   // Checks
   int failures = 0;
   int checks = 0;
+  int calibrated_cases = 0;
+  int failed_cases = 0;
+  real worst_cutoff_pct [2] = '{0.0, 0.0};
 
   task automatic check(input bit ok, input string what);
     checks++;
@@ -188,24 +207,34 @@ module tb_cretau_ctrl;
       end
   endtask
 
-  // One calibration from reset, then band changes with the clock stopped
-  task automatic run_case(input int nt, input real fraction, input bit trip, input bit high,
-                          input bit start_band, input string name);
+  // The model filter's cutoff at the stock controller's codes of the band applied
+  task automatic check_cutoff(input string name);
+    real programmed, error;
+    programmed = band ? 1.0e6 : 4.0e6;
+    error = 100.0 * (fc_hz > programmed ? fc_hz - programmed : programmed - fc_hz) / programmed;
+    if (error > worst_cutoff_pct[band]) worst_cutoff_pct[band] = error;
+    check(error <= CUTOFF_LIMIT_PCT,
+          $sformatf("%s band %0d: calibrated cutoff %.4f MHz, %.3f %% from %.0f MHz", name, band,
+                    fc_hz / 1.0e6, error, programmed / 1.0e6));
+  endtask
+
+  // One calibration from reset at one R.C spread, then band changes with the clock stopped
+  task automatic run_case(input real spread, input bit high, input bit start_band, input string name);
     realtime limit;
     logic [8:0] status [VARIANTS];
     logic [VARIANTS - 1:0] fail_after;
+    bit trip;
+    int nt;
+    real periods;
 
-    run_number++;
     rst_n = 1'b0;
-    trip_enable = trip;
+    rc_scale = spread;
     stuck_high = high;
-    trip_periods = nt;
-    trip_fraction = fraction;
     band = start_band;
     nominal_misses = 0;
+    trip_time = 0.0;
     clock_running = 1'b1;
     #1;
-    cmp = stuck_high;
     for (int v = 0; v < VARIANTS; v++)
       check(outputs_known(v) && !cal_done[v] && !cal_en[v] && cal_rst[v],
             $sformatf("%s variant %0d: outputs in reset", name, v));
@@ -214,15 +243,15 @@ module tb_cretau_ctrl;
     rst_n = 1'b1;
     release_time = $realtime;
 
-    // band moves during start-up and the count, outputs stay nominal
+    // band moves during start-up and 60 periods into the count, outputs stay nominal
     fork
       begin
         #(PERIOD * 100.0 + 7.0);
         band = ~band;
         #(PERIOD * 40.5);
         band = start_band;
-        if (nt >= 100) begin
-          #((222 + 64 + nt / 2) * PERIOD - 7.0);
+        if (!high) begin
+          #(PERIOD * 305.5 - 7.0);
           band = ~band;
           #(PERIOD * 40.5);
           band = start_band;
@@ -237,6 +266,12 @@ module tb_cretau_ctrl;
     check(nominal_misses == 0, $sformatf("%s: %0d non-nominal codes before cal_done", name,
                                         nominal_misses));
 
+    // the count that the model's trip time gives: whole periods from the release of cal_rst
+    trip = !high && trip_time > reset_fall_time;
+    periods = (trip_time - reset_fall_time) / PERIOD;
+    nt = trip ? int'($floor(periods)) : 0;
+    if (trip && periods - $floor(periods) < 1.0e-3 && count[0] == nt - 1) nt = nt - 1;
+
     // sequence
     check(enable_rise_time - release_time == (RELEASE_EDGES + 1 - RELEASE_PHASE) * PERIOD,
           $sformatf("%s: cal_en rose %f periods after release", name,
@@ -246,15 +281,13 @@ module tb_cretau_ctrl;
                     (reset_fall_time - enable_rise_time) / PERIOD));
     check(enable_fall_time == done_time, $sformatf("%s: cal_en fell apart from cal_done", name));
     check(cal_en == '0 && cal_rst == '1, $sformatf("%s: front end left on after cal_done", name));
-    if (trip && !high) begin
-      check(count[0] == nt, $sformatf("%s: count %0d, expected %0d", name, count[0], nt));
+    if (trip && nt < COUNT_STOP) begin
+      check(count[0] == nt, $sformatf("%s: count %0d, the model tripped after %0d", name, count[0], nt));
       if (nt == COUNT_MAX)
         check(done_time - release_time < TOTAL_LIMIT_NS,
               $sformatf("%s: done %f us after release", name, (done_time - release_time) / 1000.0));
-      if (nt == COUNT_MAX)
-        $display("%s: cal_done %.2f us after rst_n release", name,
-                 (done_time - release_time) / 1000.0);
-    end else if (!trip) begin
+    end else if (!high) begin
+      trip = 1'b0;
       check(count[0] == COUNT_STOP, $sformatf("%s: count %0d at the stop", name, count[0]));
       check(done_time - reset_fall_time < (COUNT_STOP + 2) * PERIOD,
             $sformatf("%s: stop %f periods after release of cal_rst", name,
@@ -267,14 +300,18 @@ module tb_cretau_ctrl;
       status[v] = count[v];
     end
     fail_after = cal_fail;
+    if (cal_fail[0]) failed_cases++;
+    else calibrated_cases++;
 
-    // band both ways, clock stopped
+    // band both ways, clock stopped; the stock controller's cutoff in each band
     clock_running = 1'b0;
     #(PERIOD * 3);
     check_codes(nt, trip && !high, name);
+    if (!cal_fail[0]) check_cutoff(name);
     band = ~band;
     #1;
     check_codes(nt, trip && !high, {name, ", band changed"});
+    if (!cal_fail[0]) check_cutoff({name, ", band changed"});
     band = ~band;
     #1;
     check_codes(nt, trip && !high, {name, ", band changed back"});
@@ -284,25 +321,24 @@ module tb_cretau_ctrl;
   endtask
 
   initial begin : cases
-    real fraction;
-    int seed;
-    seed = 7;
+    int step;
+    vref = param("vref");
 
-    run_case(150, 0.37, 1, 0, 0, "Nt 150");
-    run_case(200, 0.52, 1, 0, 1, "Nt 200");
-    run_case(265, 0.81, 1, 0, 0, "Nt 265");
-    run_case(149, 0.44, 1, 0, 0, "Nt 149 rejected");
-    run_case(266, 0.63, 1, 0, 1, "Nt 266 rejected");
-    run_case(100, 0.25, 1, 0, 0, "Nt 100 rejected");
-    run_case(300, 0.75, 1, 0, 1, "Nt 300 rejected");
-    run_case(0, 0.0, 0, 0, 0, "no trip");
-    run_case(0, 0.0, 1, 1, 1, "cmp stuck high");
+    run_case(1.0, 0, 0, "nominal R.C");
+    run_case(0.70, 0, 1, "R.C 0.70, count under the window");
+    run_case(1.40, 0, 0, "R.C 1.40, count over the window");
+    run_case(2.00, 0, 1, "R.C 2.00, no trip before the stop");
+    run_case(1.00, 1, 0, "cmp stuck high");
 
-    for (int nt = COUNT_MIN; nt <= COUNT_MAX; nt++) begin
-      fraction = 0.05 + 0.9 * ($unsigned($random(seed)) % 1000) / 1000.0;
-      run_case(nt, fraction, 1, 0, nt % 2, $sformatf("sweep Nt %0d", nt));
+    step = 0;
+    for (real spread = SPREAD_LOW; spread <= SPREAD_HIGH; spread += SPREAD_STEP) begin
+      run_case(spread, 0, step % 2, $sformatf("sweep R.C %.3f", spread));
+      step++;
     end
 
+    $display("calibrated cases = %0d, cal_fail cases = %0d", calibrated_cases, failed_cases);
+    $display("worst calibrated cutoff error: %.3f %% (4 MHz), %.3f %% (1 MHz)",
+             worst_cutoff_pct[0], worst_cutoff_pct[1]);
     $display("failures = %0d", failures);
     $display("checks = %0d", checks);
     $finish(0);

@@ -4,12 +4,12 @@ calfe V-to-I loop gain, Tian injection at the amplifier's feedback input
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
-.include ../build/xschem/ures.spice
-.include ../build/xschem/ucap.spice
-.include ../build/xschem/calfe_vi.spice
-.include ../build/xschem/calfe_ramp.spice
-.include ../build/xschem/calfe_div.spice
-.include ../build/xschem/calfe_cmp.spice
+.include ../../build/xschem/ures.spice
+.include ../../build/xschem/ucap.spice
+.include ../../build/xschem/calfe_vi.spice
+.include ../../build/xschem/calfe_ramp.spice
+.include ../../build/xschem/calfe_div.spice
+.include ../../build/xschem/calfe_cmp.spice
 .param vdd=1.2 vref=0.6 ibias=10u
 .temp 27
 .options method=gear reltol=1e-4 klu

@@ -3,9 +3,9 @@ OTA open loop: gain, unity-gain frequency, noise and supply current of the three
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include ../build/xschem/ota_q1.spice
-.include ../build/xschem/ota_q2.spice
-.include ../build/xschem/ota_q3.spice
+.include ../../build/xschem/ota_q1.spice
+.include ../../build/xschem/ota_q2.spice
+.include ../../build/xschem/ota_q3.spice
 .param vdd=1.2 ibias=10u
 .options method=gear reltol=1e-4 sparse
 

@@ -1,7 +1,7 @@
 Bias distribution: each sink against the 10 uA input, vdd swept 1.08 to 1.32 V
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.include ../build/xschem/bias.spice
+.include ../../build/xschem/bias.spice
 .param vdd=1.2 ibias=10u
 .options method=gear reltol=1e-4
 

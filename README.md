@@ -109,7 +109,7 @@ make test
 ```
 
 `make` netlists the xschem leaves, compiles the controller for ngspice's d_cosim, draws the calibration front
-end with Magic (`make layout`) and runs the whole-circuit bench at the typical corner. `make test` runs the Tcl measurement tests and the controller's Icarus tests.
+end with Magic (`make layout`) and runs the whole-circuit bench at the typical corner. `make test` runs the Tcl measurement tests and the controller's Icarus benches, which must end with no failure and no unknown output.
 `make calfe-mismatch` runs the front end's 50-seed mismatch count at tt.
 `make nominal` trims the nominal codes at the typical corner and rewrites `rtl/cretau_codes.svh` and
 `benches/common/nominal.spice`, and `make arrays` rewrites the array schematics from `scripts/arrays.tcl`.
@@ -134,6 +134,7 @@ holds every row, cell and planted fault not met or not built yet, each with its 
 | `spice/` | Hand-written levels above the leaves: biquads, filter, front end, top |
 | `rtl/` | Controller and its d_cosim wrapper |
 | `benches/` | ngspice decks and Tcl command benches |
+| `benches/hand/` | Decks run by hand, which no sign-off row names |
 | `tcl/` | Measurements and deck helpers used by the benches |
 | `tests/` | tcltest and Icarus tests |
 | `flow/` | OpenROAD flow set-up for the controller |

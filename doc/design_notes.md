@@ -68,7 +68,7 @@ decks in `benches/` unless a sign-off run is named.
   output stage 77.7 dB. The filter's output common mode moves by about 0.15 V for each volt of ripple, and mismatch turns
   that into the differential output. The longer tail halved its output conductance at tt (62 to 31 µS) but left
   that common mode where it was, so the tail current is not the whole path and the mechanism is still open.
-  The 25 kΩ common-mode filter adds 3.4 dB of loop gain at 1 MHz, but `benches/ota_cmfb_loop.sp` run at ss,
+  The 25 kΩ common-mode filter adds 3.4 dB of loop gain at 1 MHz, but `benches/hand/ota_cmfb_loop.sp` run at ss,
   1.08 V and −40 °C gives biquad 3's common-mode loop 40.9° of margin (45.9° at 50 kΩ), and 43.2° at 33 kΩ. It
   was dropped because the stability rows ask for 45°. The row's limit of 40 dB is met and the aim of 46 dB is not.
 - **Common-mode margin of 44.6° at ss with bcs passives.** The stability bench at that crossing (1.08 V, −40 °C)
