@@ -200,3 +200,27 @@ trial copies that changed one thing each. Rows RV1 to RV11 are its findings and 
      - low
      - The ramp mirror's output side has two units against twenty reference units and the amplifier pair went from 10/10 to 20/10 µm. Larger mirror units (10/20 µm) brought the count 3σ to 0.63 % but cost the V-to-I loop 12 dB of gain and slowed its settling, so they were not kept.
      - ``make calfe-mismatch``: 50 seeds at tt give a count σ of 0.317 % (0.952 % at 3σ, against the 0.8 % share, missed and listed) and a V-to-I offset σ of 0.499 mV (budget 0.5 mV); row ``cutoff_error_4m_mismatch``.
+   * - RV12
+     - ``measure::settle`` returned the record's end when the record never settled, so a 3 µs record passed a
+       10 µs limit; ``gain_at`` extrapolated below its table (+1.0 dB at 10 kHz from points at 100 kHz and
+       1 MHz); ``tone`` accepted a window of partial periods (a 1.05 MHz tone read 0.62 in the 1 MHz bin).
+     - medium
+     - ``settle`` fails on a record that does not cover its window or is still outside its tolerance at the
+       end, ``gain_at`` fails below the first row, and ``tone`` fails unless the window holds a whole number of
+       periods (``tcl/measure.tcl``).
+     - ``tests/measure.test``: ``settle-short``, ``settle-never``, ``settle-late``, ``gain-below``,
+       ``tone-partial``, with the review's inputs, each failing as it must; the benches' own windows (latch,
+       system, im3) still give their figures.
+   * - RV13
+     - ``make test`` ran stub simulators in place of the controller's Icarus benches.
+     - low
+     - ``tests/ctrl/icarus.test`` runs ``benches/ctrl_bench.tcl`` and ``benches/ctrl_reset.tcl`` for real and
+       requires ``failures = 0`` and ``unknown_outputs = 0``; the stub tests keep only the Tcl around the
+       simulator.
+     - ``make test``.
+   * - RV14
+     - The cutoff budget had no share for temperature drift (2.43 % measured by SR1).
+     - low
+     - Budget redone with the drift share and the measured figure of every share beside its estimate.
+     - ``doc/design.md``, Cutoff budget; rows ``cutoff_drift_4m``, ``cutoff_drift_1m`` (1.72 % and 2.47 % in
+       the last CI run).

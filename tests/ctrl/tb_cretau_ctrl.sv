@@ -72,15 +72,9 @@ module tb_cretau_ctrl;
 
   real fc_hz, ripple_db, atten_db;
 
-  // Icarus passes no change of an array word through a port, so the stock codes get nets of their own
-  wire [2:0][6:0] stock_c1 = c1_code[0];
-  wire [2:0][6:0] stock_c2 = c2_code[0];
-  wire [2:0][6:0] stock_cz = cz_code[0];
-  wire [2:0][4:0] stock_lead = lead_code[0];
-
   filter_model filter (
-    .band, .c1_code(stock_c1), .c2_code(stock_c2), .cz_code(stock_cz), .lead_code(stock_lead),
-    .rc_scale, .fc_hz, .ripple_db, .atten_db
+    .band, .c1_code(c1_code[0]), .c2_code(c2_code[0]), .cz_code(cz_code[0]),
+    .lead_code(lead_code[0]), .rc_scale, .fc_hz, .ripple_db, .atten_db
   );
 
   // a comparator stuck high is forced here, since no spread of the model gives it

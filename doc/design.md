@@ -59,15 +59,32 @@ measured figures come from the runs named beside them (front end extracted, filt
 
 | Source | Estimate | Measured | Run |
 |---|---|---|---|
-| Count quantisation, ±0.5 count after the half-count correction | 0.35 % at Nt = 164 | MODEL_QUANT | model sweep over Nt, `make model-sweeps` |
-| Code rounding, ±0.5 LSB, N0 with three fractional bits | 0.9 % | every code within 0.5 LSB of the exact value, Nt 150 to 265 | `ctrl_bench` |
+| Count quantisation, ±0.5 count after the half-count correction | 0.35 % at Nt = 164 | 1.11 % (4 MHz) and 0.59 % (1 MHz) worst for both together, counts 157 to 265 | model sweep over the R·C spread, `make model-sweeps` |
+| Code rounding, ±0.5 LSB, N0 with three fractional bits | 0.9 % | every code within 0.5 LSB of the exact value at every count | `ctrl_bench` |
 | Front end, systematic over corners, with 30 mVpp of 32 MHz ripple | 1.0 % + 0.5 % | +1.35 % at fast, −0.62 % at slow | `ramp_tracking` of `signoff/calfe.toml` |
 | Front end, mismatch at 3σ | 0.8 % | 0.952 % | `make calfe-mismatch`, 50 seeds at tt |
-| Filter against its unit cells (switch Ron, array parasitics, OTA bandwidth) | 1.0 % | Ron 0.278 % of its string at slow; MODEL_FILTER | `switch_ron`; model against transistors |
-| Sum, linear | 4.55 % | MEASURED_SUM | |
+| Filter against its unit cells (switch Ron, array parasitics, OTA bandwidth) | 1.0 % | Ron 0.278 % of its string at slow | `switch_ron` |
+| Sum, linear | 4.55 % | 3.69 % (1.11 + 1.35 + 0.952 + 0.278) | |
 | Temperature drift after the one count | up to 2.1 % | 2.47 % (1 MHz band, codes of a count at 85 °C measured at −40 °C) | `calibrate`, rows `cutoff_drift_4m`, `cutoff_drift_1m` |
 
-The shares are worst cases and do not occur together. The calibrated cutoff error that the transistors show is
+The model's sweep moves R and C together over the whole count window with the OTAs fixed, so its figure holds
+count quantisation, code rounding and the OTAs' bandwidth against a moved R·C in one number. The shares are worst
+cases and do not occur together. The calibrated cutoff error that the transistors show is
 1.30 % (4 MHz) and 1.35 % (1 MHz) at the fast corner, 0.89 % over ten mismatch samples at tt, and 2.47 % with the
 codes held across the whole temperature range. The drift is not corrected, because the clock is gone once the
-count is done, so a filter that must hold its cutoff at a fixed temperature offset needs a second count.
+count is done, so a receiver whose die warms by much after start-up needs a second count.
+
+## Model
+
+The real-number model in `model/` is the design's equations with parameters measured on the blocks. The front
+end is the ramp time α·N·R_t·C_t divided by the measured ramp ratio, plus the comparator's delay, with the ramp
+current settling from `cal_en` at the measured time constant. Each biquad is solved by nodal analysis on its
+differential half circuit at s = j2πf, with every OTA a gain a0/((1 + s·a0/ωu)(1 + s/ω2)), every capacitor array
+an admittance s·C(code)/(1 + s·τ) from its per-bit block run, the resistor strings with their switches, the
+summing nodes' capacitance and the 100 Ω source. The finite-gain treatment follows the thesis on a channel-select
+filter for a digital TV tuner, Section 4.2. The controller is the RTL, so the model's codes are the chip's.
+
+The `model` bench measures those parameters at its corner, runs the model, and runs the transistor filter at the
+codes that the model wrote. The two cutoffs agree within 0.13 to 0.32 % over tt, slow and fast. The model then
+carries what CI cannot afford: every code of every array, the whole count window and IM3 over codes
+(`make model-sweeps`, results in the datasheet).

@@ -470,3 +470,25 @@ alterparam-and-reset result within 1e-7 dB), and runs KLU with `noopiter`, strai
 (453 iterations). The calibrate bench at tt fell from 434 to about 240 s beside its ten samples. Its
 figures were unchanged except one: the 4 MHz drift case at 85 °C, 0.164 % before and 0.183 % after,
 with up to 0.02 dB between the two responses below 4.5 MHz; both are converged operating points.
+
+## Model
+
+- **Model cutoff 1.3 to 1.8 % below the transistors.** The first `model` runs gave `cutoff_error_pct` of 1.35 %
+  at tt, 1.79 % at slow and 0.50 % at fast, with the model drooping 0.4 to 0.9 dB more than the transistors at 3
+  to 4 MHz. The OTA parameter `fu` was the unity-gain frequency (302, 365 and 340 MHz for q1, q2 and q3), but a
+  zero holds each OTA's gain above a single-pole roll-off between 10 and 300 MHz, so |A|·f in the band is only
+  209, 232 and 246 MHz and the model's OTAs had about 40 % too much gain there. `fu` is now the gain-bandwidth
+  |A|·f at 4 MHz (`blocks::ota_gain` with a band frequency). Then tt gave 0.23 %, slow 0.14 % and fast 0.32 %
+  (`signoff sim signoff/cretau.toml model`). Moving `csum`, `tau`, `f2` or `a0` instead explained none of it.
+- **Model count of 198 against the transistors' 200 at tt.** The ramp ratio came from the slope between 0.1
+  and 0.3 V, but the ramp slows near the 0.395 V threshold, so the extracted block takes 6.227 µs to reach it
+  against 6.160 µs at that slope. The ratio now comes from the mean slope from the release to the threshold, and
+  the model counts 200 at tt.
+- **Model filter kept its first figures.** In the controller's bench the model's cutoff never followed a band
+  change, so the 1 MHz band read 4.0 MHz. Icarus 13 answered `$isunknown` wrongly on a concatenation of the
+  filter's ports, as it does on array words (Controller, above), and the figures were never worked out again.
+  The model copies the ports to one vector first. Its figures are also worked out once, 1 ps after the last
+  input change, because a band change moves the controller's codes in the same time step and a change that came
+  while the figures were being worked out would have been lost.
+- **Sweeps read a parameter file that changed under them.** `model/params/tt.params` was rewritten during a
+  sweep, so one sweep mixed two files. `scripts/model_sweeps.tcl` copies the file into its output folder first.
