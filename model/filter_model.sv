@@ -175,7 +175,11 @@ module filter_model
   // worked out once, 1 ps later, from the inputs as they are then.
   logic stale = 1'b0;
 
-  always @(band, c1_code, c2_code, cz_code, lead_code, rc_scale) stale = 1'b1;
+  // A bench that needs the figures only now and then holds them, since working them out takes about
+  // 0.3 s of simulator time; they are worked out again when the hold is released.
+  bit hold = 1'b0;
+
+  always @(band, c1_code, c2_code, cz_code, lead_code, rc_scale, hold) stale = 1'b1;
 
   // Icarus 13 misreads $isunknown of a concatenation of ports: copy first
   logic [78:0] inputs;
@@ -184,7 +188,7 @@ module filter_model
     #0.001;
     stale = 1'b0;
     inputs = {band, c1_code, c2_code, cz_code, lead_code};
-    if (!$isunknown(inputs)) begin
+    if (!hold && !$isunknown(inputs)) begin
       f_programmed = programmed_hz();
       reference_db = gain_db(0.025 * f_programmed);
       fc_hz = cutoff(0.025 * f_programmed);

@@ -99,6 +99,7 @@ module tb_cretau_ctrl;
   int failures = 0;
   int checks = 0;
   int calibrated_cases = 0;
+  int measured_cases = 0;
   int failed_cases = 0;
   real worst_cutoff_pct [2] = '{0.0, 0.0};
 
@@ -213,7 +214,10 @@ module tb_cretau_ctrl;
   endtask
 
   // One calibration from reset at one R.C spread, then band changes with the clock stopped
-  task automatic run_case(input real spread, input bit high, input bit start_band, input string name);
+  // The model filter's figures take about 0.3 s of simulator time each, so a case measures the cutoff
+  // only when asked.
+  task automatic run_case(input real spread, input bit high, input bit start_band, input bit measure,
+                          input string name);
     realtime limit;
     logic [8:0] status [VARIANTS];
     logic [VARIANTS - 1:0] fail_after;
@@ -299,13 +303,18 @@ module tb_cretau_ctrl;
 
     // band both ways, clock stopped; the stock controller's cutoff in each band
     clock_running = 1'b0;
+    filter.hold = !(measure && !cal_fail[0]);
     #(PERIOD * 3);
     check_codes(nt, trip && !high, name);
-    if (!cal_fail[0]) check_cutoff(name);
+    if (!filter.hold) begin
+      measured_cases++;
+      check_cutoff(name);
+    end
     band = ~band;
     #1;
     check_codes(nt, trip && !high, {name, ", band changed"});
-    if (!cal_fail[0]) check_cutoff({name, ", band changed"});
+    if (!filter.hold) check_cutoff({name, ", band changed"});
+    filter.hold = 1'b1;
     band = ~band;
     #1;
     check_codes(nt, trip && !high, {name, ", band changed back"});
@@ -317,20 +326,22 @@ module tb_cretau_ctrl;
   initial begin : cases
     int step;
     vref = param("vref");
+    filter.hold = 1'b1;
 
-    run_case(1.0, 0, 0, "nominal R.C");
-    run_case(0.70, 0, 1, "R.C 0.70, count under the window");
-    run_case(1.40, 0, 0, "R.C 1.40, count over the window");
-    run_case(2.00, 0, 1, "R.C 2.00, no trip before the stop");
-    run_case(1.00, 1, 0, "cmp stuck high");
+    run_case(1.0, 0, 0, 1, "nominal R.C");
+    run_case(0.70, 0, 1, 1, "R.C 0.70, count under the window");
+    run_case(1.40, 0, 0, 1, "R.C 1.40, count over the window");
+    run_case(2.00, 0, 1, 1, "R.C 2.00, no trip before the stop");
+    run_case(1.00, 1, 0, 1, "cmp stuck high");
 
     step = 0;
     for (real spread = SPREAD_LOW; spread <= SPREAD_HIGH; spread += SPREAD_STEP) begin
-      run_case(spread, 0, step % 2, $sformatf("sweep R.C %.3f", spread));
+      run_case(spread, 0, step % 2, step % 3 == 0, $sformatf("sweep R.C %.3f", spread));
       step++;
     end
 
-    $display("calibrated cases = %0d, cal_fail cases = %0d", calibrated_cases, failed_cases);
+    $display("calibrated cases = %0d, cal_fail cases = %0d, cutoff measured in %0d", calibrated_cases,
+             failed_cases, measured_cases);
     $display("worst calibrated cutoff error: %.3f %% (4 MHz), %.3f %% (1 MHz)",
              worst_cutoff_pct[0], worst_cutoff_pct[1]);
     $display("failures = %0d", failures);

@@ -151,7 +151,7 @@ planted fault not met or not built yet, each with its reason. CI_TIME
 | `switch_ron` | Ron of every resistor array switch over its string | slow | T_switch_ron | CI |
 | `latch` | Start-up from every OTA output at the supply | tt, slow, fast | T_latch | CI |
 | `headroom` | Least vds − vdsat over the OTA devices | tt, slow, fast | T_headroom | CI |
-| `ctrl_bench` | The controller with the model around it: 168 calibrations over the R·C spread and the failure paths | none | T_ctrl_bench | CI, `make test` |
+| `ctrl_bench` | The controller with the model around it: 168 calibrations over the R·C spread and the failure paths, every code against the formula, the model's cutoff in 46 of them | none | T_ctrl_bench | CI, `make test` |
 | `ctrl_reset` | No unknown output after reset | none | T_ctrl_reset | CI, `make test` |
 | `ctrl_flow` | OpenROAD flow of the controller, slack at slow and fast | none | T_ctrl_flow | CI |
 | `ramp` (`signoff/calfe.toml`) | Ramp of the drawn front end against its corner's R·C, settle shift, leakage | tt, slow, fast | T_ramp | CI |

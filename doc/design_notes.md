@@ -492,3 +492,7 @@ with up to 0.02 dB between the two responses below 4.5 MHz; both are converged o
   while the figures were being worked out would have been lost.
 - **Sweeps read a parameter file that changed under them.** `model/params/tt.params` was rewritten during a
   sweep, so one sweep mixed two files. `scripts/model_sweeps.tcl` copies the file into its output folder first.
+- **Controller bench of ten minutes.** Each working-out of the model filter's figures takes about 0.3 s of
+  simulator time, and the filter worked them out on every band and code change of 168 calibrations. A bench
+  may now hold the figures (`filter.hold`), and the controller's bench measures the cutoff in every third case
+  of its sweep and checks every code in all of them, in 50 s.
