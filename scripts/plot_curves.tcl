@@ -40,7 +40,7 @@ proc twotone {source png title} {
     set data [data_file twotone.txt $rows]
     gnuplot $png $title [list "set xlabel 'frequency (MHz)'" "set ylabel 'output (dBc of the 1.9 MHz tone)'" \
         "set yrange \[-160:10\]" "set xrange \[0:8\]" \
-        "plot '$data' using 1:2:(-160) with vectors nohead lw 2 notitle"]
+        "plot '$data' using 1:(-160):(0):(\$2+160) with vectors nohead lw 2 notitle"]
 }
 
 proc psrr {source png title} {

@@ -16,6 +16,6 @@ set script [join [list \
     "set terminal pngcairo size 720,420 font ',10'" "set output '$png'" \
     "set logscale x" "set xrange \[0.1:20\]" "set yrange \[-70:5\]" "set grid" \
     "set xlabel 'frequency (MHz)'" "set ylabel 'gain (dB)'" \
-    "set title 'Calibrated response, schematic, signoff run of .ci/run'" \
+    "set title 'Calibrated response, front end extracted, filter schematic, sign-off run of .ci/run'" \
     "set key bottom left" "plot [join $plots {, }]"] \n]
 exec gnuplot << $script

@@ -20,7 +20,7 @@ so that the cutoff holds within 5 % of its programmed value after one count.
 ## Results
 
 Figures from the sign-off runs of `.ci/run` (`signoff run signoff/cretau.toml` and `signoff run
-signoff/calfe.toml`, 25 minutes (1,475 s) on 8 cores), at the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C,
+signoff/calfe.toml` in `.ci/run` of da16931, 31 minutes (1,859 s) on 8 cores; both end SIGNOFF PASS), at the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C,
 resistors and capacitors wcs) and fast (ff, 1.32 V, 85 °C, bcs). The calibration front end is simulated from its
 extracted layout in every bench that holds it. The OTAs, arrays and bias are schematics with estimated wire loads,
 and the V-to-I loop of the stability bench runs on the front end's schematic leaves, because its break needs a
@@ -39,7 +39,7 @@ node inside the drawn block. The worst over corners and samples is given.
 | Supply rejection at 1 MHz, 12 samples | ≥ 40 dB | 41.0 dB (1 MHz band; 56.4 dB in the 4 MHz band) | tt, sample 11 | met |
 | Supply current | ≤ 8 mA | 5.72 mA (5.00 slow, 6.32 fast) | tt | met |
 | Input-referred noise at 1 MHz (.noise) | < 40 nV/√Hz | 60.5 nV/√Hz (56.6 tt) | fast | stretch, missed |
-| Model cutoff against transistors | ≤ 2 % | MODEL_AGREE | MODEL_AGREE_AT | met |
+| Model cutoff against transistors | ≤ 2 % | 0.46 % (0.13 % tt, 0.09 % slow) | fast | met |
 | Calibration count, whole circuit | 196..204 | 200 (237 slow, 166 fast) | tt | met |
 | Whole circuit, 5.25 MHz tone below its input | ≥ 30 dB | 46.6 dB (50.0 dB tt) | slow | met |
 | Start-up, OTA common modes within 10 mV | ≤ 10 µs | 2.08 µs (1.39 µs tt) | slow | met |
@@ -61,7 +61,7 @@ The project adds rows of its own for the review's cases:
 | cal_fail after the count, calibrate and whole circuit | 0 | 0 | every corner | met |
 | Whole circuit, 3.25 MHz gain | −1..1 dB | −0.21 dB (+0.02 dB tt) | slow | met |
 | Whole circuit, 5.25 MHz below the 3.25 MHz gain | ≥ 30 dB | 46.4 dB | slow | met |
-| Model: cutoff error after its own calibration, 4 / 1 MHz | ≤ 5 % | MODEL_OWN | MODEL_OWN_AT | met |
+| Model: cutoff error after its own calibration, 4 / 1 MHz | ≤ 5 % | 2.36 / 2.05 % (0.10 / 0.17 % tt) | fast | met |
 
 The drawn calibration front end (`signoff run signoff/calfe.toml`, SIGNOFF PASS) is clean in KLayout's DRC and
 in LVS, 114,139 µm², with 3,365 fF of extracted wiring. Its own bench on the extracted block:
@@ -134,27 +134,31 @@ OpenROAD flow scripts in `$FLOW_HOME`, Magic, Netgen and KLayout (with its Pytho
 with tcllib, gnuplot for the figures, and `signoff`, the sign-off command. `.ci/run` builds, runs `make test` and
 then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. Only a last line of SIGNOFF
 PASS is signed off. SIGNOFF OPEN means every failure is on the pending list, which holds every row, cell and
-planted fault not met or not built yet, each with its reason. CI_TIME
+planted fault not met or not built yet, each with its reason. The quoted run (`.ci/run` on a clean clone of da16931, with an
+empty HOME) took 31 minutes (1,859 s) on 8 cores, against an aim of 30: the sign-off rows 1,586 s and the four
+planted faults 194 s after them, with the whole circuit (714 to 735 s a corner) started about 11.5 minutes in. The
+bench times add up to about 194 minutes of one core, so a 2-core machine should need about 100 minutes; that is an
+estimate, not a run.
 
 ## Testbenches
 
 | Bench | What it checks | Corners and samples | Wall time in CI | Run |
 |---|---|---|---|---|
-| `system` | Whole circuit: supply ramp, start-up, count, 3.25 and 5.25 MHz tones, idle current | tt, slow, fast | T_system | CI |
-| `calibrate` | One count with 30 mVpp of 32 MHz ripple, then the filter's AC in both bands at the written and nominal codes, and at the other temperature end | tt, slow, fast; 10 samples (4 MHz band) | T_calibrate | CI |
-| `im3` | One count, then a 1.9 + 2.1 MHz two-tone transient | tt, slow, fast | T_im3 | CI |
-| `noise` | One count, then `.noise` at 1 MHz | tt, slow, fast | T_noise | CI |
-| `psrr` | 1 MHz on vdd, both bands, nominal codes | tt, 12 samples | T_psrr | CI |
-| `stability` | Every OTA's differential and common-mode loop and the V-to-I loop | tt, slow, fast | T_stability | CI |
-| `model` | Block runs at the corner, the model in Icarus, the transistor filter at the model's codes | tt, slow, fast | T_model | CI |
-| `notch` | Notch depth of each biquad | tt | T_notch | CI |
-| `switch_ron` | Ron of every resistor array switch over its string | slow | T_switch_ron | CI |
-| `latch` | Start-up from every OTA output at the supply | tt, slow, fast | T_latch | CI |
-| `headroom` | Least vds − vdsat over the OTA devices | tt, slow, fast | T_headroom | CI |
-| `ctrl_bench` | The controller with the model around it: 168 calibrations over the R·C spread and the failure paths, every code against the formula, the model's cutoff in 46 of them | none | T_ctrl_bench | CI, `make test` |
-| `ctrl_reset` | No unknown output after reset | none | T_ctrl_reset | CI, `make test` |
-| `ctrl_flow` | OpenROAD flow of the controller, slack at slow and fast | none | T_ctrl_flow | CI |
-| `ramp` (`signoff/calfe.toml`) | Ramp of the drawn front end against its corner's R·C, settle shift, leakage | tt, slow, fast | T_ramp | CI |
+| `system` | Whole circuit: supply ramp, start-up, count, 3.25 and 5.25 MHz tones, idle current | tt, slow, fast | 714 to 735 s a corner | CI |
+| `calibrate` | One count with 30 mVpp of 32 MHz ripple, then the filter's AC in both bands at the written and nominal codes, and at the other temperature end | tt, slow, fast; 10 samples (4 MHz band) | 385 to 506 s a corner, 181 to 324 s a sample | CI |
+| `im3` | One count, then a 1.9 + 2.1 MHz two-tone transient | tt, slow, fast | 482 to 520 s | CI |
+| `noise` | One count, then `.noise` at 1 MHz | tt, slow, fast | 189 to 213 s | CI |
+| `psrr` | 1 MHz on vdd, both bands, nominal codes | tt, 12 samples | 43 to 63 s a sample | CI |
+| `stability` | Every OTA's differential and common-mode loop and the V-to-I loop | tt, slow, fast | 176 to 193 s | CI |
+| `model` | Block runs at the corner, the model in Icarus, the transistor filter at the model's codes | tt, slow, fast | 115 to 146 s | CI |
+| `notch` | Notch depth of each biquad | tt | 128 s | CI |
+| `switch_ron` | Ron of every resistor array switch over its string | slow | 1 s | CI |
+| `latch` | Start-up from every OTA output at the supply | tt, slow, fast | 97 to 119 s | CI |
+| `headroom` | Least vds − vdsat over the OTA devices | tt, slow, fast | 23 to 25 s | CI |
+| `ctrl_bench` | The controller with the model around it: 168 calibrations over the R·C spread and the failure paths, every code against the formula, the model's cutoff in 46 of them | none | 48 s | CI, `make test` |
+| `ctrl_reset` | No unknown output after reset | none | under 1 s | CI, `make test` |
+| `ctrl_flow` | OpenROAD flow of the controller, slack at slow and fast | none | 224 s | CI |
+| `ramp` (`signoff/calfe.toml`) | Ramp of the drawn front end against its corner's R·C, settle shift, leakage | tt, slow, fast | 327 to 404 s | CI |
 | `psrr_sweep` | Supply rejection against frequency, for the datasheet | tt, 12 samples | | by hand, `tests/cases/curves.toml` |
 | crossings | Each block's shortest bench where the corner ranges cross | ss_bcs, ff_wcs, fast_low | | by hand, `tests/cases/crossings.toml` |
 

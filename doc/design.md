@@ -85,6 +85,7 @@ summing nodes' capacitance and the 100 Ω source. The finite-gain treatment foll
 filter for a digital TV tuner, Section 4.2. The controller is the RTL, so the model's codes are the chip's.
 
 The `model` bench measures those parameters at its corner, runs the model, and runs the transistor filter at the
-codes that the model wrote. The two cutoffs agree within 0.13 to 0.32 % over tt, slow and fast. The model then
+codes that the model wrote. The two cutoffs agree within 0.09 to 0.46 % over tt, slow and fast (`.ci/run` of
+da16931). The model then
 carries what CI cannot afford: every code of every array, the whole count window and IM3 over codes
 (`make model-sweeps`, results in the datasheet).

@@ -496,3 +496,7 @@ with up to 0.02 dB between the two responses below 4.5 MHz; both are converged o
   simulator time, and the filter worked them out on every band and code change of 168 calibrations. A bench
   may now hold the figures (`filter.hold`), and the controller's bench measures the cutoff in every third case
   of its sweep and checks every code in all of them, in 50 s.
+- **CI of 31 minutes with the model.** `.ci/run` on a clean clone of da16931 took 1,859 s on 8 cores, against
+  1,475 to 1,615 s before the model. The sign-off rows took 1,586 s, and the planted faults 194 s after them, of
+  which the model bench at three corners (for the Cz fault) is most. Both configurations end SIGNOFF PASS. The
+  30-minute aim is missed by about a minute, and nothing was cut to reach it in this round.
