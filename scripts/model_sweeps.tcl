@@ -197,7 +197,7 @@ foreach row $spread_rows im3_row $im3_rows {
 set out [open [file join $folder sweeps.md] w]
 puts $out "# Model sweeps\n"
 puts $out "The real-number model ran with the parameters of `[string map [list $root/ {}] $source_params]`,\
-    copied to `model.params` at the start. The CSV files sit beside this summary."
+    copied to `model.params` at the start. The CSV files are written beside this summary in `build/model/`."
 puts $out "\n## Array codes\n"
 puts $out "Each array moved over its whole code range with the other arrays at their nominal codes.\
     The step error is the largest deviation of one code step from the array's mean step, in LSB."
