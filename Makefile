@@ -36,10 +36,16 @@ nominal: build
 	tclsh scripts/nominal.tcl
 
 # calibration front end: drawn block, its LVS netlist and picture
-.PHONY: layout calfe-mismatch
+.PHONY: layout unitcap calfe-mismatch
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/calfe.gds build/layout/calfe_schematic.spice
+
+# unit capacitors alone and in strapped rows, extracted as sign-off extracts, and their fringe a unit
+unitcap:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/unitcap.tcl < /dev/null > build/layout/unitcap.log 2>&1
+	tclsh scripts/unitcap.tcl
 
 build/layout/calfe.gds: layout/calfe.tcl layout/extblock.py
 	@mkdir -p build/layout

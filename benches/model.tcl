@@ -317,17 +317,17 @@ ven en_logic 0 pwl(0 0 0.2u 0 0.2005u $supply)
 vrst rst_logic 0 $supply
 xbuf_en cal_en en_logic vdd 0 sg13g2_buf_1
 xbuf_rst cal_rst rst_logic vdd 0 sg13g2_buf_1
-xdut vref ib cal_en cal_rst cmp vcm vdd 0 calfe
+xdut vref ib cal_en cal_rst cmp vcm vfb vfb vdd 0 calfe
 * the idle levels, as in the ramp bench's leakage deck
 .nodeset v(xdut.g)=$supply v(xdut.pb)=$supply v(xdut.en_b)=$supply v(xdut.nb)=0
 .options reltol=1e-4 klu
 .control
 set num_threads=1
-save v(cal_en) v(xdut.vfb)
+save v(cal_en) v(vfb)
 tran 5n 16u 0 10n
 meas tran t_enable when v(cal_en)=$half rise=1
 echo "t_enable = \$&t_enable"
-wrdata vi_settle.txt v(xdut.vfb)
+wrdata vi_settle.txt v(vfb)
 .endc
 .end}]] \n]
     set settle [values [bench::ngspice $dir vi_settle $deck] {t_enable}]

@@ -19,7 +19,7 @@ ven en_logic 0 0
 vrst rst_logic 0 0
 xbuf_en cal_en en_logic vdd 0 sg13g2_buf_1
 xbuf_rst cal_rst rst_logic vdd 0 sg13g2_buf_1
-xdut vref ib cal_en cal_rst cmp vcm vdd 0 calfe
+xdut vref ib cal_en cal_rst cmp vcm vfb vfb vdd 0 calfe
 .ic v(xdut.ramp)={2*vref/3}
 * Hint the controls' idle levels: without them the operating point failed at tt, and the transient
 * op that took over dropped the .ic and left the ramp at 56 mV

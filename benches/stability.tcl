@@ -217,16 +217,12 @@ rin in inn 100
 cop outp 0 2p
 con outn 0 2p
 
-* Second front end on the bias block's spare output, enabled and held in reset. It is built from
-* the schematic leaves because calfe will come from its extracted layout, where the V-to-I loop
-* has no node to break.
+* Second front end on the bias block's spare output, enabled and held in reset. The drawn block
+* brings its feedback node and the amplifier's input out to pins, so the V-to-I loop opens there
 rref_vi vref_src vref_vi 1k
 ven_vi cal_en_vi 0 {vdd}
 vrst_vi cal_rst_vi 0 {vdd}
-xvi vref_vi xdut.ib8 cal_en_vi fb vfb g pb nb en_b vdd 0 calfe_vi
-xramp g vref_vi nb cal_rst_vi ramp vdd 0 calfe_ramp
-xdiv vref_vi vth vcm_vi 0 calfe_div
-xcmp ramp vth pb en_b cmp_vi vdd 0 calfe_cmp} \
+xcal_vi vref_vi xdut.ib8 cal_en_vi cal_rst_vi cmp_vi vcm_vi vfb fb vdd 0 calfe} \
         [expr {$biquads eq {} ? "vjoin_vi vfb fb 0" : {
 * V-to-I loop broken between the mirror output and the amplifier input
 vbreak_vi vfb fb dc 0 ac 0

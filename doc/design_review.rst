@@ -40,9 +40,10 @@ SR1 to SR4 come from a second reading of the plan. Where a result is not met yet
      - A minimum-length reset switch leaks 5 nA at fast, 1.2 % of Nt.
      - medium
      - Thick-oxide reset switch, leakage under 0.3 nA at fast.
-     - ``benches/calfe_ramp.sp`` at fast prints the leakage over the ramp current (0.0004 % at tt; at fast it ran only on a later
-       rework of the front end, 0.016 %, since the deck holds its own temperature); row ``cutoff_error_4m`` (1.17 %
-       at fast, met).
+     - The first ramp deck, since replaced, printed the leakage over the ramp current (0.0004 % at tt; at fast
+       it ran only on a later rework of the front end, 0.016 %, since the deck held its own temperature). The
+       ``ramp`` bench of ``signoff/calfe.toml`` now prints it on the drawn block (row ``ramp_reset_leak`` at
+       fast); row ``cutoff_error_4m`` (1.17 % at fast, met).
    * - DR5
      - Comparator, amplifier and mirror mismatch sum to 2.0 % at 3σ against a 1.0 % share.
      - medium
@@ -224,3 +225,50 @@ trial copies that changed one thing each. Rows RV1 to RV11 are its findings and 
      - Budget redone with the drift share and the measured figure of every share beside its estimate.
      - ``doc/design.md``, Cutoff budget; rows ``cutoff_drift_4m``, ``cutoff_drift_1m`` (1.72 % and 2.47 % in
        the last CI run).
+   * - RV15
+     - C_t went from 92 to 89 units to take up the fringe that Magic extracts on the ramp node, while ``ucap``
+       carried none, so the filter's units would carry on silicon a fringe that the nominal codes never saw.
+     - high
+     - ``make unitcap`` extracts each unit cell alone and in a strapped row with sign-off's Magic commands:
+       0.61 fF a Cu unit between the plates and 0.52 fF from the top plate to the substrate (not the 1.4 fF
+       between the plates of the review, which was the bottom net's whole load). Each ``ucap`` cell carries its
+       row's plate fringe, the arrays carry the top plates' fringe to the substrate, the ``ramp`` bench takes
+       the unit's C between its plates, and ``make nominal`` trimmed the codes again (1.3 to 1.8 % lower). C_t stays at 89 units, which the ramp's 200 periods at tt need.
+     - ``calibrate`` at tt: the old codes on arrays with the fringe give −1.31 % and −1.30 %, the new codes
+       +0.34 % and +0.58 %, count 200; ``ramp_tracking`` +0.109, −0.577 and +1.139 % at tt, slow and fast, met
+       (design notes, Layout).
+   * - RV16
+     - The ramp mirror's rows of 9, 11 and 9 places all started at the same x, so the reference units' centroid
+       lay 9.1 µm from the output units'.
+     - medium
+     - Two dummies at each end of the outer rows, so that every row has eleven places centred on the output
+       units' column.
+     - ``layout/calfe.tcl`` writes the centroids of the placed units: reference, output and replica units all
+       at x = 145.98 µm, y = 309.50 µm (design notes, Layout).
+   * - RV17
+     - About 11 µA of divider and R_t current returned on a 0.3 µm bus 302 µm long past C_t and the reset
+       switch, and the dividers took vref 185 µm from the amplifier's tap: an estimated +0.25 % on the ramp.
+     - medium
+     - A star point at the top of the divider array for the bottoms of R_t and the dividers, a 1.5 µm line and
+       a 2 µm strap from it to vss, a quiet line from it to the C_t sheet and the reset switch, and a vref line
+       of the amplifier's own from the divider's vref bus.
+     - Hand figures from the drawn widths and lengths: the worst drop moves the ramp by 0.019 % and all of them
+       by +0.030 %, against an aim of 0.05 % (design notes, Layout); ``ramp_tracking`` at fast +1.139 %, met.
+   * - RV18
+     - Sign-off's LVS merges series resistors and accepts sizes within 1 %, so a string one unit off, or rows
+       swapped between strings, still match.
+     - low
+     - A ``tool:`` row ``calfe:lvs:strings`` in ``signoff/pending``, and the ``strings`` bench of
+       ``signoff/calfe.toml``, which counts the units of R_t, of each divider string and of the comparator loads
+       in the extracted block (``tcl/strings.tcl``).
+     - Rows ``rt_units`` to ``load_ro2_units`` met (200, 50, 100, 50, 100, 120 and 100);
+       ``tests/strings.test``; the planted fault ``calfe_rt_unit_short`` (one R_t unit shorted by Metal1) passes
+       LVS and is caught by ``rt_units`` at 199.
+   * - RV22
+     - The V-to-I loop margin was measured on the front end's schematic leaves, with 10 and 20 fF where the
+       drawn block has 249 and 551 fF on vfb and g.
+     - low
+     - The feedback node and the amplifier's input come out to pins of their own, the loop closes outside the
+       block, and ``stability`` opens it between those pins of the extracted block, with no leaves in its
+       netlist.
+     - Row ``stability_vi``: 61.38° at tt on the drawn block (64.32° on the leaves).

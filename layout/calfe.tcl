@@ -116,6 +116,7 @@ proc mos {row x y spec} {
     set x0 [expr {$x + 0.4}]
     set centre [expr {$x0 + $nf * $p / 2.0}]
     place $cell $centre $y
+    lappend ::placed [list $row [lindex $strips end] $centre $y]
 
     # source and drain strips
     set top [expr {$y + $wf / 2.0 - 0.22}]
@@ -181,10 +182,12 @@ proc row {row x y groups} {
 }
 
 # unit resistor arrays
-# rows run in alternate directions within each string, units joined in a serpentine on metal1
+# rows run in alternate directions within each string, units joined in a serpentine on metal1.
+# String ends on the net star leave over the top to one strap, the star point, and extra free
+# places for lines of the caller's are kept left of the side tracks.
 set rcell [device rppd w 1.0 l 3.6 m 1 nx 1 bar 0 guard 0]
-proc resarray {name x0 y0 perrow order strings} {
-    global rcell sidetracks
+proc resarray {name x0 y0 perrow order strings {star {}} {extra 0}} {
+    global rcell sidetracks outer
     set pitchx 2.0
     set pitchy 6.0
     set nrows [llength $order]
@@ -270,6 +273,8 @@ proc resarray {name x0 y0 perrow order strings} {
     set count(left) 0
     set count(right) 0
     set bottom [expr {$yb - 6.0}]
+    set ystar [expr {$yt + 1.0}]
+    set stars {}
     foreach link $links {
         if {[lindex $link 0] eq "link"} {
             lassign $link - a b
@@ -289,9 +294,27 @@ proc resarray {name x0 y0 perrow order strings} {
             set xt [expr {$side eq "left" ? $xdl - 0.9 - $n * 0.8 : $xdr + 0.9 + $n * 0.8}]
             hwire metal3 $yp $xp $xt
             via 3 $xt $yp
+            if {$net eq $star} {
+                if {$side ne "left"} {error "$name: a $star end on the right"}
+                vwire metal4 $xt $yp $ystar
+                via 3 $xt $ystar
+                lappend stars $xt
+                continue
+            }
             vwire metal4 $xt $yp $bottom
             lappend sidetracks($name) [list $net $xt $bottom]
         }
+    }
+
+    # free places outside the side tracks; the star strap, 1 um wide, runs out to the last
+    set outer($name) {}
+    for {set k 0} {$k < $extra} {incr k} {
+        set n [incr count(left)]
+        lappend outer($name) [expr {$xdl - 0.9 - $n * 0.8}]
+    }
+    if {$stars ne {}} {
+        hwire metal3 $ystar [tcl::mathfunc::max {*}$stars] [lindex $outer($name) end] 1.0
+        set ::star($name) $ystar
     }
 
     # tap ring round the array and its side tracks
@@ -304,13 +327,13 @@ proc resarray {name x0 y0 perrow order strings} {
     return $gx2
 }
 
-# unit capacitor array: C_t in the middle rows, the divider capacitors on top, dummies round C_t
+# unit capacitor array: C_t in the middle rows, the divider capacitors above them, dummies round both
 set ccell [device cap_cmim w 5.7 l 5.7 nx 1 m 1]
 proc caparray {name x0 y0} {
     global ccell sidetracks
     set pitch 7.0
     set cols 25
-    set rows 7
+    set rows 8
     proc cx {c} "expr {$x0 + \$c * $pitch}"
     proc cy {r} "expr {$y0 + \$r * $pitch}"
     for {set r 0} {$r < $rows} {incr r} {
@@ -319,23 +342,26 @@ proc caparray {name x0 y0} {
         }
     }
 
-    # bottom plates: one metal5 sheet on vss
+    # bottom plates: one metal5 sheet on the quiet return, which meets vss only at the divider's star
+    # point. The vss vertical passes left of the sheet.
     set xe [cx [expr {$cols - 1}]]
     set ye [cy [expr {$rows - 1}]]
     rect metal5 [expr {$x0 - 6.0}] [expr {$y0 - 3.45}] [expr {$xe + 3.45}] [expr {$ye + 3.45}]
     stack [expr {$x0 - 5.0}] [cy 3] 4 5
-    lappend sidetracks($name) [list vss [expr {$x0 - 5.0}] [cy 3]]
+    lappend sidetracks($name) [list qvss [expr {$x0 - 5.0}] [cy 3]]
+    lappend sidetracks($name) [list vss [expr {$x0 - 8.0}] [cy 3]]
 
     # top plates joined on TopMetal1, row by row
-    # C_t is 89 units: the last unit of rows 1 to 3 is a dummy on the vss column, because each
-    # unit's TopMetal1 plate and strap add about 1.4 fF of extracted fringe to the ramp node
-    foreach {r c1 c2} {0 0 24  1 1 22  1 23 24  2 1 22  2 23 24  3 1 22  3 23 24  4 1 23  5 0 24  6 1 8  6 9 12  6 13 24} {
+    # C_t is 89 units: the last unit of rows 1 to 3 is a dummy on the dummy column. Each unit adds about
+    # 1.1 fF of fringe to the ramp node, 0.6 fF of it between its plates as in a filter unit and the rest
+    # from its top plate to the substrate, so 89 units make the 200 periods.
+    foreach {r c1 c2} {0 0 24  1 1 22  1 23 24  2 1 22  2 23 24  3 1 22  3 23 24  4 1 23  5 0 24  6 1 8  6 9 12  6 13 24  7 0 24} {
         rect metal6 [cx $c1] [expr {[cy $r] - 1.0}] [cx $c2] [expr {[cy $r] + 1.0}]
     }
 
-    # dummies: both columns of ends and the dummy rows, tied to the vss sheet
+    # dummies: both columns of ends and the dummy rows, tied to the sheet
     foreach c {0 24} {
-        rect metal6 [expr {[cx $c] - 1.0}] [cy 0] [expr {[cx $c] + 1.0}] [cy 6]
+        rect metal6 [expr {[cx $c] - 1.0}] [cy 0] [expr {[cx $c] + 1.0}] [cy 7]
     }
     rect metal6 [expr {$x0 - 5.45}] [expr {[cy 0] - 1.0}] [cx 0] [expr {[cy 0] + 1.0}]
     topvia1 [expr {$x0 - 4.5}] [cy 0]
@@ -350,10 +376,12 @@ proc caparray {name x0 y0} {
     stack $xt $yout 4 5
     lappend sidetracks($name) [list ramp $xt $yout]
 
-    # divider capacitors leave over the top
+    # divider capacitors leave over the dummy row on TopMetal2
     set ytop [expr {$ye + 9.0}]
     foreach {net c} {vcm 4 vth 10} {
-        rect metal6 [expr {[cx $c] - 1.0}] [cy 6] [expr {[cx $c] + 1.0}] $ytop
+        topvia2 [cx $c] [cy 6]
+        rect metal7 [expr {[cx $c] - 1.1}] [cy 6] [expr {[cx $c] + 1.1}] $ytop
+        topvia2 [cx $c] $ytop
         topvia1 [cx $c] $ytop
         stack [cx $c] $ytop 4 5
         lappend sidetracks($name) [list $net [cx $c] $ytop]
@@ -365,13 +393,14 @@ proc caparray {name x0 y0} {
 # array to the right of the rows. The comparator's load array sits under its NMOS row, which
 # lies under its PMOS row, so that no comparator net runs past an array.
 set arraybase 30.0
-set xcap [caparray caps 26.0 [expr {$arraybase + 12.0}]]
+set x0cap 26.0
+set xcap [caparray caps $x0cap [expr {$arraybase + 12.0}]]
 set bottomarrays {caps divider}
 
 # transistor rows
 # mirror units are stacks of two 5 um fingers with the shared strip between them.
-# Twenty reference units and the two output units sit in three rows about the replica unit,
-# with a dummy at each end.
+# Twenty reference units and the two output units sit in three rows of eleven places about the
+# replica unit, dummies at the ends, so that every row is centred on the output units' column.
 set unitl 10
 proc unit {out gate} {
     global unitl
@@ -388,11 +417,11 @@ set inverter_p {sg13_lv_pmos 1.12 0.13 1}
 set inverter_n {sg13_lv_nmos 0.74 0.13 1}
 
 # comparator and ramp devices on the left of each row, V-to-I devices to their right
-set y [expr {$arraybase + 64.0}]
+set y [expr {$arraybase + 71.0}]
 set rows {
     nmos_a {
         {h vss {
-            {sg13_hv_nmos 6 0.45 1 {ramp vss} cal_rst}
+            {sg13_hv_nmos 6 0.45 1 {ramp qvss} cal_rst}
             {sg13_hv_nmos 2 0.45 1 {g kx} kon}
         }}
         {n vss {
@@ -419,8 +448,8 @@ set rows {
             {$inverter_n {cmp vss} n1}
             {sg13_lv_nmos 10 5 8 {[fingers 8 da vss]} da}
             {sg13_lv_nmos 10 5 8 {[fingers 8 o1 vss]} da}
-            {sg13_lv_nmos 10 10 4 {c1 m1 tail m1 c1} vfb}
-            {sg13_lv_nmos 10 10 4 {c2 m2 tail m2 c2} vref}
+            {sg13_lv_nmos 10 10 4 {c1 m1 tail m1 c1} fb}
+            {sg13_lv_nmos 10 10 4 {c2 m2 tail m2 c2} vrefs}
             {sg13_lv_nmos 10 1 1 {d1 c1} vbc}
             {sg13_lv_nmos 10 1 1 {g c2} vbc}
             {sg13_lv_nmos 1 1 1 {r vss} r}
@@ -471,7 +500,7 @@ set rows {
     }
     mirror_a {
         {p vdd {
-            {$dummy} {$ref} {$ref} {$ref} {[unit mo g]} {$ref} {$ref} {$ref} {$dummy}
+            {$dummy} {$dummy} {$ref} {$ref} {$ref} {[unit mo g]} {$ref} {$ref} {$ref} {$dummy} {$dummy}
         }}
     }
     mirror_b {
@@ -481,7 +510,7 @@ set rows {
     }
     mirror_c {
         {p vdd {
-            {$dummy} {$ref} {$ref} {$ref} {[unit mo g]} {$ref} {$ref} {$ref} {$dummy}
+            {$dummy} {$dummy} {$ref} {$ref} {$ref} {[unit mo g]} {$ref} {$ref} {$ref} {$dummy} {$dummy}
         }}
     }
 }
@@ -528,8 +557,11 @@ foreach name $rownames {
     }
 }
 # the divider array right of the rows, with room for the verticals placed beside the last pins
-set ports {vref ib cal_en cal_rst cmp vcm vdd vss}
-set arraynets {vfb vref vth vcm vss ramp o1 da o2 d3}
+# vfbs is the feedback node's own line from the top of R_t to its pin, and fb the amplifier's
+# input: the V-to-I loop closes outside the block, where a bench can open it
+set ports {vref ib cal_en cal_rst cmp vcm vfbs fb vdd vss}
+array set labels {vfbs vfb}
+set arraynets {vfb vref vth vcm vss ramp o1 da o2 d3 qvss vrefs vfbs}
 set rowsright 0
 foreach {k v} [array get rowright] {set rowsright [expr {max($rowsright, $v)}]}
 set nfree 0
@@ -540,7 +572,16 @@ foreach net [array names tracks] {
 }
 set xr1 [resarray divider [expr {$rowsright + 30.0 + $nfree * 0.8}] $arraybase 25 \
     {d rt b a rt c rt d b rt rt b d rt c rt a b rt d} \
-    {rt {vfb vss} a {vref vth} b {vth vss} c {vref vcm} d {vcm vss}}]
+    {rt {vfb vss} a {vref vth} b {vth vss} c {vref vcm} d {vcm vss}} vss 6]
+
+# returns and references of the divider array, on its outer places: the quiet return to C_t and
+# the reset switch from the star point, the amplifier's vref from the divider's vref bus, the
+# feedback pin's line from the top of R_t, and the wide return of the star point to vss
+lassign $outer(divider) xquiet xsense xfeedback - xreturn -
+set ybottom [expr {$arraybase - 6.0}]
+lappend sidetracks(divider) [list qvss $xquiet $star(divider)] [list vss $xreturn $star(divider)]
+via 3 $xquiet $star(divider)
+foreach dx {-0.4 0.4} {via 3 [expr {$xreturn + $dx}] $star(divider)}
 
 proc trackof {row net} {
     global tracks
@@ -571,6 +612,16 @@ foreach name $bottomarrays {
         }
     }
 }
+
+# the amplifier's vref from the vref bus, and the feedback pin's line from R_t's own line
+lappend busx(vref) [list $xsense $ybottom]
+set vertical(vrefs) [list $xsense $ybottom]
+set vertical(vfbs) [list $xfeedback $ybottom]
+lassign $vertical(vfb) x yp
+if {$yp != $ybottom} {error "R_t's line ends at $yp, not at $ybottom"}
+hwire metal3 $ybottom $x $xfeedback
+via 3 $x $ybottom
+via 3 $xfeedback $ybottom
 foreach t $sidetracks(gain) {
     lassign $t net x yp
     if {$net eq "vss"} {
@@ -630,11 +681,21 @@ foreach net [array names vertical] {
     set vspan($net) [list $ylo $yhi]
 }
 
-# buses under the arrays for nets with more than one array point
-set i 0
+# buses under the arrays for nets with more than one array point; vss, which carries the return
+# of the divider array, is a 2 um strap below the others
+set nets {}
 foreach net [lsort [array names busx]] {
-    if {[llength $busx($net)] < 2} continue
+    if {[llength $busx($net)] > 1 && $net ne "vss"} {lappend nets $net}
+}
+lappend nets vss
+set i 0
+foreach net $nets {
     set y0 [expr {$arraybase - 12.0 - $i * 0.8}]
+    set width 0.3
+    if {$net eq "vss"} {
+        set y0 [expr {$y0 - 1.0}]
+        set width 2.0
+    }
     set bx {}
     foreach point $busx($net) {
         lassign $point x yp
@@ -642,11 +703,17 @@ foreach net [lsort [array names busx]] {
         via 3 $x $y0
         lappend bx $x
     }
-    hwire metal3 $y0 [tcl::mathfunc::min {*}$bx] [tcl::mathfunc::max {*}$bx]
+    hwire metal3 $y0 [tcl::mathfunc::min {*}$bx] [tcl::mathfunc::max {*}$bx] $width
     lassign $vspan($net) ylo yhi
     set vspan($net) [list [expr {min($ylo, $y0)}] $yhi]
     incr i
 }
+
+# the star point's wide return down to the vss strap, and the vss vertical onto it
+vwire metal4 $xreturn $star(divider) $y0 1.5
+foreach dx {-0.45 0.45} {via 3 [expr {$xreturn + $dx}] $y0}
+vwire metal4 [expr {$x0cap - 8.0}] [expr {$y0 - 0.6}] [expr {$y0 + 0.6}]
+foreach dy {-0.6 0.6} {via 3 [expr {$x0cap - 8.0}] [expr {$y0 + $dy}]}
 foreach net [array names vertical] {
     lassign $vspan($net) ylo yhi
     vwire metal4 [lindex $vertical($net) 0] $ylo $yhi
@@ -664,10 +731,28 @@ set index 1
 foreach net $ports {
     set x [lindex $vertical($net) 0]
     box [um [expr {$x - 0.15}]] [um [expr {$top - 0.3}]] [um [expr {$x + 0.15}]] [um $top]
-    label $net FreeSans 0.3um 0 0 0 c metal4
+    set name [expr {[info exists labels($net)] ? $labels($net) : $net}]
+    label $name FreeSans 0.3um 0 0 0 c metal4
     port make $index
     incr index
 }
+
+# centroids of the ramp mirror's units, by the net on their drains
+set out [open calfe_centroids.txt w]
+foreach {net kind} {vfb reference mo output r replica} {
+    set n 0
+    set sx 0.0
+    set sy 0.0
+    foreach unit $::placed {
+        lassign $unit row drain x y
+        if {![string match mirror_* $row] || $drain ne $net} continue
+        incr n
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+    }
+    puts $out [format "%-9s units %2d  x %.3f um  y %.3f um" $kind $n [expr {$sx / $n}] [expr {$sy / $n}]]
+}
+close $out
 
 # write
 select top cell

@@ -17,15 +17,15 @@ package cretau_codes;
   endfunction
 
   // 4 MHz band                                 biquad 1  biquad 2  biquad 3
-  localparam logic [3 * ENTRY_BITS - 1:0] C1_4M   = row( 786,      711,      695);
-  localparam logic [3 * ENTRY_BITS - 1:0] C2_4M   = row( 722,      716,      705);
-  localparam logic [3 * ENTRY_BITS - 1:0] CZ_4M   = row( 510,      518,      355);
+  localparam logic [3 * ENTRY_BITS - 1:0] C1_4M   = row( 775,      701,      685);
+  localparam logic [3 * ENTRY_BITS - 1:0] C2_4M   = row( 712,      707,      696);
+  localparam logic [3 * ENTRY_BITS - 1:0] CZ_4M   = row( 503,      511,      350);
   localparam logic [3 * ENTRY_BITS - 1:0] LEAD_4M = row(  96,       96,       96);
 
   // 1 MHz band                                 biquad 1  biquad 2  biquad 3
-  localparam logic [3 * ENTRY_BITS - 1:0] C1_1M   = row( 802,      726,      709);
-  localparam logic [3 * ENTRY_BITS - 1:0] C2_1M   = row( 737,      731,      720);
-  localparam logic [3 * ENTRY_BITS - 1:0] CZ_1M   = row( 521,      528,      362);
+  localparam logic [3 * ENTRY_BITS - 1:0] C1_1M   = row( 788,      713,      697);
+  localparam logic [3 * ENTRY_BITS - 1:0] C2_1M   = row( 724,      719,      708);
+  localparam logic [3 * ENTRY_BITS - 1:0] CZ_1M   = row( 512,      520,      356);
   localparam logic [3 * ENTRY_BITS - 1:0] LEAD_1M = row(  16,       16,       16);
 
   // Entry band * 12 + array * 3 + biquad, array 0 to 3 for C1, C2, Cz, lead

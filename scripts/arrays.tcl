@@ -20,10 +20,10 @@ proc nmos {x y name d g s w l ng} {
         [label [expr {$x-20}] $y $g] [label [expr {$x+20}] [expr {$y+30}] $s] \
         [label [expr {$x+20}] $y vss]] \n]
 }
-proc load {x y net value} {
+proc load {x y net value {words "wire load estimate"}} {
     set body "C {capa.sym} $x $y 0 0 {name=C[incr ::caps]\nvalue=$value\nm=1\n}"
     return [join [list $body [label $x [expr {$y-30}] $net] [label $x [expr {$y+30}] vss] \
-        [text [expr {$x+15}] [expr {$y-5}] "wire load estimate"]] \n]
+        [text [expr {$x+15}] [expr {$y-5}] $words]] \n]
 }
 proc units {x y cell name count top bottom} {
     if {$count == 1} {
@@ -85,8 +85,13 @@ proc rarray {n} {
 # carray: binary-weighted units, W scaled with the bit so that Ron*C is the same
 # on every bit. A bit that is off has its plates shorted by a small switch, so no
 # bottom plate floats and an unused bit puts no load on the OTA output.
+# A unit's bottom plate with its wire, and its top plate's fringe to the substrate from `make unitcap`
+# (strapped row), in fF. They sit on nets that the units share, so the array carries them lumped.
+set plates {ucap {1.0 0.52} ucap_half {0.6 0.39} ucap_quarter {0.4 0.30} ucap_eighth {0.3 0.24}}
+
 proc carray {name cell bits wunit} {
     set ::labels 0; set ::ports 0; set ::caps 0
+    lassign [dict get $::plates $cell] bottom fringe
     set body [list $::header [text -300 -300 $::note] \
         [text -300 -270 "$bits-bit $cell array, bit k = 2^k units"]]
     set pins {top vg}
@@ -103,8 +108,12 @@ proc carray {name cell bits wunit} {
         lappend body [units $x 0 $cell xu$k [expr {1 << $k}] top n$k]
         lappend body [nmos $x 200 m$k n$k b$k vg ${w}u 0.5u [fingers $w]]
         lappend body [nmos $x 400 s$k n$k bn$k top 0.5u 0.5u 1]
-        lappend body [load [expr {$x+100}] 0 n$k 2f]
+        set units [expr {1 << $k}]
+        lappend body [load [expr {$x+100}] 0 n$k [format %.2ff [expr {2 + $units * $bottom}]] \
+            "wire and $units bottom plates"]
     }
+    set units [expr {(1 << $bits) - 1}]
+    lappend body [load -100 0 top [format %.2ff [expr {$units * $fringe}]] "top plates' fringe to the substrate"]
     lappend body [text 0 280 "W [format %.2f $wunit] um a unit: same Ron*C on every bit"]
     lappend body [text 0 480 "shorting switches 0.5/0.5 um: only hold the bottom plate"]
     lappend body [load -100 200 vg 10f]

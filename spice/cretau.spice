@@ -13,7 +13,8 @@
 + vdd vss
 * the spare output ib8 is tied off at its own rail, so it carries no current
 xbias ibias ib1 ib2 ib3 ib4 ib5 ib6 ib7 vss vdd vss bias
-xcal vref ib7 cal_en cal_rst cmp vcm vdd vss calfe
+* the V-to-I loop closes here, between the front end's feedback node and its amplifier's input
+xcal vref ib7 cal_en cal_rst cmp vcm vfb vfb vdd vss calfe
 xfilter inp inn outp outn vcm ib1 ib2 ib3 ib4 ib5 ib6 band
 + q1c1_0 q1c1_1 q1c1_2 q1c1_3 q1c1_4 q1c1_5 q1c1_6 q1c2_0 q1c2_1 q1c2_2 q1c2_3 q1c2_4
 + q1c2_5 q1c2_6 q1cz_0 q1cz_1 q1cz_2 q1cz_3 q1cz_4 q1cz_5 q1cz_6 q1ld_0 q1ld_1 q1ld_2

@@ -89,7 +89,7 @@ rref vref_src vref 1k
 iref vdd ibias {ibias}
 * bias outputs of the absent OTAs tied off at their rail
 xbias ibias 0 0 0 0 0 0 ib7 0 vdd 0 bias
-xcal vref ib7 cal_en cal_rst cmp vcm vdd 0 calfe
+xcal vref ib7 cal_en cal_rst cmp vcm vfb vfb vdd 0 calfe
 
 * the six CMFB inputs on vcm, as the filter loads it
 ccm vcm 0 50f

@@ -30,7 +30,8 @@ proc frontend::netlist {} {
     return [join $lines \n]
 }
 
-# One ures at mid-string bias and one ucap at mid-ramp bias, as {ru ohm cu farad}; the corner's
+# One ures at mid-string bias and one ucap at mid-ramp bias, its current taken at the bottom plate so
+# that the top plate's fringe to the substrate stays out, as {ru ohm cu farad}; the corner's
 # models, or the kit's typical sections at 27 C, which the ramp row's definition asks for as its reference
 proc frontend::unit_rc {dir name typical} {
     set root $bench::root
@@ -59,15 +60,16 @@ proc frontend::unit_rc {dir name typical} {
 xru rup rum 0 ures
 vrup rup 0 0.303
 vrum rum 0 0.3
-xcu cut 0 0 ucap
+xcu cut cub 0 ucap
 vcu cut 0 dc 0.2 ac 1
+vcub cub 0 0
 .control
 set num_threads=1
 op
 let ru_ohm = 0.003 / i(vrum)
 echo "ru_ohm = $&ru_ohm"
 ac lin 1 1meg 1meg
-let cu_f = imag(-i(vcu)) / (2 * pi * 1e6)
+let cu_f = imag(i(vcub)) / (2 * pi * 1e6)
 echo "cu_f = $&cu_f"
 .endc
 .end}
@@ -93,7 +95,7 @@ ven en_logic 0 $enable
 vrst rst_logic 0 $release
 xbuf_en cal_en en_logic vdd 0 sg13g2_buf_1
 xbuf_rst cal_rst rst_logic vdd 0 sg13g2_buf_1
-xdut vref ib cal_en cal_rst cmp vcm vdd 0 calfe
+xdut vref ib cal_en cal_rst cmp vcm vfb vfb vdd 0 calfe
 xload q qn 0 cmp vdd vdd 0 sg13g2_dfrbp_1
 .options reltol=1e-4 klu
 .control

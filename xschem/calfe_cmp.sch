@@ -150,8 +150,8 @@ C {lab_pin.sym} 820 220 0 1 {name=l43 lab=vss}
 T {matches MN3} 760 270 0 0 0.18 0.18 {}
 C {ures.sym} 1000 220 0 0 {name=xro2[99:0]
 }
-C {lab_pin.sym} 1000 190 0 0 {name=l44 lab=o2,rt[98:0]}
-C {lab_pin.sym} 1000 250 0 0 {name=l45 lab=rt[98:0],d3}
+C {lab_pin.sym} 1000 190 0 0 {name=l44 lab=o2,ro2[98:0]}
+C {lab_pin.sym} 1000 250 0 0 {name=l45 lab=ro2[98:0],d3}
 C {lab_pin.sym} 980 220 0 0 {name=l46 lab=vss}
 T {100 Ru: stage 2 stays linear and fast} 960 270 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=MS4

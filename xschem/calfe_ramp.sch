@@ -94,14 +94,14 @@ C {ucap.sym} 0 220 0 0 {name=xct[88:0]
 C {lab_pin.sym} 0 190 0 0 {name=l25 lab=ramp}
 C {lab_pin.sym} 0 250 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} -20 220 0 0 {name=l27 lab=vss}
-T {C_t = 89 Cu: each drawn unit adds 1.4 fF of fringe} -40 270 0 0 0.18 0.18 {}
+T {C_t = 89 Cu, each with its plate fringe} -40 270 0 0 0.18 0.18 {}
 C {capa.sym} 200 220 0 0 {name=C1
-value=139f
+value=81f
 m=1
 }
 C {lab_pin.sym} 200 190 0 0 {name=l28 lab=ramp}
 C {lab_pin.sym} 200 250 0 0 {name=l29 lab=vss}
-T {drawn block: ramp to vss, vdd and pb, unit fringe included} 160 270 0 0 0.18 0.18 {}
+T {drawn block: ramp to vss, vdd and pb less the units' plate fringe} 160 270 0 0 0.18 0.18 {}
 C {capa.sym} 400 220 0 0 {name=C2
 value=17f
 m=1

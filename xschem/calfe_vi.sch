@@ -127,7 +127,7 @@ C {lab_pin.sym} 420 190 0 1 {name=l31 lab=tail}
 C {lab_pin.sym} 380 220 0 0 {name=l32 lab=nb}
 C {lab_pin.sym} 420 250 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 420 220 0 1 {name=l34 lab=vss}
-T {0.9 uA: 0.6 uA pair, 0.3 uA cascode bias} 360 270 0 0 0.18 0.18 {}
+T {0.33 uA: 0.15 uA pair, 0.18 uA cascode bias} 360 270 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 220 0 0 {name=M1a
 l=10u
 w=20u
@@ -216,7 +216,7 @@ C {lab_pin.sym} 620 410 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 580 440 0 0 {name=l60 lab=pb}
 C {lab_pin.sym} 620 470 0 1 {name=l61 lab=vbc}
 C {lab_pin.sym} 620 440 0 1 {name=l62 lab=vdd}
-T {0.3 uA} 560 490 0 0 0.18 0.18 {}
+T {0.18 uA} 560 490 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 440 0 0 {name=Mcb
 l=10u
 w=1u

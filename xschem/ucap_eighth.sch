@@ -12,15 +12,16 @@ l=2.0e-6
 m=1
 spiceprefix=X
 }
-C {capa.sym} 80 0 0 0 {name=C2
-value=0.3f
-m=1
-}
-T {bottom plate and wire estimate} 100 -10 0 0 0.2 0.2 {}
-C {lab_pin.sym} 80 -30 0 0 {name=l1 lab=bot}
-C {lab_pin.sym} 80 30 0 0 {name=l2 lab=vss}
 C {iopin.sym} -120 -60 0 0 {name=p1 lab=top}
 C {iopin.sym} -120 -30 0 0 {name=p2 lab=bot}
 C {iopin.sym} -120 0 0 0 {name=p3 lab=vss}
 C {lab_pin.sym} 0 -30 0 0 {name=l3 lab=top}
 C {lab_pin.sym} 0 30 0 0 {name=l4 lab=bot}
+C {capa.sym} 260 0 0 0 {name=C3
+value=0.23f
+m=1
+}
+C {lab_pin.sym} 260 -30 0 0 {name=l5 lab=top}
+C {lab_pin.sym} 260 30 0 0 {name=l6 lab=bot}
+T {plate fringe, strapped row: make unitcap} 280 -10 0 0 0.2 0.2 {}
+T {bottom plate, wire and the top plate's fringe to the substrate: lumped in the arrays} 100 60 0 0 0.2 0.2 {}

@@ -23,8 +23,7 @@ Figures from the sign-off runs of `.ci/run` (`signoff run signoff/cretau.toml` a
 signoff/calfe.toml` in `.ci/run` of da16931, 31 minutes (1,859 s) on 8 cores; both end SIGNOFF PASS), at the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C,
 resistors and capacitors wcs) and fast (ff, 1.32 V, 85 °C, bcs). The calibration front end is simulated from its
 extracted layout in every bench that holds it. The OTAs, arrays and bias are schematics with estimated wire loads,
-and the V-to-I loop of the stability bench runs on the front end's schematic leaves, because its break needs a
-node inside the drawn block. The worst over corners and samples is given.
+and the stability bench opens the V-to-I loop between two pins of the drawn block. The worst over corners and samples is given.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
@@ -45,7 +44,7 @@ node inside the drawn block. The worst over corners and samples is given.
 | Start-up, OTA common modes within 10 mV | ≤ 10 µs | 2.08 µs (1.39 µs tt) | slow | met |
 | Phase margin, OTA differential loops | ≥ 45° | 58.1° (60.1° tt, 62.6° slow) | fast | met |
 | Phase margin, common-mode loops | ≥ 45° | 52.7° (56.3° tt, 56.1° fast) | slow | met |
-| Phase margin, V-to-I loop (schematic leaves) | ≥ 45° | 55.1° (63.9° tt, 69.1° fast) | slow | met |
+| Phase margin, V-to-I loop (drawn block) | ≥ 45° | 55.1° (63.9° tt, 69.1° fast) | slow | met |
 | Controller bench, reset test | 0 failures, 0 unknown | 0, 0 | | met |
 | Controller layout: violations, setup, hold | 0, ≥ 0, ≥ 0 ns | 0, 1.86 ns, 0.13 ns | slow and fast | met |
 
@@ -128,6 +127,7 @@ unknown output. Other targets:
 | `make calfe-mismatch` | The front end's 50-seed mismatch count at tt |
 | `make nominal` | Trims the nominal codes at tt and rewrites `rtl/cretau_codes.svh` and `benches/common/nominal.spice` |
 | `make arrays` | Rewrites the array schematics from `scripts/arrays.tcl` |
+| `make unitcap` | Draws each unit capacitor alone and in a strapped row and extracts it as sign-off does, into `build/layout/unitcap.txt`, the source of the fringe estimates in the `ucap` cells |
 
 The project needs the IHP SG13G2 kit in `$PDK_ROOT`, ngspice 45 with d_cosim, xschem, Icarus Verilog, the
 OpenROAD flow scripts in `$FLOW_HOME`, Magic, Netgen and KLayout (with its Python) for the drawn front end, tclsh
@@ -149,7 +149,7 @@ estimate, not a run.
 | `im3` | One count, then a 1.9 + 2.1 MHz two-tone transient | tt, slow, fast | 482 to 520 s | CI |
 | `noise` | One count, then `.noise` at 1 MHz | tt, slow, fast | 189 to 213 s | CI |
 | `psrr` | 1 MHz on vdd, both bands, nominal codes | tt, 12 samples | 43 to 63 s a sample | CI |
-| `stability` | Every OTA's differential and common-mode loop and the V-to-I loop | tt, slow, fast | 176 to 193 s | CI |
+| `stability` | Every OTA's differential and common-mode loop, and the V-to-I loop opened between two pins of the drawn front end | tt, slow, fast | 176 to 193 s | CI |
 | `model` | Block runs at the corner, the model in Icarus, the transistor filter at the model's codes | tt, slow, fast | 115 to 146 s | CI |
 | `notch` | Notch depth of each biquad | tt | 128 s | CI |
 | `switch_ron` | Ron of every resistor array switch over its string | slow | 1 s | CI |
@@ -159,6 +159,7 @@ estimate, not a run.
 | `ctrl_reset` | No unknown output after reset | none | under 1 s | CI, `make test` |
 | `ctrl_flow` | OpenROAD flow of the controller, slack at slow and fast | none | 224 s | CI |
 | `ramp` (`signoff/calfe.toml`) | Ramp of the drawn front end against its corner's R·C, settle shift, leakage | tt, slow, fast | 327 to 404 s | CI |
+| `strings` (`signoff/calfe.toml`) | Unit counts of R_t, the dividers and the comparator loads in the extracted front end | tt | under 10 s | CI |
 | `psrr_sweep` | Supply rejection against frequency, for the datasheet | tt, 12 samples | | by hand, `tests/cases/curves.toml` |
 | crossings | Each block's shortest bench where the corner ranges cross | ss_bcs, ff_wcs, fast_low | | by hand, `tests/cases/crossings.toml` |
 
@@ -169,7 +170,7 @@ The decks in `benches/hand/` are run by hand while designing and no row names th
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf schematics: unit cells, arrays, OTAs, bias, front-end leaves |
-| `layout/` | Magic Tcl script that draws the calibration front end |
+| `layout/` | Magic Tcl scripts that draw the calibration front end and the unit capacitors' extraction rows |
 | `spice/` | Hand-written levels above the leaves: biquads, filter, front end, top |
 | `rtl/` | Controller and its d_cosim wrapper |
 | `model/` | Real-number SystemVerilog model, its bench tops and the typical corner's parameters |

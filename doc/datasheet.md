@@ -171,17 +171,17 @@ The parameters at the typical corner, from `make model-params` (`model/params/tt
 
 | Parameter | tt | Block run |
 |---|---|---|
-| Unit resistor Ru, unit capacitor Cu | 994.9 Ω, 49.65 fF | one `ures`, one `ucap` |
+| Unit resistor Ru, unit capacitor Cu between its plates, fringe included | 994.9 Ω, 50.26 fF | one `ures`, one `ucap` |
 | Threshold over reference α | 0.6676 | drawn front end, settled ramp |
-| Ramp ratio (mean slope to the threshold over vref/(N·R_t·C_t)) | 0.9425 | drawn front end, settled ramp |
-| Comparator delay, its offset included | 33.9 ns | drawn front end, settled ramp |
+| Ramp ratio (mean slope to the threshold over vref/(N·R_t·C_t)) | 0.9545 | drawn front end, settled ramp |
+| Comparator delay, its offset included | 32.4 ns | drawn front end, settled ramp |
 | V-to-I settling time constant | 1.85 µs | drawn front end, `cal_en` step |
 | Ra = Rb = Rc of biquad 1, Rd of biquad 3, 4 MHz band | 10.96 kΩ, 44.86 kΩ | every resistor array, switch on |
-| C1/C2 array bit 0, Cz bit 0 (biquads 1 and 2), switch time constant | 49.65 fF, 24.64 fF, 94 ps | every capacitor array, AC |
+| C1/C2 array bit 0, Cz bit 0 (biquads 1 and 2), switch time constant | 50.26 fF, 25.07 fF, 95 ps | every capacitor array, AC |
 | OTA gain a0 (q1, q2, q3) | 1147, 1361, 2243 | each OTA with its biquad's loads |
 | OTA gain-bandwidth at 4 MHz (q1, q2, q3) | 209, 232, 246 MHz | same |
 | OTA second pole (q1, q2, q3) | 479, 451, 326 MHz | same |
-| Summing-node capacitance, biquad 1 | 4.83 pF | OTA input and the arrays' vg side |
+| Summing-node capacitance, biquad 1 | 4.82 pF | OTA input and the arrays' vg side |
 
 The OTA's gain bandwidth is taken at 4 MHz rather than at its unity-gain frequency (302 to 365 MHz), because a
 zero holds its gain above a single-pole roll-off up there, and a model built on the unity-gain frequency gave the
@@ -259,6 +259,6 @@ Each of these is also listed in `signoff/pending` or in the design review, with 
 | Supply rejection inside the 4 MHz passband is lower than at 1 MHz | about 36 dB near 3.7 MHz on the sample with 42 dB at 1 MHz | curve above |
 | The front end's count spread exceeds its share of the budget | 0.952 % at 3σ against 0.8 % (50 seeds at tt) | `make calfe-mismatch` |
 | OTA headroom at two crossings of the corners | 17.1 mV at ff transistors with wcs passives, 25.8 mV at fast and 1.08 V, against 50 mV | headroom deck, by hand |
-| C_t was cut to 89 units to cancel the kit unit's own fringe, which the filter's units carry too but their schematic does not | calibrated cutoff expected about 2.5 % low on silicon | design review, drawn front end |
+| Sign-off's LVS cannot count the units of a resistor string | a string one unit off still matches; the `strings` bench counts them in the extracted block | `signoff/pending`, `tool:` row |
 | Every OTA output common mode jumps when `cal_en` falls after `cal_done` | 70 to 94 mV, back within 1 mV after about 0.5 µs | design review, drawn front end |
 | Supply rejection at 1 MHz has little margin over mismatch | 39.8 dB at the worst of 50 seeds at tt, about 36 dB projected at 3σ | design review, drawn front end |

@@ -40,7 +40,11 @@ The V-to-I amplifier forces vref across R_t = 200 Ru, and a 10:1 PMOS mirror cha
 
     t = α · N · R_t · C_t = (2/3) · 10 · 200 Ru · 89 Cu
 
-which is 200 periods of 32 MHz at the typical corner and independent of vref. The controller counts those
+which is 200 periods of 32 MHz at the typical corner and independent of vref. Each drawn unit of C_t carries
+1.4 fF of fringe on the ramp node where a filter unit carries 0.6 fF between its plates, and the mirror's
+output and the comparator's delay add to the ramp, so 89 units make the 200 periods that the formula gives
+with about 92. The nominal codes are trimmed with the filter's units carrying their own fringe, so the ratio
+between ramp and filter holds at the typical corner by construction. The controller counts those
 periods (Nt), adds half a count for the asynchronous start and stop, and writes every code as
 `round(N0 × 200 / (Nt + 0.5))` from its nominal value N0, stored with three fractional bits. The nominal codes
 were trimmed on the transistor filter at the typical corner (`make nominal`). A count outside 150..265, a

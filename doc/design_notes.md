@@ -104,7 +104,7 @@ decks in `benches/` unless a sign-off run is named.
   four and the cascodes were widened.
 - **Amplifier offset σ of 0.68 mV.** Weakly inverted loads. Strongly inverted 1/10 µm loads give 0.49 mV.
 - **Typical count of 205.** The mirror delivered 0.292 µA instead of 0.3 µA and the comparator added 27 ns, so the
-  ramp took 6.40 µs against 6.19 µs from α·N·R_t·C_t (`benches/calfe_ramp.sp` at tt). C_t went from 94 to 92 units,
+  ramp took 6.40 µs against 6.19 µs from α·N·R_t·C_t (the front end's first ramp deck at tt, since replaced by `benches/ramp.tcl`). C_t went from 94 to 92 units,
   for a ramp of about 200.6 periods.
 - **Count spread of 0.34 % at tt (about 1.0 % at 3σ against a 0.8 % share).** Runs with the kit's mismatch
   left on for one group of devices at a time (20 seeds each, `scripts/calfe_mismatch.tcl` on copies of the
@@ -259,20 +259,35 @@ netlist `build/layout/calfe_schematic.spice` (the leaves without their wire-load
 placed by the script, and every wire is drawn by the script.
 
 - C_t is 89 units in four rows of 23 places, joined on TopMetal1 and taken out on TopMetal2, inside a ring of
-  dummy units whose plates are both on vss. The last place of the lower three rows is a dummy too. The divider capacitors (8 and 4 units) fill the row above. All bottom plates are one
-  Metal5 sheet on vss.
+  dummy units whose plates are both on the bottom-plate sheet. The last place of the lower three rows is a
+  dummy too. The divider capacitors (8 and 4 units) fill the row above, with a row of dummies above them, and
+  leave over it on TopMetal2. All bottom plates are one Metal5 sheet, which meets vss only through the quiet
+  return (below).
 - R_t and the two dividers share one array of 20 rows of 25 units. Each row belongs to one string, and the row
   order is mirror-symmetric about the middle, so the five strings share a centroid. Units in a row are joined in
   a serpentine on Metal1, and the rows of a string run in alternate directions, so each link between rows stays
   on one side of the array. The comparator's 220 load units form a second array of 11 rows of 20. Each array has
   a row and a column of dummies all round, shorted to vss, and a substrate tap ring.
-- The twenty reference units of the ramp mirror sit in three rows with the two output units centred in the outer
-  rows and the replica unit centred in the middle row, with a dummy at each row end. Each unit is one generated
-  device of two 5/10 µm fingers whose shared strip is the stack's middle node.
+- The twenty reference units of the ramp mirror sit in three rows of eleven places, with the two output units
+  centred in the outer rows and the replica unit centred in the middle row. The outer rows have two dummies at
+  each end and the middle row one, so every row is centred on the output units' column. Each unit is one
+  generated device of two 5/10 µm fingers whose shared strip is the stack's middle node. The layout script
+  writes the centroids of the placed units to `build/layout/calfe_centroids.txt`: the twenty reference units
+  and the two output units both lie at x = 145.98 µm, y = 309.50 µm, as does the replica unit. With rows of 9,
+  11 and 9 places that all started at the same x, the reference units' centroid lay 9.1 µm from the outputs'.
 - Transistors sit in rows, grouped by body net, each group in its own tap ring (an n-tap ring in one n-well for
   PMOS). Every source, drain and gate goes up on Metal2 to a Metal3 track of its net above the row. Nets that
   leave a row run on Metal4 verticals, taken at the net's own array point where it has one and otherwise just
   right of its last pin, and the ports are labelled at the top of theirs.
+- The feedback node has a line of its own from the top of R_t to the pin `vfb`, which carries no current, and
+  the V-to-I amplifier's input is the pin `fb`. The loop closes outside the block, in `spice/cretau.spice` and
+  in each bench that holds the block, so `stability` opens it between the two pins of the extracted block.
+- Returns and references. The bottom ends of R_t and of both dividers leave over the top of the divider array
+  to one 1 µm Metal3 strap, the star point. A 1.5 µm Metal4 line takes their 11 µA from there to a 2 µm Metal3
+  strap under the arrays, which joins the vss vertical. The C_t sheet and the reset switch's source are the
+  quiet return: a 0.3 µm line from the star point that carries only the ramp current while the ramp runs.
+  The V-to-I amplifier takes vref on a line of its own from the divider's vref bus, where no divider current
+  flows, so the amplifier and the dividers see vref at one point.
 
 ![calfe layout](figures/calfe_layout.png)
 
@@ -282,20 +297,25 @@ left, the divider array right, the comparator load array between the two NMOS ro
 | Check (`signoff run signoff/calfe.toml`, C_t of 89 units) | Result |
 |---|---|
 | DRC, KLayout deck, one thread | 0 errors |
-| LVS | match, 120 devices and 62 nets after parallel devices are merged |
-| Extraction | capacitance only, 3,365 fF of wiring |
-| Area | 114,139 µm² |
+| LVS | match, 122 devices and 63 nets after parallel devices are merged |
+| Extraction | capacitance only, 3,387 fF of wiring |
+| Area | 118,990 µm² |
+| `strings` bench, unit counts read from the extracted block | R_t 200, dividers 50, 100, 50 and 100, comparator loads 120 and 100, as designed |
 | Planted fault `tests/faults/calfe_ct_unit_off.patch` | caught by LVS (one cap_cmim top plate left unmatched) |
-| Verdict | SIGNOFF PASS |
+| Planted fault `tests/faults/calfe_rt_unit_short.patch` | LVS still matches; caught by row `rt_units` (199) |
+| Verdict | SIGNOFF PASS, with the `tool:` row `calfe:lvs:strings` printed as a note |
 
 | `ramp` bench on the extracted block | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Ramp time | 6.2608 µs | 7.4168 µs | 5.2138 µs | |
-| Unit R·C over its typical value | 1.0000 | 1.1941 | 0.8231 | |
-| `ramp_tracking` | +0.173 % | −0.623 % | +1.345 % | ±1.5 % |
+| Ramp time | 6.2568 µs | 7.4121 µs | 5.2101 µs | |
+| Unit R·C over its typical value | 1.0000 | 1.1928 | 0.8242 | |
+| `ramp_tracking` | +0.109 % | −0.577 % | +1.139 % | ±1.5 % |
 | `ramp_settle_shift` | −0.001 % | 0.000 % | +0.012 % | ±0.2 % |
-| `ramp_reset_leak` | 0.0152 % | 0.0008 % | 0.0175 % | 0.1 % at fast |
-| Wall time, three corners at once | 8.4 min | 6.8 min | 9.6 min | 14 min |
+| `ramp_reset_leak` | 0.0020 % | 0.0009 % | 0.0173 % | 0.1 % at fast |
+
+The three corners ran at once, with the `strings` bench and the two faults, in 5.7 minutes of one
+`signoff run signoff/calfe.toml`. The unit's C is now taken between its plates only, with the fringe of the
+strapped row (RV15, below), so the unit R·C ratios moved by about 0.1 %.
 
 - **Unit capacitors open in LVS.** Magic cuts a via only where the painted area holds the cut and Magic's own
   border, which is 0.1 µm for TopVia1 and 0.5 µm for TopVia2, so the 0.42 µm and 0.9 µm squares gave no cuts. The
@@ -315,7 +335,7 @@ left, the divider array right, the comparator load array between the two NMOS ro
 - **Comparator delay of 139 ns after extraction (27.6 ns on the schematic).** Every net that left a row ran to
   a vertical beyond the right edge, so the comparator's nodes carried up to 340 fF. The load array moved next to
   the comparator rows, verticals moved next to their pins, and the output stage went to 2 µA (which costs 4.6 ns
-  on the schematic, now 32 ns). The extracted front end's delay is 42 ns at tt (`benches/calfe_ramp.sp` run by
+  on the schematic, now 32 ns). The extracted front end's delay is 42 ns at tt (the first ramp deck run by
   hand with the extracted netlist in place of the schematic).
 - **Ramp node with 172 fF of wiring against a 10 fF estimate.** 132 fF of it is between the ramp and vss nets:
   Magic's extraction counts the fringe from each unit's TopMetal1 down to the Metal5 bottom plate, about 1.4 fF
@@ -345,7 +365,85 @@ left, the divider array right, the comparator load array between the two NMOS ro
 - **Wire-load estimates of `calfe_ramp` far below the drawn block.** With 89 units and the old 10 fF estimate the
   schematic would count about 3 % low, under the whole circuit's 196 to 204. The estimate on the ramp node is now
   139 fF, the extracted load from ramp to vss, vdd and pb (couplings to the comparator's inner nodes, which follow
-  the ramp, are left out), and the one on mo is 17 fF as extracted. LVS drops both.
+  the ramp, are left out), and the one on mo is 17 fF as extracted. LVS drops both. Since the units carry their
+  plate fringe (next), the ramp's estimate is 81 fF.
+- **The unit's fringe on one side of the ratio only (RV15).** C_t had gone from 92 to 89 units to take up the
+  fringe that Magic extracts on the ramp node, while `ucap` carried none, so on silicon the filter's units would
+  carry a fringe that the nominal codes never saw. `make unitcap` draws each unit cell alone and in a row of ten
+  on a 2 µm TopMetal1 strap over a Metal5 sheet, as `caparray` draws C_t (pitch the unit plus 1.3 µm), and
+  extracts them with the Magic commands of sign-off's own extraction script. `build/layout/unitcap.txt` gives,
+  in fF a unit:
+
+  | Cell | Between the plates, alone | Between the plates, row | Top plate to substrate, row | Bottom plate to substrate, row |
+  |---|---|---|---|---|
+  | Cu, 5.7 µm | 0.38 | 0.61 | 0.52 | 0.77 |
+  | Cu/2, 4.0 µm | 0.26 | 0.43 | 0.39 | 0.52 |
+  | Cu/4, 2.85 µm | 0.18 | 0.30 | 0.30 | 0.37 |
+  | Cu/8, 2.0 µm | 0.12 | 0.23 | 0.24 | 0.27 |
+
+  The 1.1 and 1.4 fF a unit of the earlier hand runs were the bottom net's whole load, the plate fringe with the
+  bottom plate's own capacitance to the substrate, not the fringe between the plates. In C_t the bottom plates
+  and the substrate are both vss, so the plate fringe and the top plate's fringe to the substrate both land on the
+  ramp node (126 fF from ramp to vss, 1.42 fF a unit with the TopMetal2 run). In the filter the bottom plate sits
+  on a switch or an integrator node, and only the plate fringe adds to the unit. Each `ucap` cell now carries
+  the row's plate fringe between its plates, beside the device. The top plate's fringe to the substrate and the
+  bottom plate's estimate (above the extracted figure) sit on nets that every unit of an array or of a bit
+  shares, so `scripts/arrays.tcl` puts them there, one capacitor an array and one a bit. A first cut with both
+  in every unit, about 5,000 more elements, made the whole-circuit run 7 % slower at tt (843 s against 788 s,
+  side by side); lumped, the latch deck runs in its old time (96.5 s against 98.1 s, side by side). The `ramp` bench takes the unit's C between its plates only. The nominal codes were
+  trimmed again with `make nominal`, and every entry fell by 1.3 to 1.8 %.
+
+  C_t stays at 89 units. The ramp must last 200 periods at tt on its own (row `ramp_tracking`, and the count of
+  196 to 204 in `function_tt`), and the 92 units of the first drawn block made it 6.46 µs, 3.4 % long,
+  whatever the filter's unit carries. The codes trimmed at tt now see the fringe, so the calibrated cutoff is
+  right by construction. What still differs between the two sides is the top plate's fringe to the substrate,
+  0.52 fF a unit in C_t and none in the integrating units, about 1 % of C_t, which does not follow the MIM's
+  ±9.7 % corner spread: about 0.1 % of cutoff at the slow and fast corners. Each row below is one
+  `signoff sim signoff/cretau.toml calibrate --corner tt`, the first two with `--samples 0` on copies of the
+  project:
+
+  | Front end and arrays | Codes | Count | 4 MHz cutoff | 1 MHz cutoff |
+  |---|---|---|---|---|
+  | C_t 89 units, arrays without fringe (before) | trimmed without the fringe | 200 | 4.0088 MHz (+0.22 %) | 1.0024 MHz (+0.24 %) |
+  | C_t 89 units, arrays with fringe | the same codes | 200 | 3.9477 MHz (−1.31 %) | 0.9870 MHz (−1.30 %) |
+  | C_t 89 units, arrays with fringe (now) | trimmed again | 200 | 4.0134 MHz (+0.34 %) | 1.0058 MHz (+0.58 %) |
+
+  The middle row is what silicon would have given with the old codes: −1.3 %, about half the review's estimate,
+  because the plate fringe is 0.61 fF a unit and not 1.4.
+- **Returns and the reference on thin wires (RV17).** About 11 µA of divider and R_t current returned on a
+  0.3 µm Metal3 bus 302 µm long, past the C_t sheet and up the vss vertical to the reset switch, and the
+  dividers took vref 185 µm from the amplifier's tap. The returns now meet at a star point and the amplifier
+  has its own vref line (Layout, above). The drops that remain, worked out by hand from the drawn lengths and
+  widths with the kit's typical sheet resistance (0.088 Ω a square for Metal2 to Metal5, 9 Ω a via cut, the
+  unit resistor's own two Via1 cuts and Via2 counted at 13.5 Ω), at tt with 2.98 µA in R_t, 3.97 µA in each
+  divider and 0.30 µA of ramp current:
+
+  | Path | Current | Resistance | Drop | Effect on the ramp time |
+  |---|---|---|---|---|
+  | Top unit of R_t to where the feedback pin's line leaves | 2.98 µA | 23.9 Ω | 71 µV | +0.012 % |
+  | Bottom unit of R_t to the star point | 2.98 µA | 37.0 Ω, and the strap | 114 µV | +0.019 % |
+  | Bottom unit of divider b (vth to vss) to the star point | 3.97 µA | 40.0 Ω, and the strap | 162 µV | +0.014 % (a third of it reaches vth) |
+  | Top unit of divider a against the amplifier's vref point | 3.97 µA | 20.6 Ω shared with c, 25.1 Ω its own | −18 µV | −0.003 % |
+  | C_t sheet and reset switch to the star point while the ramp runs | 0.30 µA | 165 Ω | 49 µV | −0.012 % |
+
+  The worst drop moves the ramp by 0.019 % and all of them together by +0.030 % (0.060 % if every one fell the
+  same way), against the aim of 0.05 % and the review's estimate of +0.25 % for the old wiring. The extraction is
+  capacitance only, so no run shows these; `ramp_tracking` at fast moved from +1.345 to +1.139 %, mostly from
+  the unit's new reference.
+- **V-to-I loop measured on the schematic leaves (RV22).** `stability` opened the loop in a second front end
+  built from the leaves, with 10 and 20 fF on vfb and g where the drawn block has 249 and 551 fF. The block
+  now brings the feedback node and the amplifier's input out to their own pins, and the bench opens the loop
+  between them in the extracted block, with no leaves left in its netlist. At tt the margin is 61.38° (64.32°
+  on the leaves); `signoff sim signoff/cretau.toml stability --corner tt`.
+- **Strings that LVS cannot count (RV18).** Sign-off's LVS merges series resistors and accepts sizes within 1 %,
+  so R_t one unit off, or rows swapped between strings, still match. The `strings` bench of
+  `signoff/calfe.toml` reads the extracted block (`tcl/strings.tcl`), walks each string from end to end through
+  the nets that join exactly two units, and prints its unit count, with a row for each designed count. It
+  fails on a short between strings, a branch, a unit of another size or a unit that belongs to no string. The
+  planted fault `calfe_rt_unit_short` draws Metal1 across the first unit of R_t: LVS still matches, and row
+  `rt_units` reads 199. The row `calfe:lvs:strings` in `signoff/pending` says why the bench stands in.
+- **V-to-I amplifier's comments.** They gave a 0.9 µA tail. An operating point at tt gives 0.33 µA in the tail,
+  0.18 µA of it from the cascode-bias branch and 0.15 µA for the pair, and the comments now say so.
 
 ## Crossings
 
