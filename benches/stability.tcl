@@ -126,37 +126,6 @@ proc stability::break_copy {} {
     return [join $out \n]
 }
 
-# The whole circuit with the bias block's spare output ib8 on a net of its own (the product ties
-# it to vss), which the second front end reaches as xdut.ib8
-proc stability::cretau_copy {} {
-    set text [bench::project_file spice/cretau.spice]
-    set out {}
-    set found 0
-    set load 0
-    foreach line [joined $text] {
-        # the tie-off's comment
-        if {[string match "\\**ib8*" $line]} continue
-        set fields [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $fields end]] eq "bias" && [string match -nocase x* $line]} {
-            if {[llength $fields] != 13 || [lindex $fields 9] ne "vss"} {
-                error "bias instance in spice/cretau.spice without ib8 on vss: $line"
-            }
-            set line [join [lreplace $fields 9 9 ib8]]
-            incr found
-            set load 1
-        } elseif {$load && [regexp -nocase {^\.ends} $line]} {
-            # wire load as on ib7
-            lappend out "cw_ib8 ib8 vss 30f"
-            set load 0
-        }
-        lappend out $line
-    }
-    if {$found != 1} {
-        error "$found bias instances in spice/cretau.spice"
-    }
-    return [join $out \n]
-}
-
 # The levels above the leaf cells, with files swapped for copies by name
 proc stability::levels {copies} {
     variable root
@@ -182,11 +151,11 @@ proc stability::levels {copies} {
     return [join $lines \n]
 }
 
-# Filter, front end and bias at nominal codes, 4 MHz band, and a second front end for the V-to-I
-# loop. With a copy of the biquads the loops are broken.
-proc stability::circuit {dir biquads} {
+# Filter, front end and bias at nominal codes, 4 MHz band. With a copy of the biquads the loops are
+# broken.
+proc stability::circuit {biquads} {
     variable root
-    set copies [dict create cretau.spice [file join $dir cretau_ib8.spice]]
+    set copies [dict create]
     if {$biquads ne {}} {
         dict set copies biquad.spice $biquads
     }
@@ -215,20 +184,27 @@ vin in 0 {2*vref/3}
 rip ip inp 100
 rin in inn 100
 cop outp 0 2p
-con outn 0 2p
-
-* Second front end on the bias block's spare output, enabled and held in reset. The drawn block
-* brings its feedback node and the amplifier's input out to pins, so the V-to-I loop opens there
-rref_vi vref_src vref_vi 1k
-ven_vi cal_en_vi 0 {vdd}
-vrst_vi cal_rst_vi 0 {vdd}
-xcal_vi vref_vi xdut.ib8 cal_en_vi cal_rst_vi cmp_vi vcm_vi vfb fb vdd 0 calfe} \
-        [expr {$biquads eq {} ? "vjoin_vi vfb fb 0" : {
-* V-to-I loop broken between the mirror output and the amplifier input
-vbreak_vi vfb fb dc 0 ac 0
-iinject_vi 0 fb dc 0 ac 0}}] \
+con outn 0 2p} \
         "* 1 Tohm from every node: the idle band's resistor strings float between off switches, and KLU" \
         "* found the seeded matrix singular at slow without it" \
+        ".options klu rshunt=1e12"] \n]
+}
+
+# The front end alone on the bias block, enabled and held in reset. The drawn block brings its
+# feedback node and the amplifier's input out to pins, so the V-to-I loop opens between them.
+proc stability::vi_circuit {broken} {
+    return [join [list "Cretau V-to-I loop" [bench::preamble] {
+vsup vdd 0 {vdd}
+vref_src vref_src 0 {vref}
+rref vref_src vref 1k
+iref vdd ibias {ibias}
+* bias outputs of the absent OTAs tied off at their rail
+xbias ibias 0 0 0 0 0 0 ib7 0 vdd 0 bias
+vcal_en cal_en 0 {vdd}
+vcal_rst cal_rst 0 {vdd}
+xcal vref ib7 cal_en cal_rst cmp vcm vfb fb vdd 0 calfe
+ccm vcm 0 50f} \
+        [expr {$broken ? "vbreak_vi vfb fb dc 0 ac 0\niinject_vi 0 fb dc 0 ac 0" : "vjoin_vi vfb fb 0"}] \
         ".options klu rshunt=1e12"] \n]
 }
 
@@ -350,14 +326,11 @@ proc stability::loops {} {
             lappend groups [dict get $sweeps ota] [list diff $name $pins 180 cm $name $inside 0]
         }
     }
-    lappend groups [dict get $sweeps vi] {vi vi {vbreak_vi iinject_vi vfb} 0}
     return $groups
 }
 
 proc stability::run {dir} {
-    set out [open [file join $dir cretau_ib8.spice] w]
-    puts $out [cretau_copy]
-    close $out
+    variable sweeps
     set copy [file join $dir biquad_breaks.spice]
     set out [open $copy w]
     puts $out [ota_copy]
@@ -365,7 +338,7 @@ proc stability::run {dir} {
     close $out
 
     # plain circuit first, its operating point seeds the one with the breaks
-    set deck [list [circuit $dir {}] [common_mode] .control "set num_threads=1" op "set filetype=ascii" "write op.raw" \
+    set deck [list [circuit {}] [common_mode] .control "set num_threads=1" op "set filetype=ascii" "write op.raw" \
         .endc .end]
     bench::ngspice $dir op [join $deck \n]
     set nodeset {}
@@ -377,7 +350,7 @@ proc stability::run {dir} {
         }
     }
 
-    set deck [list [circuit $dir $copy] [join $nodeset \n] .control "set num_threads=1"]
+    set deck [list [circuit $copy] [join $nodeset \n] .control "set num_threads=1"]
     set saved {}
     foreach {sweep group} [loops] {
         foreach {kind name sources phase} $group {
@@ -401,6 +374,23 @@ proc stability::run {dir} {
     }
     lappend deck .endc .end
     bench::ngspice $dir loops [join $deck \n]
+
+    # the V-to-I loop in a deck of its own, seeded the same way
+    set deck [list [vi_circuit 0] .control "set num_threads=1" op "set filetype=ascii" "write vi_op.raw" .endc .end]
+    bench::ngspice $dir vi_op [join $deck \n]
+    set nodeset {}
+    dict for {name value} [operating_point [file join $dir vi_op.raw]] {
+        if {![regexp {\.(dt|\d+)$} $name]} {
+            lappend nodeset ".nodeset v($name)=$value"
+        }
+    }
+    set table [file join $dir vi_vi.txt]
+    file delete $table
+    set sources {vbreak_vi iinject_vi vfb}
+    set deck [list [vi_circuit 1] [join $nodeset \n] .control "set num_threads=1" \
+        "save v(vfb) i(vbreak_vi)" "* vi loop vi" [injection [dict get $sweeps vi] [list $table $sources 0]] .endc .end]
+    bench::ngspice $dir vi_loops [join $deck \n]
+    lappend tables vi vi $table
     return $tables
 }
 

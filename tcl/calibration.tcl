@@ -159,10 +159,12 @@ vin in 0 dc {vicm} ac -0.5}]
 # Gain tables of the filter, one per {label codes band}
 proc calibration::responses {dir name temperature cases} {
     set supply [bench::corner vdd 1.2]
-    # the direct Newton iteration never reaches the filter's operating point: straight to gmin stepping
+    # the direct Newton iteration never reaches the filter's operating point: straight to gmin stepping.
+    # With 1 Tohm from every node, gmin and source stepping both failed at slow and fast for some code
+    # sets; 10 Gohm (40 pA at the common mode) converges at every corner and moves the cutoff by 2e-5.
     set deck [list [filter_deck "Cretau filter response" $temperature] \
         [params [lindex $cases 1] [lindex $cases 2]] \
-        ".options method=gear klu noopiter" ".control" "set num_threads=1"]
+        ".options method=gear klu noopiter rshunt=1e10" ".control" "set num_threads=1"]
     set tables {}
     foreach {label codes band} $cases {
         if {$tables ne {}} {

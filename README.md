@@ -71,12 +71,14 @@ in LVS, 114,139 µm², with 3,365 fF of extracted wiring. Its own bench on the e
 | Ramp shift, controller's release against a settled loop | ±0.2 % | −0.001 % | 0.000 % | +0.012 % |
 | Ramp-node leakage over the ramp current | ≤ 0.1 % | | | 0.018 % |
 
-Four planted faults are caught: an array switch drawn at minimum length (`switch_ron` misses at slow), one C_t
-unit left off its strap (LVS), the Cz array of biquads 1 and 2 built from whole units where half units are meant
+Five planted faults are caught: an array switch drawn at minimum length (`switch_ron` misses at slow), one C_t
+unit left off its strap (LVS), one unit of R_t shorted in the layout (LVS still matches; the `strings` bench
+counts 199 units), the Cz array of biquads 1 and 2 built from whole units where half units are meant
 (the model's calibrated cutoff misses by far, `model_cutoff_4m`), and a controller that leaves out the half count
 (`ctrl_bench` finds the codes off). Every open item, with its reason, is in `signoff/pending`: the front end's
-mismatch share, the OTA headroom at two crossings of the corners (`doc/design_notes.md`, Crossings) and the low
-end of the count window, where counts of 150 to 156 set `cal_fail`.
+mismatch share, the OTA headroom at two crossings of the corners (`doc/design_notes.md`, Crossings), the low
+end of the count window, where counts of 150 to 156 set `cal_fail`, and a `tool:` row: sign-off's LVS cannot
+count the units of a resistor string, so the `strings` bench stands in.
 
 The datasheet, `doc/datasheet.md`, gives every row with its least, typical and greatest figure, the main curves,
 the calibration sequence, the model and its sweeps, and the known issues. The design and its cutoff budget are

@@ -250,6 +250,21 @@ decks in `benches/` unless a sign-off run is named.
   10 fF it gave 6.0779 µs but the leakage deck started at 49 mV, which the bench now refuses. The idle-level hints
   that mend the extracted leakage deck did not mend the schematic ramp deck and were not kept there. The
   extracted block converges by dynamic gmin stepping in every ramp deck at every corner. Not mended yet.
+- **Filter operating point lost at slow and fast with the retrimmed codes.** The first `.ci/run` after the
+  codes were trimmed again (on f3fa55f) failed `calibrate` and `model` at slow and fast: the filter's AC deck
+  failed dynamic gmin, true gmin and source stepping after the band was switched, and the transient operating
+  point stopped on a time step too small. The same deck at tt needed 2,600 lines of stepping, where the old
+  codes converged at once; only the codes differ (the operating point of the filter hardly depends on them,
+  since the arrays are capacitors). Seeding every node from an operating point found with the old codes
+  converged, and so did a 10 GΩ or 100 GΩ shunt from every node in place of sign-off's 1 TΩ, at tt, slow and
+  fast, all four responses in about a minute. The AC deck now sets 10 GΩ: 40 pA at the common mode, which moved
+  the calibrated cutoff at tt by 0.002 %.
+- **Stability bench 40 % longer with the drawn front end in the V-to-I loop.** The second front end, now the
+  extracted block with 7,400 capacitors, sat in the filter's deck, and the bench took 244 to 277 s a corner
+  against 166 to 193 s in the CI run of ed8f12e. The V-to-I loop now runs in a deck of its own, the front end on
+  the bias block as in the count deck, seeded from its own operating point.
+- **Ramp bench ran its leakage deck at every corner.** Its row is judged at fast only; the deck cost 77 s at tt.
+  It now runs at fast, or when the bench runs by hand.
 
 ## Layout
 
