@@ -235,8 +235,9 @@ trial copies that changed one thing each. Rows RV1 to RV11 are its findings and 
        row's plate fringe, the arrays carry the top plates' fringe to the substrate, the ``ramp`` bench takes
        the unit's C between its plates, and ``make nominal`` trimmed the codes again (1.3 to 1.8 % lower). C_t stays at 89 units, which the ramp's 200 periods at tt need.
      - ``calibrate`` at tt: the old codes on arrays with the fringe give −1.31 % and −1.30 %, the new codes
-       +0.34 % and +0.58 %, count 200; ``ramp_tracking`` +0.109, −0.577 and +1.139 % at tt, slow and fast, met
-       (design notes, Layout).
+       +0.34 % and +0.58 %, count 200; in the CI run of 571b8da ``cutoff_error_4m`` and ``cutoff_error_1m``
+       1.16 % and 1.33 % at worst (fast), ``function_tt`` 200, ``ramp_tracking`` +0.109, −0.577 and +1.139 % at
+       tt, slow and fast, met (design notes, Layout).
    * - RV16
      - The ramp mirror's rows of 9, 11 and 9 places all started at the same x, so the reference units' centroid
        lay 9.1 µm from the output units'.
@@ -271,4 +272,5 @@ trial copies that changed one thing each. Rows RV1 to RV11 are its findings and 
      - The feedback node and the amplifier's input come out to pins of their own, the loop closes outside the
        block, and ``stability`` opens it between those pins of the extracted block, with no leaves in its
        netlist.
-     - Row ``stability_vi``: 61.38° at tt on the drawn block (64.32° on the leaves).
+     - Row ``stability_vi`` on the drawn block: 61.38°, 51.31° and 67.11° at tt, slow and fast in the CI run of
+       571b8da (63.9°, 55.1° and 69.1° on the leaves in the CI run of da16931), met.

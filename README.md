@@ -20,56 +20,57 @@ so that the cutoff holds within 5 % of its programmed value after one count.
 ## Results
 
 Figures from the sign-off runs of `.ci/run` (`signoff run signoff/cretau.toml` and `signoff run
-signoff/calfe.toml` in `.ci/run` of da16931, 31 minutes (1,859 s) on 8 cores; both end SIGNOFF PASS), at the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C,
+signoff/calfe.toml` in `.ci/run` of 571b8da, 26 minutes (1,538 s) on 8 cores; both end SIGNOFF PASS), at the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C,
 resistors and capacitors wcs) and fast (ff, 1.32 V, 85 °C, bcs). The calibration front end is simulated from its
 extracted layout in every bench that holds it. The OTAs, arrays and bias are schematics with estimated wire loads,
 and the stability bench opens the V-to-I loop between two pins of the drawn block. The worst over corners and samples is given.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
-| Cutoff error after calibration, 4 MHz band | ≤ 5 % | 1.30 % (0.22 % tt, 0.79 % slow) | fast | met |
-| Cutoff error after calibration, 1 MHz band | ≤ 5 % | 1.35 % (0.24 % tt, 0.66 % slow) | fast | met |
-| Same, 4 MHz band, 10 mismatch samples | ≤ 5 % | 0.89 % | tt, sample 10 | met |
-| Cutoff error before calibration, 4 / 1 MHz | printed | 22.8 / 21.7 % | fast | stretch |
-| Attenuation at 1.3125 fc, 4 MHz band | ≥ 30 dB | 49.4 dB | slow | met |
-| Passband ripple, 4 MHz band | ≤ 1.0 dB | 0.29 dB | slow | met |
-| Passband ripple, 1 MHz band | ≤ 1.0 dB | 0.19 dB | slow | met |
-| IM3, 1.9 + 2.1 MHz at 0.25 Vppd each | ≤ −55 dBc | −96.3 dBc (−98.2 dBc tt) | fast | met |
-| Supply rejection at 1 MHz, 12 samples | ≥ 40 dB | 41.0 dB (1 MHz band; 56.4 dB in the 4 MHz band) | tt, sample 11 | met |
+| Cutoff error after calibration, 4 MHz band | ≤ 5 % | 1.16 % (0.33 % tt, 0.69 % slow) | fast | met |
+| Cutoff error after calibration, 1 MHz band | ≤ 5 % | 1.33 % (0.58 % tt, 0.14 % slow) | fast | met |
+| Same, 4 MHz band, 10 mismatch samples | ≤ 5 % | 0.89 % | tt, sample 5 | met |
+| Cutoff error before calibration, 4 / 1 MHz | printed | 22.4 / 21.8 % | fast | stretch |
+| Attenuation at 1.3125 fc, 4 MHz band | ≥ 30 dB | 50.3 dB | slow | met |
+| Passband ripple, 4 MHz band | ≤ 1.0 dB | 0.37 dB | slow | met |
+| Passband ripple, 1 MHz band | ≤ 1.0 dB | 0.16 dB | slow | met |
+| IM3, 1.9 + 2.1 MHz at 0.25 Vppd each | ≤ −55 dBc | −96.3 dBc (−98.3 dBc tt) | fast | met |
+| Supply rejection at 1 MHz, 12 samples | ≥ 40 dB | 42.4 dB (1 MHz band; 54.7 dB in the 4 MHz band) | tt, sample 7 | met |
 | Supply current | ≤ 8 mA | 5.72 mA (5.00 slow, 6.32 fast) | tt | met |
-| Input-referred noise at 1 MHz (.noise) | < 40 nV/√Hz | 60.5 nV/√Hz (56.6 tt) | fast | stretch, missed |
-| Model cutoff against transistors | ≤ 2 % | 0.46 % (0.13 % tt, 0.09 % slow) | fast | met |
+| Input-referred noise at 1 MHz (.noise) | < 40 nV/√Hz | 60.4 nV/√Hz (56.7 tt) | fast | stretch, missed |
+| Model cutoff against transistors | ≤ 2 % | 0.45 % (0.10 % tt, 0.20 % slow) | fast | met |
 | Calibration count, whole circuit | 196..204 | 200 (237 slow, 166 fast) | tt | met |
-| Whole circuit, 5.25 MHz tone below its input | ≥ 30 dB | 46.6 dB (50.0 dB tt) | slow | met |
-| Start-up, OTA common modes within 10 mV | ≤ 10 µs | 2.08 µs (1.39 µs tt) | slow | met |
-| Phase margin, OTA differential loops | ≥ 45° | 58.1° (60.1° tt, 62.6° slow) | fast | met |
-| Phase margin, common-mode loops | ≥ 45° | 52.7° (56.3° tt, 56.1° fast) | slow | met |
-| Phase margin, V-to-I loop (drawn block) | ≥ 45° | 55.1° (63.9° tt, 69.1° fast) | slow | met |
+| Whole circuit, 5.25 MHz tone below its input | ≥ 30 dB | 47.1 dB (48.7 dB tt) | slow | met |
+| Start-up, OTA common modes within 10 mV | ≤ 10 µs | 2.07 µs (1.38 µs tt) | slow | met |
+| Phase margin, OTA differential loops | ≥ 45° | 57.5° (59.5° tt, 62.0° slow) | fast | met |
+| Phase margin, common-mode loops | ≥ 45° | 52.6° (56.1° tt, 56.0° fast) | slow | met |
+| Phase margin, V-to-I loop (drawn block) | ≥ 45° | 51.3° (61.4° tt, 67.1° fast) | slow | met |
 | Controller bench, reset test | 0 failures, 0 unknown | 0, 0 | | met |
-| Controller layout: violations, setup, hold | 0, ≥ 0, ≥ 0 ns | 0, 1.86 ns, 0.13 ns | slow and fast | met |
+| Controller layout: violations, setup, hold | 0, ≥ 0, ≥ 0 ns | 0, 1.91 ns, 0.13 ns | slow and fast | met |
 
 The project adds rows of its own for the review's cases:
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
-| Notch depth of each biquad, nominal codes | ≥ 40 dB | 49.2 dB (biquad 1; 55.0 and 75.1 dB) | tt | met |
+| Notch depth of each biquad, nominal codes | ≥ 40 dB | 48.7 dB (biquad 1; 53.5 and 70.7 dB) | tt | met |
 | Array switch Ron over its string | ≤ 0.3 % | 0.278 % | slow | met |
-| Cutoff error with the codes held at the other temperature end, 4 / 1 MHz | ≤ 5 % | 1.72 / 2.47 % | fast, measured at −40 °C | met |
+| Cutoff error with the codes held at the other temperature end, 4 / 1 MHz | ≤ 5 % | 1.61 / 2.45 % | fast, measured at −40 °C | met |
 | Start-up with every OTA output at the supply | ≤ 10 µs | 2.50 µs | slow | met |
 | Least vds − vdsat over the OTA devices | ≥ 50 mV | 51.3 mV (54.6 tt, 52.6 slow) | fast | met |
 | cal_fail after the count, calibrate and whole circuit | 0 | 0 | every corner | met |
-| Whole circuit, 3.25 MHz gain | −1..1 dB | −0.21 dB (+0.02 dB tt) | slow | met |
-| Whole circuit, 5.25 MHz below the 3.25 MHz gain | ≥ 30 dB | 46.4 dB | slow | met |
-| Model: cutoff error after its own calibration, 4 / 1 MHz | ≤ 5 % | 2.36 / 2.05 % (0.10 / 0.17 % tt) | fast | met |
+| Whole circuit, 3.25 MHz gain | −1..1 dB | −0.27 dB (−0.11 dB tt) | slow | met |
+| Whole circuit, 5.25 MHz below the 3.25 MHz gain | ≥ 30 dB | 46.8 dB | slow | met |
+| Model: cutoff error after its own calibration, 4 / 1 MHz | ≤ 5 % | 1.93 / 2.40 % (0.23 / 0.59 % tt) | fast | met |
 
 The drawn calibration front end (`signoff run signoff/calfe.toml`, SIGNOFF PASS) is clean in KLayout's DRC and
-in LVS, 114,139 µm², with 3,365 fF of extracted wiring. Its own bench on the extracted block:
+in LVS, 118,990 µm², with 3,387 fF of extracted wiring. Its own benches on the extracted block:
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Ramp tracking against 6.25 µs × (Ru·Cu)typ / (Ru·Cu)corner | ±1.5 % | +0.17 % | −0.62 % | +1.35 % |
+| Ramp tracking against 6.25 µs × (Ru·Cu)typ / (Ru·Cu)corner | ±1.5 % | +0.11 % | −0.58 % | +1.14 % |
 | Ramp shift, controller's release against a settled loop | ±0.2 % | −0.001 % | 0.000 % | +0.012 % |
-| Ramp-node leakage over the ramp current | ≤ 0.1 % | | | 0.018 % |
+| Ramp-node leakage over the ramp current | ≤ 0.1 % | | | 0.017 % |
+| Unit counts of R_t, dividers a to d, comparator loads | as designed | 200, 50, 100, 50, 100, 120, 100 | | |
 
 Five planted faults are caught: an array switch drawn at minimum length (`switch_ron` misses at slow), one C_t
 unit left off its strap (LVS), one unit of R_t shorted in the layout (LVS still matches; the `strings` bench
@@ -77,7 +78,7 @@ counts 199 units), the Cz array of biquads 1 and 2 built from whole units where 
 (the model's calibrated cutoff misses by far, `model_cutoff_4m`), and a controller that leaves out the half count
 (`ctrl_bench` finds the codes off). Every open item, with its reason, is in `signoff/pending`: the front end's
 mismatch share, the OTA headroom at two crossings of the corners (`doc/design_notes.md`, Crossings), the low
-end of the count window, where counts of 150 to 156 set `cal_fail`, and a `tool:` row: sign-off's LVS cannot
+end of the count window, where counts of 150 to 154 set `cal_fail`, and a `tool:` row: sign-off's LVS cannot
 count the units of a resistor string, so the `strings` bench stands in.
 
 The datasheet, `doc/datasheet.md`, gives every row with its least, typical and greatest figure, the main curves,
@@ -136,31 +137,31 @@ OpenROAD flow scripts in `$FLOW_HOME`, Magic, Netgen and KLayout (with its Pytho
 with tcllib, gnuplot for the figures, and `signoff`, the sign-off command. `.ci/run` builds, runs `make test` and
 then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. Only a last line of SIGNOFF
 PASS is signed off. SIGNOFF OPEN means every failure is on the pending list, which holds every row, cell and
-planted fault not met or not built yet, each with its reason. The quoted run (`.ci/run` on a clean clone of da16931, with an
-empty HOME) took 31 minutes (1,859 s) on 8 cores, against an aim of 30: the sign-off rows 1,586 s and the four
-planted faults 194 s after them, with the whole circuit (714 to 735 s a corner) started about 11.5 minutes in. The
-bench times add up to about 194 minutes of one core, so a 2-core machine should need about 100 minutes; that is an
-estimate, not a run.
+planted fault not met or not built yet, each with its reason. The quoted run (`.ci/run` on a clean clone of 571b8da, with an
+empty HOME) took 26 minutes (1,538 s) on 8 cores, against an aim of 30: the sign-off rows of the filter 1,278 s and
+its three planted faults 181 s after them, with the whole circuit (615 to 628 s a corner) started 8 to 11 minutes
+in; the front end's configuration ran beside it. The bench times add up to about 148 minutes of one core, so a
+2-core machine should need about 80 minutes; that is an estimate, not a run.
 
 ## Testbenches
 
 | Bench | What it checks | Corners and samples | Wall time in CI | Run |
 |---|---|---|---|---|
-| `system` | Whole circuit: supply ramp, start-up, count, 3.25 and 5.25 MHz tones, idle current | tt, slow, fast | 714 to 735 s a corner | CI |
-| `calibrate` | One count with 30 mVpp of 32 MHz ripple, then the filter's AC in both bands at the written and nominal codes, and at the other temperature end | tt, slow, fast; 10 samples (4 MHz band) | 385 to 506 s a corner, 181 to 324 s a sample | CI |
-| `im3` | One count, then a 1.9 + 2.1 MHz two-tone transient | tt, slow, fast | 482 to 520 s | CI |
-| `noise` | One count, then `.noise` at 1 MHz | tt, slow, fast | 189 to 213 s | CI |
-| `psrr` | 1 MHz on vdd, both bands, nominal codes | tt, 12 samples | 43 to 63 s a sample | CI |
-| `stability` | Every OTA's differential and common-mode loop, and the V-to-I loop opened between two pins of the drawn front end | tt, slow, fast | 176 to 193 s | CI |
-| `model` | Block runs at the corner, the model in Icarus, the transistor filter at the model's codes | tt, slow, fast | 115 to 146 s | CI |
-| `notch` | Notch depth of each biquad | tt | 128 s | CI |
+| `system` | Whole circuit: supply ramp, start-up, count, 3.25 and 5.25 MHz tones, idle current | tt, slow, fast | 615 to 628 s a corner | CI |
+| `calibrate` | One count with 30 mVpp of 32 MHz ripple, then the filter's AC in both bands at the written and nominal codes, and at the other temperature end | tt, slow, fast; 10 samples (4 MHz band) | 282 to 306 s a corner, 157 to 229 s a sample | CI |
+| `im3` | One count, then a 1.9 + 2.1 MHz two-tone transient | tt, slow, fast | 408 to 423 s | CI |
+| `noise` | One count, then `.noise` at 1 MHz | tt, slow, fast | 150 to 168 s | CI |
+| `psrr` | 1 MHz on vdd, both bands, nominal codes | tt, 12 samples | 36 to 45 s a sample | CI |
+| `stability` | Every OTA's differential and common-mode loop, and the V-to-I loop opened between two pins of the drawn front end | tt, slow, fast | 104 to 108 s | CI |
+| `model` | Block runs at the corner, the model in Icarus, the transistor filter at the model's codes | tt, slow, fast | 88 to 101 s | CI |
+| `notch` | Notch depth of each biquad | tt | 104 s | CI |
 | `switch_ron` | Ron of every resistor array switch over its string | slow | 1 s | CI |
-| `latch` | Start-up from every OTA output at the supply | tt, slow, fast | 97 to 119 s | CI |
-| `headroom` | Least vds − vdsat over the OTA devices | tt, slow, fast | 23 to 25 s | CI |
-| `ctrl_bench` | The controller with the model around it: 168 calibrations over the R·C spread and the failure paths, every code against the formula, the model's cutoff in 46 of them | none | 48 s | CI, `make test` |
+| `latch` | Start-up from every OTA output at the supply | tt, slow, fast | 81 to 105 s | CI |
+| `headroom` | Least vds − vdsat over the OTA devices | tt, slow, fast | 20 to 21 s | CI |
+| `ctrl_bench` | The controller with the model around it: 168 calibrations over the R·C spread and the failure paths, every code against the formula, the model's cutoff in 46 of them | none | 47 s | CI, `make test` |
 | `ctrl_reset` | No unknown output after reset | none | under 1 s | CI, `make test` |
-| `ctrl_flow` | OpenROAD flow of the controller, slack at slow and fast | none | 224 s | CI |
-| `ramp` (`signoff/calfe.toml`) | Ramp of the drawn front end against its corner's R·C, settle shift, leakage | tt, slow, fast | 327 to 404 s | CI |
+| `ctrl_flow` | OpenROAD flow of the controller, slack at slow and fast | none | 192 s | CI |
+| `ramp` (`signoff/calfe.toml`) | Ramp of the drawn front end against its corner's R·C, settle shift, and at fast its leakage | tt, slow, fast | 231 to 270 s | CI |
 | `strings` (`signoff/calfe.toml`) | Unit counts of R_t, the dividers and the comparator loads in the extracted front end | tt | under 10 s | CI |
 | `psrr_sweep` | Supply rejection against frequency, for the datasheet | tt, 12 samples | | by hand, `tests/cases/curves.toml` |
 | crossings | Each block's shortest bench where the corner ranges cross | ss_bcs, ff_wcs, fast_low | | by hand, `tests/cases/crossings.toml` |

@@ -65,57 +65,64 @@ every other block is one; "configured" marks the controller's benches, which sim
 
 | Row | Limit | Least | Typical | Greatest | Unit | From | Run |
 |---|---|---|---|---|---|---|---|
-| Cutoff error after calibration, 4 MHz band, 30 mVpp 32 MHz supply ripple during the count | ≤ 5 | 0.221 (tt) | 0.221 | 1.30 (fast) | % | schematic | `.ci/run` of da16931 |
-| Cutoff error after calibration, 1 MHz band, 30 mVpp 32 MHz supply ripple during the count | ≤ 5 | 0.238 (tt) | 0.238 | 1.35 (fast) | % | schematic | `.ci/run` of da16931 |
-| Cutoff error after calibration, 4 MHz band, worst of 10 mismatch samples | ≤ 5 | 0.249 (tt sample 7) |  | 0.891 (tt sample 10) | % | schematic | `.ci/run` of da16931 |
-| Cutoff error before calibration, 4 MHz band (printed beside the calibrated figure) | stretch | 0.209 (tt) | 0.209 | 22.8 (fast) | % | schematic | `.ci/run` of da16931 |
-| Cutoff error before calibration, 1 MHz band (printed beside the calibrated figure) | stretch | 0.104 (tt) | 0.104 | 21.7 (fast) | % | schematic | `.ci/run` of da16931 |
-| Attenuation at 1.3125 times the cutoff, 4 MHz band | ≥ 30 | 49.4 (slow) | 52.8 | 52.8 (tt) | dB | schematic | `.ci/run` of da16931 |
-| Passband ripple, 4 MHz band | ≤ 1.0 | 0.185 (fast) | 0.186 | 0.291 (slow) | dB | schematic | `.ci/run` of da16931 |
-| Passband ripple, 1 MHz band | ≤ 1.0 | 0.138 (fast) | 0.147 | 0.194 (slow) | dB | schematic | `.ci/run` of da16931 |
-| IM3 for 1.9 and 2.1 MHz tones of 0.25 Vppd each, 4 MHz band | ≤ -55 | -98.2 (tt) | -98.2 | -96.3 (fast) | dBc | schematic | `.ci/run` of da16931 |
-| Rejection of a 1 MHz supply ripple at the differential output, worst mismatch sample | ≥ 40 | 41.0 (tt sample 11) |  | 66.1 (tt sample 9) | dB | schematic | `.ci/run` of da16931 |
-| Supply current at the typical corner, filter running, front end off after calibration | ≤ 8 | 5.72 (tt) | 5.72 | 5.72 (tt) | mA | schematic | `.ci/run` of da16931 |
-| Input-referred noise at 1 MHz, 4 MHz band, from .noise | ≤ 40, stretch | 51.1 (slow) | 56.6 | 60.5 (fast) | nV/rtHz | schematic | `.ci/run` of da16931 |
-| Model cutoff against the transistors' at the same corner | ≤ 2 | 0.0890 (slow) | 0.125 | 0.461 (fast) | % | model against transistors | `.ci/run` of da16931 |
-| Calibration count of the whole circuit at the typical corner | ≥ 196, ≤ 204 | 200 (tt) | 200 | 200 (tt) | counts | schematic | `.ci/run` of da16931 |
-| Whole circuit after start-up and calibration: attenuation of a 5.25 MHz tone, 4 MHz band | ≥ 30 | 46.6 (slow) | 50.0 | 54.8 (fast) | dB | schematic | `.ci/run` of da16931 |
-| Start-up: every OTA output common mode within 10 mV of its reference after the supply ramp | ≤ 10 | 1.16 (fast) | 1.39 | 2.08 (slow) | us | schematic | `.ci/run` of da16931 |
-| Phase margin of every OTA's differential loop in its biquad | ≥ 45 | 58.1 (fast) | 65.0 | 82.5 (slow) | deg | schematic | `.ci/run` of da16931 |
-| Phase margin of every common-mode feedback loop | ≥ 45 | 52.7 (slow) | 56.3 | 61.5 (tt) | deg | schematic | `.ci/run` of da16931 |
-| Phase margin of the calibration V-to-I loop | ≥ 45 | 55.1 (slow) | 63.9 | 69.1 (fast) | deg | schematic | `.ci/run` of da16931 |
-| Self-checking controller testbench around the model | ≤ 0 | 0 (tt) | 0 | 0 (tt) | failures | configured | `.ci/run` of da16931 |
-| Controller outputs unknown after reset | ≤ 0 | 0 (tt) | 0 | 0 (tt) | outputs | configured | `.ci/run` of da16931 |
-| Routing violations of the controller's layout | ≤ 0 | 0 (tt) | 0 | 0 (tt) | violations | configured | `.ci/run` of da16931 |
-| Controller setup slack at the slow and fast corners, 5 % derate | ≥ 0 | 1.86 (tt) | 1.86 | 1.86 (tt) | ns | configured | `.ci/run` of da16931 |
-| Controller hold slack at the slow and fast corners, 5 % derate | ≥ 0 | 0.129 (tt) | 0.129 | 0.129 (tt) | ns | configured | `.ci/run` of da16931 |
-| Depth of each biquad's notch against its own low-frequency gain, 4 MHz band | ≥ 40 | 49.2 (tt) | 49.2 | 75.1 (tt) | dB | schematic | `.ci/run` of da16931 |
-| On-resistance of every resistor array switch over its string | ≤ 0.3 | 0.273 (slow) |  | 0.278 (slow) | % | schematic | `.ci/run` of da16931 |
-| Cutoff error, 4 MHz band, with the codes of a count held at the other end of the temperature range | ≤ 5 | 0.183 (tt) | 0.311 | 1.72 (slow) | % | schematic | `.ci/run` of da16931 |
-| Cutoff error, 1 MHz band, with the codes of a count held at the other end of the temperature range | ≤ 5 | 0.447 (tt) | 0.626 | 2.47 (fast) | % | schematic | `.ci/run` of da16931 |
-| Start-up from every OTA output at the supply: output common modes within 10 mV of vcm | ≤ 10 | 1.74 (fast) | 1.98 | 2.50 (slow) | us | schematic | `.ci/run` of da16931 |
-| Whole circuit after calibration: gain of the 3.25 MHz tone, 4 MHz band | ≥ -1, ≤ 1 | -0.209 (slow) | 0.0230 | 0.0380 (fast) | dB | schematic | `.ci/run` of da16931 |
-| Whole circuit after calibration: 5.25 MHz tone below the 3.25 MHz tone's gain | ≥ 30 | 46.4 (slow) | 50.0 | 54.9 (fast) | dB | schematic | `.ci/run` of da16931 |
-| cal_fail after the calibrate bench's count: a front end that never trips or a count outside 150..265 keeps the nominal codes | ≤ 0 | 0 (tt) | 0 | 0 (tt) | flag | schematic | `.ci/run` of da16931 |
-| cal_fail after the whole circuit's start-up and count | ≤ 0 | 0 (tt) | 0 | 0 (tt) | flag | schematic | `.ci/run` of da16931 |
-| Least vds - vdsat over the devices of the six OTAs in the filter, input at its common mode | ≥ 50 | 51.3 (fast) | 54.6 | 54.6 (tt) | mV | schematic | `.ci/run` of da16931 |
-| Model: cutoff error after the model's own calibration, 4 MHz band, parameters from the corner's block runs | ≤ 5 | 0.0960 (tt) | 0.0960 | 2.36 (fast) | % | model | `.ci/run` of da16931 |
-| Model: cutoff error after the model's own calibration, 1 MHz band, parameters from the corner's block runs | ≤ 5 | 0.170 (tt) | 0.170 | 2.05 (fast) | % | model | `.ci/run` of da16931 |
+| Cutoff error after calibration, 4 MHz band, 30 mVpp 32 MHz supply ripple during the count | ≤ 5 | 0.333 (tt) | 0.333 | 1.16 (fast) | % | schematic | `.ci/run` of 571b8da |
+| Cutoff error after calibration, 1 MHz band, 30 mVpp 32 MHz supply ripple during the count | ≤ 5 | 0.139 (slow) | 0.580 | 1.33 (fast) | % | schematic | `.ci/run` of 571b8da |
+| Cutoff error after calibration, 4 MHz band, worst of 10 mismatch samples | ≤ 5 | 0.0200 (tt sample 2) |  | 0.892 (tt sample 5) | % | schematic | `.ci/run` of 571b8da |
+| Cutoff error before calibration, 4 MHz band (printed beside the calibrated figure) | stretch | 0.00400 (tt) | 0.00400 | 22.4 (fast) | % | schematic | `.ci/run` of 571b8da |
+| Cutoff error before calibration, 1 MHz band (printed beside the calibrated figure) | stretch | 0.253 (tt) | 0.253 | 21.8 (fast) | % | schematic | `.ci/run` of 571b8da |
+| Attenuation at 1.3125 times the cutoff, 4 MHz band | ≥ 30 | 50.3 (slow) | 50.9 | 50.9 (tt) | dB | schematic | `.ci/run` of 571b8da |
+| Passband ripple, 4 MHz band | ≤ 1.0 | 0.164 (tt) | 0.164 | 0.365 (slow) | dB | schematic | `.ci/run` of 571b8da |
+| Passband ripple, 1 MHz band | ≤ 1.0 | 0.102 (fast) | 0.137 | 0.161 (slow) | dB | schematic | `.ci/run` of 571b8da |
+| IM3 for 1.9 and 2.1 MHz tones of 0.25 Vppd each, 4 MHz band | ≤ -55 | -98.3 (tt) | -98.3 | -96.3 (fast) | dBc | schematic | `.ci/run` of 571b8da |
+| Rejection of a 1 MHz supply ripple at the differential output, worst mismatch sample | ≥ 40 | 42.4 (tt sample 7) |  | 61.3 (tt sample 3) | dB | schematic | `.ci/run` of 571b8da |
+| Supply current at the typical corner, filter running, front end off after calibration | ≤ 8 | 5.72 (tt) | 5.72 | 5.72 (tt) | mA | schematic | `.ci/run` of 571b8da |
+| Input-referred noise at 1 MHz, 4 MHz band, from .noise | ≤ 40, stretch | 51.1 (slow) | 56.6 | 60.4 (fast) | nV/rtHz | schematic | `.ci/run` of 571b8da |
+| Model cutoff against the transistors' at the same corner | ≤ 2 | 0.103 (tt) | 0.103 | 0.450 (fast) | % | model against transistors | `.ci/run` of 571b8da |
+| Calibration count of the whole circuit at the typical corner | ≥ 196, ≤ 204 | 200 (tt) | 200 | 200 (tt) | counts | schematic | `.ci/run` of 571b8da |
+| Whole circuit after start-up and calibration: attenuation of a 5.25 MHz tone, 4 MHz band | ≥ 30 | 47.1 (slow) | 48.7 | 53.8 (fast) | dB | schematic | `.ci/run` of 571b8da |
+| Start-up: every OTA output common mode within 10 mV of its reference after the supply ramp | ≤ 10 | 1.16 (fast) | 1.38 | 2.07 (slow) | us | schematic | `.ci/run` of 571b8da |
+| Phase margin of every OTA's differential loop in its biquad | ≥ 45 | 57.5 (fast) | 64.4 | 82.0 (slow) | deg | schematic | `.ci/run` of 571b8da |
+| Phase margin of every common-mode feedback loop | ≥ 45 | 52.5 (slow) | 56.1 | 61.4 (tt) | deg | schematic | `.ci/run` of 571b8da |
+| Phase margin of the calibration V-to-I loop | ≥ 45 | 51.3 (slow) | 61.4 | 67.1 (fast) | deg | schematic | `.ci/run` of 571b8da |
+| Self-checking controller testbench around the model | ≤ 0 | 0 (tt) | 0 | 0 (tt) | failures | configured | `.ci/run` of 571b8da |
+| Controller outputs unknown after reset | ≤ 0 | 0 (tt) | 0 | 0 (tt) | outputs | configured | `.ci/run` of 571b8da |
+| Routing violations of the controller's layout | ≤ 0 | 0 (tt) | 0 | 0 (tt) | violations | configured | `.ci/run` of 571b8da |
+| Controller setup slack at the slow and fast corners, 5 % derate | ≥ 0 | 1.91 (tt) | 1.91 | 1.91 (tt) | ns | configured | `.ci/run` of 571b8da |
+| Controller hold slack at the slow and fast corners, 5 % derate | ≥ 0 | 0.126 (tt) | 0.126 | 0.126 (tt) | ns | configured | `.ci/run` of 571b8da |
+| Depth of each biquad's notch against its own low-frequency gain, 4 MHz band | ≥ 40 | 48.7 (tt) | 48.7 | 70.7 (tt) | dB | schematic | `.ci/run` of 571b8da |
+| On-resistance of every resistor array switch over its string | ≤ 0.3 | 0.273 (slow) |  | 0.278 (slow) | % | schematic | `.ci/run` of 571b8da |
+| Cutoff error, 4 MHz band, with the codes of a count held at the other end of the temperature range | ≤ 5 | 0.0300 (tt) | 0.392 | 1.61 (fast) | % | schematic | `.ci/run` of 571b8da |
+| Cutoff error, 1 MHz band, with the codes of a count held at the other end of the temperature range | ≤ 5 | 0.00700 (tt) | 0.986 | 2.45 (fast) | % | schematic | `.ci/run` of 571b8da |
+| Start-up from every OTA output at the supply: output common modes within 10 mV of vcm | ≤ 10 | 1.74 (fast) | 1.98 | 2.50 (slow) | us | schematic | `.ci/run` of 571b8da |
+| Whole circuit after calibration: gain of the 3.25 MHz tone, 4 MHz band | ≥ -1, ≤ 1 | -0.266 (slow) | -0.113 | 0.0920 (fast) | dB | schematic | `.ci/run` of 571b8da |
+| Whole circuit after calibration: 5.25 MHz tone below the 3.25 MHz tone's gain | ≥ 30 | 46.8 (slow) | 48.6 | 53.9 (fast) | dB | schematic | `.ci/run` of 571b8da |
+| cal_fail after the calibrate bench's count: a front end that never trips or a count outside 150..265 keeps the nominal codes | ≤ 0 | 0 (tt) | 0 | 0 (tt) | flag | schematic | `.ci/run` of 571b8da |
+| cal_fail after the whole circuit's start-up and count | ≤ 0 | 0 (tt) | 0 | 0 (tt) | flag | schematic | `.ci/run` of 571b8da |
+| Least vds - vdsat over the devices of the six OTAs in the filter, input at its common mode | ≥ 50 | 51.3 (fast) | 54.6 | 54.6 (tt) | mV | schematic | `.ci/run` of 571b8da |
+| Model: cutoff error after the model's own calibration, 4 MHz band, parameters from the corner's block runs | ≤ 5 | 0.230 (tt) | 0.230 | 1.93 (fast) | % | model | `.ci/run` of 571b8da |
+| Model: cutoff error after the model's own calibration, 1 MHz band, parameters from the corner's block runs | ≤ 5 | 0.334 (slow) | 0.592 | 2.40 (fast) | % | model | `.ci/run` of 571b8da |
 
 `signoff run signoff/calfe.toml`:
 
 | Row | Limit | Least | Typical | Greatest | Unit | From | Run |
 |---|---|---|---|---|---|---|---|
-| Ramp time of the drawn front end, from cal_rst release to cmp, with 30 mVpp 32 MHz supply ripple, against 200 periods of 32 MHz scaled by the corner's unit R times C over its typical value | ≥ -1.5, ≤ 1.5 | -0.623 (slow) | 0.173 | 1.34 (fast) | % | layout | `.ci/run` of da16931 |
-| Ramp time with the controller's release against a release after the V-to-I loop has settled | ≥ -0.2, ≤ 0.2 | -0.00100 (tt) | -0.00100 | 0.0120 (fast) | % | layout | `.ci/run` of da16931 |
-| Ramp-node leakage with mirror and reset switch off, over the ramp current | ≤ 0.1 | 0.0175 (fast) |  | 0.0175 (fast) | % | layout | `.ci/run` of da16931 |
+| Ramp time of the drawn front end, from cal_rst release to cmp, with 30 mVpp 32 MHz supply ripple, against 200 periods of 32 MHz scaled by the corner's unit R times C over its typical value | ≥ -1.5, ≤ 1.5 | -0.577 (slow) | 0.109 | 1.14 (fast) | % | layout | `.ci/run` of 571b8da |
+| Ramp time with the controller's release against a release after the V-to-I loop has settled | ≥ -0.2, ≤ 0.2 | -0.00100 (tt) | -0.00100 | 0.0120 (fast) | % | layout | `.ci/run` of 571b8da |
+| Ramp-node leakage with mirror and reset switch off, over the ramp current | ≤ 0.1 | 0.0173 (fast) |  | 0.0173 (fast) | % | layout | `.ci/run` of 571b8da |
+| Unit resistors in series in R_t, from vfb to vss, read from the extracted layout | ≥ 200, ≤ 200 | 200 (tt) | 200 | 200 (tt) |  | layout | `.ci/run` of 571b8da |
+| Unit resistors in series in the divider from vref to vth, read from the extracted layout | ≥ 50, ≤ 50 | 50.0 (tt) | 50.0 | 50.0 (tt) |  | layout | `.ci/run` of 571b8da |
+| Unit resistors in series in the divider from vth to vss, read from the extracted layout | ≥ 100, ≤ 100 | 100 (tt) | 100 | 100 (tt) |  | layout | `.ci/run` of 571b8da |
+| Unit resistors in series in the divider from vref to vcm, read from the extracted layout | ≥ 50, ≤ 50 | 50.0 (tt) | 50.0 | 50.0 (tt) |  | layout | `.ci/run` of 571b8da |
+| Unit resistors in series in the divider from vcm to vss, read from the extracted layout | ≥ 100, ≤ 100 | 100 (tt) | 100 | 100 (tt) |  | layout | `.ci/run` of 571b8da |
+| Unit resistors in series in the comparator's first load, from o1 to da, read from the extracted layout | ≥ 120, ≤ 120 | 120 (tt) | 120 | 120 (tt) |  | layout | `.ci/run` of 571b8da |
+| Unit resistors in series in the comparator's second load, from o2 to d3, read from the extracted layout | ≥ 100, ≤ 100 | 100 (tt) | 100 | 100 (tt) |  | layout | `.ci/run` of 571b8da |
 <!-- end of results -->
 
 ## Curves
 
 ![Calibrated response](figures/response.png)
 
-The calibrated response of both bands at tt, slow and fast, from the `calibrate` bench of `.ci/run` of da16931
+The calibrated response of both bands at tt, slow and fast, from the `calibrate` bench of `.ci/run` of 571b8da
 (front end extracted, filter schematic), drawn by `scripts/plot_response.tcl`.
 
 ![Cutoff error against R·C](figures/spread.png)
@@ -127,18 +134,18 @@ spread`). Spreads whose count sets `cal_fail` keep their nominal codes and are l
 ![Two-tone spectrum](figures/twotone.png)
 
 The output spectrum for 1.9 and 2.1 MHz tones of 0.25 Vppd each, 4 MHz band, calibrated codes, at tt, from the
-`im3` bench of `.ci/run` of da16931, in 100 kHz bins over its 10 µs window (`scripts/plot_curves.tcl twotone`).
+`im3` bench of `.ci/run` of 571b8da, in 100 kHz bins over its 10 µs window (`scripts/plot_curves.tcl twotone`).
 The third-order products at 1.7 and 2.3 MHz sit 98 dB below the tones.
 
 ![Supply rejection](figures/psrr.png)
 
 Rejection of supply ripple at the differential output for the mismatch sample with the least rejection at 1 MHz
-(sample 11 of 12 at tt, nominal codes), from `signoff sim tests/cases/curves.toml psrr_sweep --samples 12` on
-the schematic. The 4 MHz band dips to about 36 dB near 3.7 MHz, inside its passband.
+(sample 7 of 12 at tt, nominal codes, 43.6 dB at 1 MHz), from `signoff sim tests/cases/curves.toml psrr_sweep
+--samples 12` on the schematic at 571b8da. The 4 MHz band dips to about 40 dB near 3.7 MHz, inside its passband.
 
 ![Front-end layout](figures/calfe_layout.png)
 
-The drawn calibration front end, 114,139 µm².
+The drawn calibration front end, 118,990 µm².
 
 ## Calibration sequence
 
@@ -201,30 +208,30 @@ Cutoffs are in MHz, at code 1, at the nominal code and at the top code.
 
 | Band | Array | Monotonic | Step error (LSB) | fc at 1 | Nominal code | fc at nominal | fc at top |
 |---|---|---|---|---|---|---|---|
-| 4m | q1c1 | yes | 0.000 | 4.953 | 98 | 4.0032 | 2.619 |
-| 4m | q1c2 | yes | 0.000 | 3.985 | 90 | 4.0032 | 3.934 |
-| 4m | q1cz | yes | 0.000 | 4.426 | 64 | 4.0032 | 2.459 |
-| 4m | q1ld | yes | 0.000 | 4.013 | 12 | 4.0032 | 4.011 |
-| 4m | q2c1 | yes | 0.000 | 4.102 | 89 | 4.0032 | 3.213 |
-| 4m | q2c2 | yes | 0.000 | 2.335 | 90 | 4.0032 | 3.910 |
-| 4m | q2cz | yes | 0.000 | 4.198 | 65 | 4.0032 | 3.202 |
-| 4m | q2ld | yes | 0.000 | 4.041 | 12 | 4.0032 | 3.942 |
-| 4m | q3c1 | yes | 0.000 | 2.263 | 87 | 4.0032 | 3.645 |
-| 4m | q3c2 | yes | 0.000 | 2.176 | 88 | 4.0032 | 3.720 |
-| 4m | q3cz | yes | 0.000 | 4.032 | 44 | 4.0032 | 3.934 |
-| 4m | q3ld | yes | 0.000 | 4.121 | 12 | 4.0032 | 3.734 |
-| 1m | q1c1 | yes | 0.000 | 1.220 | 100 | 0.9999 | 0.699 |
-| 1m | q1c2 | yes | 0.000 | 0.996 | 92 | 0.9999 | 0.985 |
-| 1m | q1cz | yes | 0.000 | 1.102 | 65 | 0.9999 | 0.623 |
-| 1m | q1ld | yes | 0.000 | 1.000 | 2 | 0.9999 | 1.001 |
-| 1m | q2c1 | yes | 0.000 | 1.019 | 91 | 0.9999 | 0.823 |
-| 1m | q2c2 | yes | 0.000 | 0.590 | 91 | 0.9999 | 0.980 |
-| 1m | q2cz | yes | 0.000 | 1.046 | 66 | 0.9999 | 0.815 |
-| 1m | q2ld | yes | 0.000 | 1.001 | 2 | 0.9999 | 0.976 |
-| 1m | q3c1 | yes | 0.000 | 0.564 | 89 | 0.9999 | 0.913 |
-| 1m | q3c2 | yes | 0.000 | 0.546 | 90 | 0.9999 | 0.931 |
-| 1m | q3cz | yes | 0.000 | 1.007 | 45 | 0.9999 | 0.984 |
-| 1m | q3ld | yes | 0.000 | 1.003 | 2 | 0.9999 | 0.900 |
+| 4m | q1c1 | yes | 0.000 | 4.951 | 97 | 3.9931 | 2.487 |
+| 4m | q1c2 | yes | 0.000 | 3.974 | 89 | 3.9931 | 3.918 |
+| 4m | q1cz | yes | 0.000 | 4.421 | 63 | 3.9931 | 2.406 |
+| 4m | q1ld | yes | 0.000 | 4.003 | 12 | 3.9931 | 4.002 |
+| 4m | q2c1 | yes | 0.000 | 4.092 | 88 | 3.9931 | 3.157 |
+| 4m | q2c2 | yes | 0.000 | 2.321 | 88 | 3.9931 | 3.893 |
+| 4m | q2cz | yes | 0.000 | 4.191 | 64 | 3.9931 | 3.116 |
+| 4m | q2ld | yes | 0.000 | 4.033 | 12 | 3.9931 | 3.929 |
+| 4m | q3c1 | yes | 0.000 | 2.244 | 86 | 3.9931 | 3.624 |
+| 4m | q3c2 | yes | 0.000 | 2.157 | 87 | 3.9931 | 3.702 |
+| 4m | q3cz | yes | 0.000 | 4.023 | 44 | 3.9931 | 3.919 |
+| 4m | q3ld | yes | 0.000 | 4.116 | 12 | 3.9931 | 3.712 |
+| 1m | q1c1 | yes | 0.000 | 1.226 | 99 | 1.0018 | 0.662 |
+| 1m | q1c2 | yes | 0.000 | 0.998 | 91 | 1.0018 | 0.986 |
+| 1m | q1cz | yes | 0.000 | 1.107 | 64 | 1.0018 | 0.610 |
+| 1m | q1ld | yes | 0.000 | 1.002 | 2 | 1.0018 | 1.003 |
+| 1m | q2c1 | yes | 0.000 | 1.021 | 89 | 1.0018 | 0.801 |
+| 1m | q2c2 | yes | 0.000 | 0.585 | 90 | 1.0018 | 0.980 |
+| 1m | q2cz | yes | 0.000 | 1.049 | 65 | 1.0018 | 0.797 |
+| 1m | q2ld | yes | 0.000 | 1.003 | 2 | 1.0018 | 0.977 |
+| 1m | q3c1 | yes | 0.000 | 0.562 | 87 | 1.0018 | 0.909 |
+| 1m | q3c2 | yes | 0.000 | 0.544 | 89 | 1.0018 | 0.931 |
+| 1m | q3cz | yes | 0.000 | 1.009 | 45 | 1.0018 | 0.985 |
+| 1m | q3ld | yes | 0.000 | 1.005 | 2 | 1.0018 | 0.897 |
 
 ### R.C spread
 
@@ -232,15 +239,15 @@ The spread multiplies every resistance and every capacitance by its square root 
 
 | Figure | Worst | At count |
 |---|---|---|
-| Cutoff error after calibration, 4 MHz (%) | 1.1149 | 230 |
-| Cutoff error after calibration, 1 MHz (%) | 0.5915 | 166 |
-| Cutoff error at nominal codes, 4 MHz (%) | 28.8951 | 157 |
-| Cutoff error at nominal codes, 1 MHz (%) | 27.6568 | 157 |
-| Ripple, 4 MHz (dB) | 0.4889 | 264 |
-| Ripple, 1 MHz (dB) | 0.3898 | 262 |
-| IM3, 4 MHz band (dBc) | -97.653 | 260 |
+| Cutoff error after calibration, 4 MHz (%) | 0.9207 | 235 |
+| Cutoff error after calibration, 1 MHz (%) | 0.8852 | 208 |
+| Cutoff error at nominal codes, 4 MHz (%) | 30.3637 | 155 |
+| Cutoff error at nominal codes, 1 MHz (%) | 29.6008 | 155 |
+| Ripple, 4 MHz (dB) | 0.4349 | 253 |
+| Ripple, 1 MHz (dB) | 0.3834 | 208 |
+| IM3, 4 MHz band (dBc) | -97.675 | 253 |
 
-cal_fail was set below the count window at 145, 146, 147, 148, 149, above it at 266, 267, 268, 269, 270, and inside it, by a code leaving its array, at 150, 151, 152, 153, 154, 155, 156.
+cal_fail was set below the count window at 145, 146, 147, 148, 149, above it at 266, 267, 268, 269, and inside it, by a code leaving its array, at 150, 151, 152, 153, 154.
 
 ### Failures
 
@@ -253,10 +260,10 @@ Each of these is also listed in `signoff/pending` or in the design review, with 
 
 | Issue | Figure | Where |
 |---|---|---|
-| Counts of 150 to 156 set `cal_fail`, because C1 of biquad 1 in the 1 MHz band would pass code 127 | the window calibrates from 157 to 265; the corners count 165 to 237 | model sweep |
-| The cutoff drifts with temperature after the one count | 2.47 % worst (1 MHz band, count at 85 °C, filter at −40 °C) | `calibrate` |
+| Counts of 150 to 154 set `cal_fail`, because C1 of biquad 1 in the 1 MHz band would pass code 127 | the window calibrates from 155 to 265; the corners count 166 to 237 | model sweep |
+| The cutoff drifts with temperature after the one count | 2.45 % worst (1 MHz band, count at 85 °C, filter at −40 °C) | `calibrate` |
 | Input-referred noise above the 40 nV/√Hz stretch goal | 56.6 nV/√Hz at tt, 60.5 at fast, from `.noise` | `noise` |
-| Supply rejection inside the 4 MHz passband is lower than at 1 MHz | about 36 dB near 3.7 MHz on the sample with 42 dB at 1 MHz | curve above |
+| Supply rejection inside the 4 MHz passband is lower than at 1 MHz | about 40 dB near 3.7 MHz on the sample with 43.6 dB at 1 MHz | curve above |
 | The front end's count spread exceeds its share of the budget | 0.952 % at 3σ against 0.8 % (50 seeds at tt) | `make calfe-mismatch` |
 | OTA headroom at two crossings of the corners | 17.1 mV at ff transistors with wcs passives, 25.8 mV at fast and 1.08 V, against 50 mV | headroom deck, by hand |
 | Sign-off's LVS cannot count the units of a resistor string | a string one unit off still matches; the `strings` bench counts them in the extracted block | `signoff/pending`, `tool:` row |

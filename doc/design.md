@@ -63,18 +63,18 @@ measured figures come from the runs named beside them (front end extracted, filt
 
 | Source | Estimate | Measured | Run |
 |---|---|---|---|
-| Count quantisation, ±0.5 count after the half-count correction | 0.35 % at Nt = 164 | 1.11 % (4 MHz) and 0.59 % (1 MHz) worst for both together, counts 157 to 265 | model sweep over the R·C spread, `make model-sweeps` |
+| Count quantisation, ±0.5 count after the half-count correction | 0.35 % at Nt = 164 | 0.92 % (4 MHz) and 0.89 % (1 MHz) worst for both together, counts 155 to 265 | model sweep over the R·C spread, `make model-sweeps` |
 | Code rounding, ±0.5 LSB, N0 with three fractional bits | 0.9 % | every code within 0.5 LSB of the exact value at every count | `ctrl_bench` |
-| Front end, systematic over corners, with 30 mVpp of 32 MHz ripple | 1.0 % + 0.5 % | +1.35 % at fast, −0.62 % at slow | `ramp_tracking` of `signoff/calfe.toml` |
+| Front end, systematic over corners, with 30 mVpp of 32 MHz ripple | 1.0 % + 0.5 % | +1.14 % at fast, −0.58 % at slow | `ramp_tracking` of `signoff/calfe.toml` |
 | Front end, mismatch at 3σ | 0.8 % | 0.952 % | `make calfe-mismatch`, 50 seeds at tt |
 | Filter against its unit cells (switch Ron, array parasitics, OTA bandwidth) | 1.0 % | Ron 0.278 % of its string at slow | `switch_ron` |
-| Sum, linear | 4.55 % | 3.69 % (1.11 + 1.35 + 0.952 + 0.278) | |
-| Temperature drift after the one count | up to 2.1 % | 2.47 % (1 MHz band, codes of a count at 85 °C measured at −40 °C) | `calibrate`, rows `cutoff_drift_4m`, `cutoff_drift_1m` |
+| Sum, linear | 4.55 % | 3.29 % (0.92 + 1.14 + 0.952 + 0.278) | |
+| Temperature drift after the one count | up to 2.1 % | 2.45 % (1 MHz band, codes of a count at 85 °C measured at −40 °C) | `calibrate`, rows `cutoff_drift_4m`, `cutoff_drift_1m` |
 
 The model's sweep moves R and C together over the whole count window with the OTAs fixed, so its figure holds
 count quantisation, code rounding and the OTAs' bandwidth against a moved R·C in one number. The shares are worst
 cases and do not occur together. The calibrated cutoff error that the transistors show is
-1.30 % (4 MHz) and 1.35 % (1 MHz) at the fast corner, 0.89 % over ten mismatch samples at tt, and 2.47 % with the
+1.16 % (4 MHz) and 1.33 % (1 MHz) at the fast corner, 0.89 % over ten mismatch samples at tt, and 2.45 % with the
 codes held across the whole temperature range. The drift is not corrected, because the clock is gone once the
 count is done, so a receiver whose die warms by much after start-up needs a second count.
 

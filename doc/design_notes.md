@@ -448,8 +448,9 @@ strapped row (RV15, below), so the unit R·C ratios moved by about 0.1 %.
 - **V-to-I loop measured on the schematic leaves (RV22).** `stability` opened the loop in a second front end
   built from the leaves, with 10 and 20 fF on vfb and g where the drawn block has 249 and 551 fF. The block
   now brings the feedback node and the amplifier's input out to their own pins, and the bench opens the loop
-  between them in the extracted block, with no leaves left in its netlist. At tt the margin is 61.38° (64.32°
-  on the leaves); `signoff sim signoff/cretau.toml stability --corner tt`.
+  between them in the extracted block, with no leaves left in its netlist. In the CI run of 571b8da the margin
+  is 61.38°, 51.31° and 67.11° at tt, slow and fast, against 63.9°, 55.1° and 69.1° on the leaves in the
+  CI run of da16931.
 - **Strings that LVS cannot count (RV18).** Sign-off's LVS merges series resistors and accepts sizes within 1 %,
   so R_t one unit off, or rows swapped between strings, still match. The `strings` bench of
   `signoff/calfe.toml` reads the extracted block (`tcl/strings.tcl`), walks each string from end to end through
