@@ -262,7 +262,7 @@ Each of these is also listed in `signoff/pending` or in the design review, with 
 |---|---|---|
 | Counts of 150 to 154 set `cal_fail`, because C1 of biquad 1 in the 1 MHz band would pass code 127 | the window calibrates from 155 to 265; the corners count 166 to 237 | model sweep |
 | The cutoff drifts with temperature after the one count | 2.45 % worst (1 MHz band, count at 85 °C, filter at −40 °C) | `calibrate` |
-| Input-referred noise above the 40 nV/√Hz stretch goal | 56.6 nV/√Hz at tt, 60.5 at fast, from `.noise` | `noise` |
+| Input-referred noise above the 40 nV/√Hz stretch goal | 56.7 nV/√Hz at tt, 60.4 at fast, from `.noise` | `noise` |
 | Supply rejection inside the 4 MHz passband is lower than at 1 MHz | about 40 dB near 3.7 MHz on the sample with 43.6 dB at 1 MHz | curve above |
 | The front end's count spread exceeds its share of the budget | 0.952 % at 3σ against 0.8 % (50 seeds at tt) | `make calfe-mismatch` |
 | OTA headroom at two crossings of the corners | 17.1 mV at ff transistors with wcs passives, 25.8 mV at fast and 1.08 V, against 50 mV | headroom deck, by hand |
