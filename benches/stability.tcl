@@ -329,6 +329,21 @@ proc stability::loops {} {
     return $groups
 }
 
+# Operating point of a deck's circuit as .nodeset lines. The kit devices' own nodes (rppd's thermal
+# node, the MIM's plate) are left out: they follow their terminals, and every nodeset costs a pass
+# over the matrix in each iteration.
+proc stability::seed {dir name circuit} {
+    set deck [list $circuit .control "set num_threads=1" op "set filetype=ascii" "write $name.raw" .endc .end]
+    bench::ngspice $dir $name [join $deck \n]
+    set nodeset {}
+    dict for {node value} [operating_point [file join $dir $name.raw]] {
+        if {![regexp {\.(dt|\d+)$} $node]} {
+            lappend nodeset ".nodeset v($node)=$value"
+        }
+    }
+    return [join $nodeset \n]
+}
+
 proc stability::run {dir} {
     variable sweeps
     set copy [file join $dir biquad_breaks.spice]
@@ -338,19 +353,8 @@ proc stability::run {dir} {
     close $out
 
     # plain circuit first, its operating point seeds the one with the breaks
-    set deck [list [circuit {}] [common_mode] .control "set num_threads=1" op "set filetype=ascii" "write op.raw" \
-        .endc .end]
-    bench::ngspice $dir op [join $deck \n]
-    set nodeset {}
-    # the kit devices' own nodes (rppd's thermal node, the MIM's plate) are left out: they follow their
-    # terminals, and every nodeset costs a pass over the matrix in each iteration
-    dict for {name value} [operating_point [file join $dir op.raw]] {
-        if {![regexp {\.(dt|\d+)$} $name]} {
-            lappend nodeset ".nodeset v($name)=$value"
-        }
-    }
-
-    set deck [list [circuit $copy] [join $nodeset \n] .control "set num_threads=1"]
+    set nodeset [seed $dir op [join [list [circuit {}] [common_mode]] \n]]
+    set deck [list [circuit $copy] $nodeset .control "set num_threads=1"]
     set saved {}
     foreach {sweep group} [loops] {
         foreach {kind name sources phase} $group {
@@ -376,18 +380,11 @@ proc stability::run {dir} {
     bench::ngspice $dir loops [join $deck \n]
 
     # the V-to-I loop in a deck of its own, seeded the same way
-    set deck [list [vi_circuit 0] .control "set num_threads=1" op "set filetype=ascii" "write vi_op.raw" .endc .end]
-    bench::ngspice $dir vi_op [join $deck \n]
-    set nodeset {}
-    dict for {name value} [operating_point [file join $dir vi_op.raw]] {
-        if {![regexp {\.(dt|\d+)$} $name]} {
-            lappend nodeset ".nodeset v($name)=$value"
-        }
-    }
+    set nodeset [seed $dir vi_op [vi_circuit 0]]
     set table [file join $dir vi_vi.txt]
     file delete $table
     set sources {vbreak_vi iinject_vi vfb}
-    set deck [list [vi_circuit 1] [join $nodeset \n] .control "set num_threads=1" \
+    set deck [list [vi_circuit 1] $nodeset .control "set num_threads=1" \
         "save v(vfb) i(vbreak_vi)" "* vi loop vi" [injection [dict get $sweeps vi] [list $table $sources 0]] .endc .end]
     bench::ngspice $dir vi_loops [join $deck \n]
     lappend tables vi vi $table

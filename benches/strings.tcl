@@ -19,9 +19,7 @@ if {[catch {
     if {![info exists ::env(SIGNOFF_NETLIST)] || $::env(SIGNOFF_NETLIST) eq ""} {
         error "no SIGNOFF_NETLIST: this bench reads the netlist that sign-off extracted"
     }
-    set in [open $::env(SIGNOFF_NETLIST)]
-    set text [read $in]
-    close $in
+    set text [bench::read_text $::env(SIGNOFF_NETLIST)]
     strings::extracted $text calfe
     set result [strings::count $text calfe $strings]
 } message]} {

@@ -33,9 +33,7 @@ proc bench::preamble {{temperature {}}} {
     variable root
     set lines {}
     if {[info exists ::env(SIGNOFF_HEADER)]} {
-        set in [open $::env(SIGNOFF_HEADER)]
-        set header [read $in]
-        close $in
+        set header [read_text $::env(SIGNOFF_HEADER)]
         if {$temperature ne {}} {
             if {![regsub -line {^\.temp .*$} $header ".temp $temperature" header]} {
                 error "no .temp line in $::env(SIGNOFF_HEADER)"
@@ -60,13 +58,17 @@ proc bench::preamble {{temperature {}}} {
     return [join $lines \n]
 }
 
+proc bench::read_text {path} {
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return $text
+}
+
 # A file of the project with $ROOT filled in
 proc bench::project_file {path} {
     variable root
-    set in [open [file join $root $path]]
-    set text [read $in]
-    close $in
-    return [string map [list {$ROOT} $root] $text]
+    return [string map [list {$ROOT} $root] [read_text [file join $root $path]]]
 }
 
 # Write NAME.sp, run it, return its log; a failed run is an error

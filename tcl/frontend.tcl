@@ -3,19 +3,12 @@ package provide cretau::frontend 1.0
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
 namespace eval frontend {}
 
-proc frontend::read_text {path} {
-    set in [open $path]
-    set text [read $in]
-    close $in
-    return $text
-}
-
 # Models, corner and the front end: sign-off's, or the typical schematic while designing
 proc frontend::netlist {} {
     set root $bench::root
     set lines {}
     if {[info exists ::env(SIGNOFF_HEADER)]} {
-        lappend lines [read_text $::env(SIGNOFF_HEADER)] ".include $::env(SIGNOFF_NETLIST)"
+        lappend lines [bench::read_text $::env(SIGNOFF_HEADER)] ".include $::env(SIGNOFF_NETLIST)"
     } else {
         set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
         lappend lines ".lib $models/cornerMOSlv.lib mos_tt" ".lib $models/cornerMOShv.lib mos_tt" \
@@ -37,7 +30,7 @@ proc frontend::unit_rc {dir name typical} {
     set root $bench::root
     set lines [list "Unit R and C" ]
     if {[info exists ::env(SIGNOFF_HEADER)]} {
-        set header [read_text $::env(SIGNOFF_HEADER)]
+        set header [bench::read_text $::env(SIGNOFF_HEADER)]
     } else {
         set header [join [lrange [split [netlist] \n] 0 5] \n]
     }
