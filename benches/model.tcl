@@ -10,10 +10,10 @@ namespace eval model {
     variable frequency 1e6
     variable cells {carray 7 carray_half 7 carray_eighth 7 carray_lead 5 carray_cross 5}
     # unit counts of Ra = Rb = Rc and of Rd, and the Cz array, in each biquad
-    variable biquads {1 {11 7 carray_half} 2 {9 13 carray_half} 3 {9 45 carray_eighth}}
+    variable biquads {1 {12 7 carray_half} 2 {9 13 carray_half} 3 {9 45 carray_eighth}}
     # OTA loads a side, as in the open-loop deck: the output integrator's resistors to the
     # virtual grounds and its capacitance
-    variable loads {1 {2.82e3 1.02e-12} 2 {3.17e3 1.02e-12} 3 {7.01e3 3.02e-12}}
+    variable loads {1 {2.88e3 1.02e-12} 2 {3.17e3 1.02e-12} 3 {7.01e3 3.02e-12}}
     # front end as designed: R_t and C_t in units, mirror divide-down
     variable design {rt_units 200 ct_units 89 mirror_ratio 10}
     variable source_resistance 100
@@ -59,7 +59,7 @@ proc model::arrays_deck {} {
     variable frequency
     set deck [list "Arrays for the model" [bench::preamble] "von on 0 {vdd}" "voff off 0 0"]
     set resistors {}
-    foreach n {7 9 11 13 45} {
+    foreach n {7 9 12 13 45} {
         foreach band {4m 1m} gates {{on off} {off on}} {
             set id r${n}_$band
             lappend resistors $id

@@ -17,16 +17,16 @@ package cretau_codes;
   endfunction
 
   // 4 MHz band                                 biquad 1  biquad 2  biquad 3
-  localparam logic [3 * ENTRY_BITS - 1:0] C1_4M   = row( 775,      701,      685);
-  localparam logic [3 * ENTRY_BITS - 1:0] C2_4M   = row( 712,      707,      696);
-  localparam logic [3 * ENTRY_BITS - 1:0] CZ_4M   = row( 503,      511,      350);
-  localparam logic [3 * ENTRY_BITS - 1:0] LEAD_4M = row(  96,       96,       96);
+  localparam logic [3 * ENTRY_BITS - 1:0] C1_4M   = row( 652,      702,      686);
+  localparam logic [3 * ENTRY_BITS - 1:0] C2_4M   = row( 713,      707,      697);
+  localparam logic [3 * ENTRY_BITS - 1:0] CZ_4M   = row( 504,      511,      351);
+  localparam logic [3 * ENTRY_BITS - 1:0] LEAD_4M = row(  88,       96,       96);
 
   // 1 MHz band                                 biquad 1  biquad 2  biquad 3
-  localparam logic [3 * ENTRY_BITS - 1:0] C1_1M   = row( 788,      713,      697);
-  localparam logic [3 * ENTRY_BITS - 1:0] C2_1M   = row( 724,      719,      708);
-  localparam logic [3 * ENTRY_BITS - 1:0] CZ_1M   = row( 512,      520,      356);
-  localparam logic [3 * ENTRY_BITS - 1:0] LEAD_1M = row(  16,       16,       16);
+  localparam logic [3 * ENTRY_BITS - 1:0] C1_1M   = row( 667,      718,      702);
+  localparam logic [3 * ENTRY_BITS - 1:0] C2_1M   = row( 729,      724,      713);
+  localparam logic [3 * ENTRY_BITS - 1:0] CZ_1M   = row( 515,      523,      359);
+  localparam logic [3 * ENTRY_BITS - 1:0] LEAD_1M = row(   7,        8,        8);
 
   // Entry band * 12 + array * 3 + biquad, array 0 to 3 for C1, C2, Cz, lead
   localparam logic [TABLE_BITS - 1:0] NOMINAL_TABLE =

@@ -123,7 +123,7 @@ proc carray {name cell bits wunit} {
     symbol [file join $::dir $name.sym] $pins
 }
 
-foreach n {7 9 11 13 45} { rarray $n }
+foreach n {7 9 12 13 45} { rarray $n }
 carray carray ucap 7 1.8
 carray carray_half ucap_half 7 0.9
 carray carray_eighth ucap_eighth 7 0.45

@@ -87,7 +87,9 @@ xdgl_4 gl_4 ld_4 quiet vss sg13g2_buf_1
 xngl_4 gln_4 ld_4 quiet vss sg13g2_inv_1
 .ends biquad_drivers
 
-* Q 0.61: R 11 units, Rd 7 units, Cz in Cu/2
+* Q 0.61: R 12 units, Rd 7 units, Cz in Cu/2. With R at 12/11 of 11 units, C1 at (11/12)^2
+* and the lead at 11/12 of their 11-unit values give the same H, and C1's code stays within
+* 127 down to a count of 150
 .subckt biquad1 inp inn outp outn vcm ib1 ib2 band
 + c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c1_6 c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 c2_6 cz_0 cz_1 cz_2 cz_3
 + cz_4 cz_5 cz_6 ld_0 ld_1 ld_2 ld_3 ld_4
@@ -105,10 +107,10 @@ xdrive band sel4 sel1
 xa1 x1p x1n v1p v1n vcm ib1 vdd vss ota_q1
 xc1p v1p x1n g1_0 g1_1 g1_2 g1_3 g1_4 g1_5 g1_6 g1n_0 g1n_1 g1n_2 g1n_3 g1n_4 g1n_5 g1n_6 vss carray
 xc1n v1n x1p g1_0 g1_1 g1_2 g1_3 g1_4 g1_5 g1_6 g1n_0 g1n_1 g1n_2 g1n_3 g1n_4 g1n_5 g1n_6 vss carray
-xrcp inp x1n sel4 sel1 vss rarray_11
-xrcn inn x1p sel4 sel1 vss rarray_11
-xrap outp x1n sel4 sel1 vss rarray_11
-xran outn x1p sel4 sel1 vss rarray_11
+xrcp inp x1n sel4 sel1 vss rarray_12
+xrcn inn x1p sel4 sel1 vss rarray_12
+xrap outp x1n sel4 sel1 vss rarray_12
+xran outn x1p sel4 sel1 vss rarray_12
 
 * second integrator: Rb crossed from the first, Rd across C2, Cz from the input
 xa2 x2p x2n outp outn vcm ib2 vdd vss ota_q1
@@ -116,8 +118,8 @@ xc2p outp x2n g2_0 g2_1 g2_2 g2_3 g2_4 g2_5 g2_6 g2n_0 g2n_1 g2n_2 g2n_3 g2n_4 g
 xc2n outn x2p g2_0 g2_1 g2_2 g2_3 g2_4 g2_5 g2_6 g2n_0 g2n_1 g2n_2 g2n_3 g2n_4 g2n_5 g2n_6 vss carray
 xrdp outp x2n sel4 sel1 vss rarray_7
 xrdn outn x2p sel4 sel1 vss rarray_7
-xrbp v1n x2n sel4 sel1 vss rarray_11
-xrbn v1p x2p sel4 sel1 vss rarray_11
+xrbp v1n x2n sel4 sel1 vss rarray_12
+xrbn v1p x2p sel4 sel1 vss rarray_12
 xczp inp x2n gz_0 gz_1 gz_2 gz_3 gz_4 gz_5 gz_6 gzn_0 gzn_1 gzn_2 gzn_3 gzn_4 gzn_5 gzn_6 vss carray_half
 xczn inn x2p gz_0 gz_1 gz_2 gz_3 gz_4 gz_5 gz_6 gzn_0 gzn_1 gzn_2 gzn_3 gzn_4 gzn_5 gzn_6 vss carray_half
 

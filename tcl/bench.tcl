@@ -28,8 +28,16 @@ proc bench::corner {name default} {
     return $default
 }
 
-# Header, cells and the levels above them; the temperature may be overridden
+# Header and cells, the temperature may be overridden; with the levels above them
 proc bench::preamble {{temperature {}}} {
+    variable root
+    set lines [list [header $temperature]]
+    lappend lines ".include [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
+    lappend lines ".include [file join $root benches common levels.spice]"
+    return [join $lines \n]
+}
+
+proc bench::header {{temperature {}}} {
     variable root
     set lines {}
     if {[info exists ::env(SIGNOFF_HEADER)]} {
@@ -53,8 +61,6 @@ proc bench::preamble {{temperature {}}} {
             }
         }
     }
-    lappend lines ".include [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
-    lappend lines ".include [file join $root benches common levels.spice]"
     return [join $lines \n]
 }
 
@@ -65,10 +71,33 @@ proc bench::read_text {path} {
     return $text
 }
 
-# A file of the project with $ROOT filled in
+# A file of the project with $ROOT and $PDK_ROOT filled in
 proc bench::project_file {path} {
     variable root
-    return [string map [list {$ROOT} $root] [read_text [file join $root $path]]]
+    return [string map [list {$ROOT} $root {$PDK_ROOT} $::env(PDK_ROOT)] [read_text [file join $root $path]]]
+}
+
+# The operating-point hints of benches/common/nodeset.spice at the corner's common mode, 2 vref / 3,
+# written as numbers: a brace expression in .nodeset sends ngspice into a failing gmin stepping
+proc bench::nodeset {} {
+    set vref [corner vref 0.6]
+    if {![string is double -strict $vref] || !($vref > 0)} {
+        error "vref of $vref"
+    }
+    set hint [format %.6g [expr {2.0 * $vref / 3}]]
+    set lines {}
+    set count 0
+    foreach line [split [read_text [file join $bench::root benches common nodeset.spice]] \n] {
+        if {[string match .nodeset* $line]} {
+            set line [regsub -all {(v\([^)]+\))=\S+} $line "\\1=$hint"]
+            incr count [regexp -all {v\(} $line]
+        }
+        lappend lines $line
+    }
+    if {$count == 0} {
+        error "no .nodeset hint in benches/common/nodeset.spice"
+    }
+    return [join $lines \n]
 }
 
 # Write NAME.sp, run it, return its log; a failed run is an error

@@ -146,7 +146,7 @@ proc calibration::harness {title temperature sources} {
         [bench::project_file benches/common/codeset.spice] \
         "vsup vdd 0 {vdd}" \
         [bench::project_file benches/common/harness.spice] \
-        [bench::project_file benches/common/nodeset.spice] $sources] \n]
+        [bench::nodeset] $sources] \n]
 }
 
 # Driven 1 V differential through the harness's 100 ohm a side

@@ -195,6 +195,46 @@ proc measure::settle {rows tolerance t_from t_to} {
     return [expr {$last - $t_from}]
 }
 
+# Time-weighted mean of y over t_from to t_to, from a record that covers that span
+proc measure::mean {rows t_from t_to} {
+    if {!($t_to > $t_from)} {
+        error "an empty span from $t_from to $t_to"
+    }
+    set slack [expr {1e-6 * ($t_to - $t_from)}]
+    if {[llength $rows] < 2 || [lindex $rows 0 0] > $t_from + $slack || [lindex $rows end 0] < $t_to - $slack} {
+        error "the record does not cover $t_from to $t_to"
+    }
+    set area 0.0
+    set previous {}
+    foreach row $rows {
+        lassign $row t y
+        if {![string is double -strict $t] || ![string is double -strict $y]} {
+            error "row {$row} is not two numbers"
+        }
+        if {$previous ne {}} {
+            lassign $previous t0 y0
+            set a [expr {max($t0, $t_from)}]
+            set b [expr {min($t, $t_to)}]
+            if {$b > $a} {
+                # linear between samples
+                set ya [expr {$y0 + ($y - $y0) * ($a - $t0) / ($t - $t0)}]
+                set yb [expr {$y0 + ($y - $y0) * ($b - $t0) / ($t - $t0)}]
+                set area [expr {$area + 0.5 * ($ya + $yb) * ($b - $a)}]
+            }
+        }
+        set previous $row
+    }
+    return [expr {$area / ($t_to - $t_from)}]
+}
+
+# Time from t_from until y last leaves +-tolerance of its final value, the mean of its last span
+# before t_to
+proc measure::settle_final {rows tolerance t_from t_to span} {
+    set final [mean $rows [expr {$t_to - $span}] $t_to]
+    set shifted [lmap row $rows {list [lindex $row 0] [expr {[lindex $row 1] - $final}]}]
+    return [settle $shifted $tolerance $t_from $t_to]
+}
+
 # Rows of {t y} with t in [t_from, t_to]
 proc measure::window {rows t_from t_to} {
     set kept {}

@@ -63,6 +63,41 @@ test alter-name {an unknown array fails} -body {
     calibration::alter {q4c1 10} 0 1.2
 } -returnCodes error -match glob -result {no code array q4c1}
 
+# operating-point hints from the corner's vref
+proc hints {vref} {
+    set saved [array get ::env SIGNOFF_VREF]
+    set ::env(SIGNOFF_VREF) $vref
+    try {
+        set values {}
+        foreach {- value} [regexp -all -inline {v\([^)]+\)=(\S+)} [bench::nodeset]] {
+            lappend values $value
+        }
+        return [lsort -unique $values]
+    } finally {
+        unset ::env(SIGNOFF_VREF)
+        array set ::env $saved
+    }
+}
+
+test nodeset-vref {every hint at 2 vref / 3, as a number} -body {
+    list [hints 0.63] [hints 0.54]
+} -result {0.42 0.36}
+
+test nodeset-count {one hint for each node of nodeset.spice} -body {
+    set ::env(SIGNOFF_VREF) 0.6
+    set count [regexp -all {v\([^)]+\)=0\.4\M} [bench::nodeset]]
+    unset ::env(SIGNOFF_VREF)
+    set count
+} -result 25
+
+test nodeset-garbled {a vref that is no number fails} -body {
+    hints 0.6x
+} -returnCodes error -match glob -result {vref of 0.6x}
+
+test nodeset-negative {a vref at or below zero fails} -body {
+    hints -0.6
+} -returnCodes error -match glob -result {vref of -0.6}
+
 # two 100 ohm source resistors alone: sqrt(4kT x 200 ohm) = 1.820 nV/rtHz at 27 C
 set folder [file join [file dirname [file normalize [info script]]] .. build work noise_test]
 file mkdir $folder

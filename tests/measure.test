@@ -180,6 +180,49 @@ test settle-empty {no samples in the window} -body {
     measure::settle {{0 0} {10e-6 0}} 0.01 5e-6 6e-6
 } -returnCodes error -match glob -result {no samples*}
 
+test mean-ramp {a ramp from 0 to 1 V over 1 us has a mean of 0.75 V over its second half} -body {
+    expr {abs([measure::mean {{0 0} {0.5e-6 0.5} {1e-6 1.0}} 0.5e-6 1e-6] - 0.75) < 1e-9}
+} -result 1
+
+test mean-weighted {a short spike weighs by its time, not by its samples} -body {
+    set rows {{0 0} {1e-9 1.0} {2e-9 0} {1e-6 0}}
+    expr {abs([measure::mean $rows 0 1e-6] - 1e-3) < 1e-9}
+} -result 1
+
+test mean-short {a record that ends before the span} -body {
+    measure::mean {{0 0} {1e-6 0}} 0 2e-6
+} -returnCodes error -match glob -result {the record does not cover*}
+
+test mean-garbled {a row that is no number fails} -body {
+    measure::mean {{0 0} {1e-6 x}} 0 1e-6
+} -returnCodes error -match glob -result {row {1e-6 x} is not two numbers}
+
+# a step from 0.4 V to 0.5 V at 1 us, then an exponential of 1 us back towards 0.45 V
+proc step_back {sign} {
+    set rows {{0 0.4}}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set t [expr {1e-6 + $i * 10e-9}]
+        lappend rows [list $t [expr {0.45 + $sign * 0.05 * exp(-($t - 1e-6) / 1e-6)}]]
+    }
+    return $rows
+}
+
+test settle-final-decay {50 mV off a 0.45 V final value reaches 10 mV at 1.61 us} -body {
+    expr {abs([measure::settle_final [step_back 1] 0.01 1e-6 11e-6 1e-6] - 1.609e-6) < 0.02e-6}
+} -result 1
+
+test settle-final-sign {an undershoot settles in the same time as an overshoot} -body {
+    expr {abs([measure::settle_final [step_back -1] 0.01 1e-6 11e-6 1e-6] - 1.609e-6) < 0.02e-6}
+} -result 1
+
+test settle-final-not-absolute {a level far from zero that never moves has settled at once} -body {
+    expr {[measure::settle_final {{0 0.4} {5e-6 0.4} {10e-6 0.4}} 0.01 0 10e-6 1e-6] == 0}
+} -result 1
+
+test settle-final-never {a ramp has no final value to settle to} -body {
+    measure::settle_final {{0 0} {10e-6 0.1}} 0.001 0 10e-6 1e-6
+} -returnCodes error -match glob -result {*never settles}
+
 test window-bounds {rows inside the window only} -body {
     measure::window {{0 1} {1 2} {2 3} {3 4}} 1 2
 } -result {{1 2} {2 3}}

@@ -6,7 +6,7 @@
 .include ../../build/xschem/carray_cross.spice
 .include ../../build/xschem/rarray_7.spice
 .include ../../build/xschem/rarray_9.spice
-.include ../../build/xschem/rarray_11.spice
+.include ../../build/xschem/rarray_12.spice
 .include ../../build/xschem/rarray_13.spice
 .include ../../build/xschem/rarray_45.spice
 .include ../../spice/biquad.spice

@@ -102,6 +102,7 @@ module tb_cretau_ctrl;
   int measured_cases = 0;
   int failed_cases = 0;
   real worst_cutoff_pct [2] = '{0.0, 0.0};
+  bit  window_calibrated [COUNT_MIN:COUNT_MAX];
 
   task automatic check(input bit ok, input string what);
     checks++;
@@ -298,6 +299,12 @@ module tb_cretau_ctrl;
       status[v] = count[v];
     end
     fail_after = cal_fail;
+
+    // the stock table calibrates at every count of the window
+    if (trip && nt >= COUNT_MIN && nt <= COUNT_MAX) begin
+      check(!cal_fail[0], $sformatf("%s: count %0d inside the window set cal_fail", name, nt));
+      if (!cal_fail[0]) window_calibrated[nt] = 1'b1;
+    end
     if (cal_fail[0]) failed_cases++;
     else calibrated_cases++;
 
@@ -339,6 +346,9 @@ module tb_cretau_ctrl;
       run_case(spread, 0, step % 2, step % 3 == 0, $sformatf("sweep R.C %.3f", spread));
       step++;
     end
+
+    for (int nt = COUNT_MIN; nt <= COUNT_MAX; nt++)
+      check(window_calibrated[nt], $sformatf("no case calibrated at count %0d of the window", nt));
 
     $display("calibrated cases = %0d, cal_fail cases = %0d, cutoff measured in %0d", calibrated_cases,
              failed_cases, measured_cases);

@@ -63,12 +63,12 @@ measured figures come from the runs named beside them (front end extracted, filt
 
 | Source | Estimate | Measured | Run |
 |---|---|---|---|
-| Count quantisation, ±0.5 count after the half-count correction | 0.35 % at Nt = 164 | 0.92 % (4 MHz) and 0.89 % (1 MHz) worst for both together, counts 155 to 265 | model sweep over the R·C spread, `make model-sweeps` |
+| Count quantisation, ±0.5 count after the half-count correction | 0.35 % at Nt = 164 | 0.81 % (4 MHz) and 0.69 % (1 MHz) worst for both together, counts 150 to 265 | model sweep over the R·C spread, `make model-sweeps` |
 | Code rounding, ±0.5 LSB, N0 with three fractional bits | 0.9 % | every code within 0.5 LSB of the exact value at every count | `ctrl_bench` |
 | Front end, systematic over corners, with 30 mVpp of 32 MHz ripple | 1.0 % + 0.5 % | +1.14 % at fast, −0.58 % at slow | `ramp_tracking` of `signoff/calfe.toml` |
 | Front end, mismatch at 3σ | 0.8 % | 0.952 % | `make calfe-mismatch`, 50 seeds at tt |
 | Filter against its unit cells (switch Ron, array parasitics, OTA bandwidth) | 1.0 % | Ron 0.278 % of its string at slow | `switch_ron` |
-| Sum, linear | 4.55 % | 3.29 % (0.92 + 1.14 + 0.952 + 0.278) | |
+| Sum, linear | 4.55 % | 3.18 % (0.81 + 1.14 + 0.952 + 0.278) | |
 | Temperature drift after the one count | up to 2.1 % | 2.45 % (1 MHz band, codes of a count at 85 °C measured at −40 °C) | `calibrate`, rows `cutoff_drift_4m`, `cutoff_drift_1m` |
 
 The model's sweep moves R and C together over the whole count window with the OTAs fixed, so its figure holds

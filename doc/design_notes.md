@@ -18,6 +18,31 @@ decks in `benches/` unless a sign-off run is named.
   largest code (31) with the first OTAs, at tt. The lead array now uses Cu/2 units, and codes of 10 to 12 flatten
   the passband.
 
+- **Codes of biquad 1 past 127 at the low end of the count window.** A code is written as N0 × 200 / (Nt + 0.5),
+  so the window of 150 to 265 needs every N0 at 127.5 × 150.5 / 200 = 95.9 codes or less. C1 of biquad 1 had
+  N0 = 96.9 (4 MHz band) and 98.5 (1 MHz band), so counts below 152 and 155 set `cal_fail`. Scaling Rb alone
+  with C1, or Ra and Rc alone, would keep the poles but break the lead's cancellation by 8 %, because Cl and Cx
+  share one code and the cancellation needs Cx / Cl = Rb / Rc. Biquad 1's Ra, Rb and Rc are now 12 units
+  instead of 11, with Rd at 7 units, C1 at (11/12)² and the lead at 11/12 of their 11-unit values: every
+  product in H stays, and so does Cx / Cl = Rb / Rc. `make nominal` gave N0 = 81.5 and 83.4 for that C1, and
+  91.1 at most for any array (C2 of biquad 1, 1 MHz band). The first integrator's output swing rises by 12/11.
+  At tt the notch of biquad 1 is 50.1 dB (48.7 dB before, `notch`), and the model's cutoff errors are 0.05 %
+  and 0.26 % (`make model-params`). The controller's testbench now requires the stock table to calibrate at
+  every count from 150 to 265; with the old table it printed `failures = 12` (counts 150 to 154), with the new
+  one 0. The planted fault `ctrl_table_overflow` puts the old 98.5 back.
+- **Lead code of the 1 MHz band cannot follow the count.** `make nominal` now picks a lead of 1 in the 1 MHz
+  band (ripple at tt 0.144 dB, against 0.167, 0.340 and 0.505 dB at 2, 3 and 4, on the transistors at the
+  design codes). Scaled with the count the lead would run from 1.33 codes at Nt = 150 to 0.75 at 265, but it
+  rounds to 1 over the whole window, so the lead capacitance is up to 25 % short at the low end and 33 % long at
+  the high end. A whole step from 1 to 2 moves the transistors' ripple by 0.023 dB, so the lead that cannot
+  follow costs the 1 MHz band about 0.01 dB of ripple at tt, which is the Q error that the lead corrects; the
+  calibrated ripple of the corners (counts 166 and 237) is in the `ripple_1m` row. The model disagrees on the
+  lead in this band: at a count of 200 it gives 0.40 dB with lead 1 and 0.22 dB with lead 2
+  (`build/model/tb_filter.vvp` at the codes of that count), and its sweep over the window gives 0.58 dB at
+  worst (count 255, against 0.38 dB with lead 2 and the old codes). The model's lead in the 1 MHz band is
+  therefore not trusted for this figure, and the open question is listed under Model. A finer lead unit was
+  not built.
+
 ## OTA
 
 - **Noise 12.8 nV/√Hz in the first cut.** The loads and CMFB injectors had as much gm as the input pair. The pair
@@ -265,6 +290,22 @@ decks in `benches/` unless a sign-off run is named.
   the bias block as in the count deck, seeded from its own operating point.
 - **Ramp bench ran its leakage deck at every corner.** Its row is judged at fast only; the deck cost 77 s at tt.
   It now runs at fast, or when the bench runs by hand.
+- **Operating-point hints at 0.40 V whatever vref was.** The filter decks took their `.nodeset` hints from
+  `benches/common/nodeset.spice`, numbers at 0.40 V, since a brace expression there sends ngspice into a failing
+  gmin stepping. Every filter deck now gets the hints as numbers at 2·vref/3 from the corner's vref
+  (`bench::nodeset`): the Tcl benches write them, and the plain decks `psrr`, `notch` and `headroom` run through
+  `benches/filter_deck.tcl`, which puts the hints in place of the include and passes on every figure the deck
+  echoes. Two mismatch samples of `psrr` gave the same figures through the runner as the plain deck (54.149 and
+  52.340 dB), and `headroom` at tt the same 54.63 mV.
+- **No bench changed the band under a running filter.** A band change switches the resistor subbands and every
+  code bit at once, and the code drivers' quiet rail dips. The `band` bench runs the whole circuit with the front
+  end idle and 0.1 V differential at the input, switches from the 4 MHz band's nominal codes to the 1 MHz
+  band's at 0.5 µs and back at 9 µs, and prints the time for the output and the six OTA output common modes to
+  settle within 10 mV of their final values (the mean of the last microsecond before the next change). At tt the
+  rail of biquad 1 falls 77 mV (4 to 1 MHz) and 132 mV (1 to 4 MHz) and is still 17 and 51 mV low 3 µs later,
+  but the output settles in 2.22 µs and 0.44 µs, the common modes sooner; slow gives 2.64 µs and fast 1.82 µs
+  (`signoff sim signoff/cretau.toml band`, about a minute a corner). The project row `band_settle` holds it to
+  5 µs. The bench runs at the nominal codes of each band, not at a corner's written codes, to spare it a count.
 
 ## Layout
 
@@ -614,3 +655,8 @@ with up to 0.02 dB between the two responses below 4.5 MHz; both are converged o
   1,475 to 1,615 s before the model. The sign-off rows took 1,586 s, and the planted faults 194 s after them, of
   which the model bench at three corners (for the Cz fault) is most. Both configurations end SIGNOFF PASS. The
   30-minute aim is missed by about a minute, and nothing was cut to reach it in this round.
+- **Model's 1 MHz lead runs opposite to the transistors' (open).** With the codes trimmed again, the
+  transistors at tt give the 1 MHz band its least ripple with lead 1 (0.144 dB, 0.167 dB with lead 2), while the
+  model at a count of 200 gives 0.40 dB with lead 1 and 0.22 dB with lead 2, and 0.40 dB against the transistors'
+  0.14 dB. The model's cutoff in that band stays within 0.26 % of the transistors' at tt (`model`), so the
+  difference is in the ripple. Its cause was not traced in this round.
