@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
-# Loop stability of every OTA in the filter, differential and common mode, and of the V-to-I loop
+# Loop stability of every OTA in the filter, differential and common mode, in both bands at the codes
+# that the controller writes after the bench's own count, and of the V-to-I loop
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. tcl bench.tcl]
+source [file join $here .. tcl calibration.tcl]
 source [file join $here .. tcl measure.tcl]
 
 namespace eval stability {
@@ -9,12 +10,14 @@ namespace eval stability {
     # biquad instances of the filter and the OTAs in each
     variable biquads {xq1 xq2 xq3}
     variable otas {xa1 xa2}
-    # AC sweeps about half a decade beyond the crossovers seen at tt, slow and fast (diff 69 to
-    # 174 MHz, cm 10.5 to 16.7 MHz, vi 0.16 to 0.28 MHz). Each sweep begins with an operating point,
-    # which costs far more than its points, and 10 points a decade moved no margin at tt by more
-    # than 0.25 deg against 20.
+    # label and band input of each band
+    variable bands {4m 0 1m 1}
+    # AC sweeps about half a decade beyond the crossovers seen at tt, slow and fast in both bands at
+    # the written codes (diff 66 to 230 MHz, cm 10.3 to 16.6 MHz, vi 0.12 to 0.22 MHz). Each sweep
+    # begins with an operating point, which costs far more than its points, and 10 points a decade
+    # moved no margin at tt by more than 0.25 deg against 20.
     variable sweeps {
-        ota {ac dec 10 3meg 500meg}
+        ota {ac dec 10 3meg 1g}
         vi {ac dec 10 30k 1.5meg}
     }
 }
@@ -151,9 +154,9 @@ proc stability::levels {copies} {
     return [join $lines \n]
 }
 
-# Filter, front end and bias at nominal codes, 4 MHz band. With a copy of the biquads the loops are
-# broken.
-proc stability::circuit {biquads} {
+# Filter, front end and bias at a code set and band, for a solver (klu or sparse). With a copy of the
+# biquads the loops are broken.
+proc stability::circuit {biquads codes band solver} {
     variable root
     set copies [dict create]
     if {$biquads ne {}} {
@@ -169,9 +172,7 @@ proc stability::circuit {biquads} {
 
     return [join [list "Cretau loop stability" $preamble \
         [bench::project_file benches/common/cretau_ports.spice] \
-        [bench::project_file benches/common/nominal.spice] \
-        ".param band=0" \
-        [bench::project_file benches/common/nominal_select.spice] \
+        [calibration::params $codes $band] \
         [bench::project_file benches/common/codeset.spice] {
 vsup vdd 0 {vdd}
 vref_src vref_src 0 {vref}
@@ -187,7 +188,7 @@ cop outp 0 2p
 con outn 0 2p} \
         "* 1 Tohm from every node: the idle band's resistor strings float between off switches, and KLU" \
         "* found the seeded matrix singular at slow without it" \
-        ".options klu rshunt=1e12"] \n]
+        ".options $solver rshunt=1e12"] \n]
 }
 
 # The front end alone on the bias block, enabled and held in reset. The drawn block brings its
@@ -219,7 +220,7 @@ proc stability::common_mode {} {
     }
     set lines {}
     foreach node $nodes {
-        lappend lines ".nodeset v($node)={2*vref/3}"
+        lappend lines ".nodeset v($node)=[bench::common_mode]"
     }
     return [join $lines \n]
 }
@@ -329,35 +330,40 @@ proc stability::loops {} {
     return $groups
 }
 
-# Operating point of a deck's circuit as .nodeset lines. The kit devices' own nodes (rppd's thermal
-# node, the MIM's plate) are left out: they follow their terminals, and every nodeset costs a pass
-# over the matrix in each iteration.
-proc stability::seed {dir name circuit} {
-    set deck [list $circuit .control "set num_threads=1" op "set filetype=ascii" "write $name.raw" .endc .end]
-    bench::ngspice $dir $name [join $deck \n]
-    set nodeset {}
-    dict for {node value} [operating_point [file join $dir $name.raw]] {
-        if {![regexp {\.(dt|\d+)$} $node]} {
-            lappend nodeset ".nodeset v($node)=$value"
+# Operating points of a deck's circuit as .nodeset lines, one set for each case {name alter}, each
+# solved after its alter lines. The kit devices' own nodes (rppd's thermal node, the MIM's plate) are
+# left out: they follow their terminals, and every nodeset costs a pass over the matrix in each
+# iteration.
+proc stability::seed {dir name circuit cases} {
+    set deck [list $circuit .control "set num_threads=1" "set filetype=ascii"]
+    foreach {case alter} $cases {
+        if {$alter ne {}} {
+            lappend deck $alter
         }
+        lappend deck op "write ${name}_$case.raw" "destroy all"
     }
-    return [join $nodeset \n]
+    lappend deck .endc .end
+    bench::ngspice $dir $name [join $deck \n]
+    set sets {}
+    foreach {case alter} $cases {
+        set nodeset {}
+        dict for {node value} [operating_point [file join $dir ${name}_$case.raw]] {
+            if {![regexp {\.(dt|\d+)$} $node]} {
+                lappend nodeset ".nodeset v($node)=$value"
+            }
+        }
+        lappend sets $case [join $nodeset \n]
+    }
+    return $sets
 }
 
-proc stability::run {dir} {
-    variable sweeps
-    set copy [file join $dir biquad_breaks.spice]
-    set out [open $copy w]
-    puts $out [ota_copy]
-    puts $out [break_copy]
-    close $out
-
-    # plain circuit first, its operating point seeds the one with the breaks
-    set nodeset [seed $dir op [join [list [circuit {}] [common_mode]] \n]]
-    set deck [list [circuit $copy] $nodeset .control "set num_threads=1"]
+# Every loop of the filter in one band, in the copy with the breaks. Returns kind, band label, name
+# and table of each loop.
+proc stability::filter_loops {dir label copy nodeset codes band} {
+    set deck [list [circuit $copy $codes $band klu] $nodeset .control "set num_threads=1"]
     set saved {}
     foreach {sweep group} [loops] {
-        foreach {kind name sources phase} $group {
+        foreach {kind loop sources phase} $group {
             foreach {vsource isource anode} $sources {
                 lappend saved "v($anode)" "i($vsource)"
             }
@@ -367,42 +373,108 @@ proc stability::run {dir} {
     set tables {}
     foreach {sweep group} [loops] {
         set loops {}
-        foreach {kind name sources phase} $group {
-            set table [file join $dir ${kind}_$name.txt]
+        foreach {kind loop sources phase} $group {
+            set table [file join $dir ${kind}_${label}_$loop.txt]
             file delete $table
             lappend loops $table $sources $phase
-            lappend tables $kind $name $table
-            lappend deck "* $kind loop $name"
+            lappend tables $kind $label $loop $table
+            lappend deck "* $kind loop $loop"
         }
         lappend deck [injection $sweep $loops]
     }
     lappend deck .endc .end
-    bench::ngspice $dir loops [join $deck \n]
+    bench::ngspice $dir loops_$label [join $deck \n]
+    return $tables
+}
+
+proc stability::band_name {label} {
+    return "[string range $label 0 end-1] MHz band"
+}
+
+# Seconds since the time in the caller's variable, which moves to now
+proc stability::since {name} {
+    upvar 1 $name time
+    set now [clock milliseconds]
+    set seconds [expr {($now - $time) / 1000.0}]
+    set time $now
+    return $seconds
+}
+
+proc stability::run {dir} {
+    variable sweeps
+    variable bands
+    set time [clock milliseconds]
+    set count [calibration::count $dir]
+    set times [list count [since time]]
+    puts stderr "count [dict get $count count], cal_fail [dict get $count fail]"
+    if {[dict get $count fail]} {
+        puts stderr "cal_fail is set: the controller keeps its nominal codes, and the loops are measured at them"
+    }
+    foreach {label band} $bands {
+        puts stderr "codes written, [band_name $label]: [dict get $count written_$label]"
+    }
+
+    set copy [file join $dir biquad_breaks.spice]
+    set out [open $copy w]
+    puts $out [ota_copy]
+    puts $out [break_copy]
+    close $out
+
+    # plain circuit first, its operating point in each band seeds the one with the breaks. The
+    # code drivers' nodes swing rail to rail between the bands' codes, so each band gets its own.
+    # With KLU the 1 MHz band's operating point failed gmin and source stepping at slow, after the
+    # alter or in a deck of its own; Sparse 1.3 converges in both bands at tt, slow and fast.
+    set supply [bench::corner vdd 1.2]
+    set cases {}
+    foreach {label band} $bands {
+        set alter [calibration::alter [dict get $count written_$label] $band $supply]
+        lappend cases $label [expr {$cases eq {} ? {} : $alter}]
+    }
+    lassign $bands label band
+    set circuit [join [list [circuit {} [dict get $count written_$label] $band sparse] [common_mode]] \n]
+    set nodesets [seed $dir op $circuit $cases]
+    lappend times "operating points" [since time]
+
+    set tables {}
+    foreach {label band} $bands {
+        lappend tables {*}[filter_loops $dir $label $copy [dict get $nodesets $label] \
+            [dict get $count written_$label] $band]
+        lappend times "loops in the [band_name $label]" [since time]
+    }
 
     # the V-to-I loop in a deck of its own, seeded the same way
-    set nodeset [seed $dir vi_op [vi_circuit 0]]
+    set nodeset [dict get [seed $dir vi_op [vi_circuit 0] {vi {}}] vi]
     set table [file join $dir vi_vi.txt]
     file delete $table
     set sources {vbreak_vi iinject_vi vfb}
     set deck [list [vi_circuit 1] $nodeset .control "set num_threads=1" \
         "save v(vfb) i(vbreak_vi)" "* vi loop vi" [injection [dict get $sweeps vi] [list $table $sources 0]] .endc .end]
     bench::ngspice $dir vi_loops [join $deck \n]
-    lappend tables vi vi $table
-    return $tables
+    lappend tables vi {} vi $table
+    lappend times "V-to-I loop" [since time]
+    return [list $tables $times]
 }
 
 if {[catch {
     set dir [bench::folder stability]
+    lassign [stability::run $dir] tables times
     set margins {}
-    foreach {kind name table} [stability::run $dir] {
+    foreach {kind label name table} $tables {
         lassign [measure::loop_margin $table] crossing margin
-        lappend margins $kind $name $crossing $margin
+        lappend margins $kind $label $name $crossing $margin
     }
 } message]} {
     puts stderr "stability: $message"
     exit 1
 }
-foreach {kind name crossing margin} $margins {
+foreach {kind label name crossing margin} $margins {
     bench::figure pm_${kind}_deg $margin %.2f
-    puts stderr [format "%-4s %-6s crossover %8.3g MHz, margin %6.2f deg" $kind $name [expr {$crossing / 1e6}] $margin]
+    if {$kind eq "vi"} {
+        set loop "V-to-I loop"
+    } else {
+        lassign [split $name _] biquad ota
+        set loop "[stability::band_name $label], biquad $biquad, $ota"
+    }
+    puts stderr [format "%-4s %-27s crossover %8.3g MHz, margin %6.2f deg" $kind $loop [expr {$crossing / 1e6}] $margin]
 }
+puts stderr "wall time: [join [lmap {part seconds} $times {format "%s %.0f s" $part $seconds}] {, }]"

@@ -23,10 +23,10 @@ package cretau_codes;
   localparam logic [3 * ENTRY_BITS - 1:0] LEAD_4M = row(  88,       96,       96);
 
   // 1 MHz band                                 biquad 1  biquad 2  biquad 3
-  localparam logic [3 * ENTRY_BITS - 1:0] C1_1M   = row( 667,      718,      702);
-  localparam logic [3 * ENTRY_BITS - 1:0] C2_1M   = row( 729,      724,      713);
-  localparam logic [3 * ENTRY_BITS - 1:0] CZ_1M   = row( 515,      523,      359);
-  localparam logic [3 * ENTRY_BITS - 1:0] LEAD_1M = row(   7,        8,        8);
+  localparam logic [3 * ENTRY_BITS - 1:0] C1_1M   = row( 664,      715,      698);
+  localparam logic [3 * ENTRY_BITS - 1:0] C2_1M   = row( 726,      720,      709);
+  localparam logic [3 * ENTRY_BITS - 1:0] CZ_1M   = row( 513,      521,      357);
+  localparam logic [3 * ENTRY_BITS - 1:0] LEAD_1M = row(  15,       16,       16);
 
   // Entry band * 12 + array * 3 + biquad, array 0 to 3 for C1, C2, Cz, lead
   localparam logic [TABLE_BITS - 1:0] NOMINAL_TABLE =

@@ -30,30 +30,48 @@ proc scaled {design scale lead} {
 }
 
 set dir [bench::folder nominal]
-set run 0
-set result [dict create]
-foreach band {4m 1m} {
-    set f [dict get $programmed $band]
 
-    # lead: least ripple at the design codes
+# N0 in eighths of a code
+proc eighths {value} { expr {int(round($value * 8))} }
+
+# Codes that the controller writes at the typical count of 200 from the N0 of a scale and lead,
+# N0 held in eighths as in its table
+proc written {scale lead} {
+    set codes [dict create]
+    dict for {name value} $::design {
+        dict set codes $name [expr {([eighths [expr {$value * $scale}]] * 100 + 401) / 802}]
+    }
+    foreach q {1 2 3} {
+        dict set codes q${q}ld [expr {([eighths [expr {$lead * [dict get $::lead_scale $q]}]] * 100 + 401) / 802}]
+    }
+    return $codes
+}
+
+# lead: least ripple at the codes written at the typical count, since the ripple moves with each
+# code's rounding as much as with the lead
+proc best_lead {dir band scale} {
+    set f [dict get $::programmed $band]
     set cases {}
-    foreach lead [dict get $leads $band] {
-        lappend cases l$lead [scaled $design 1.0 $lead] [dict get $bands $band]
+    foreach lead [dict get $::leads $band] {
+        lappend cases l$lead [written $scale $lead] [dict get $::bands $band]
     }
     set best {}
     dict for {label table} [calibration::responses $dir lead_$band 27 $cases] {
         set ripple [dict get [measure::response [measure::read_table $table] $f] ripple_db]
-        puts "$band lead [string range $label 1 end]: ripple $ripple dB"
+        puts "$band lead [string range $label 1 end] at scale $scale: ripple $ripple dB"
         if {$best eq {} || $ripple < [lindex $best 1]} {
             set best [list [string range $label 1 end] $ripple]
         }
     }
-    set lead [lindex $best 0]
+    return [lindex $best 0]
+}
 
-    # scale: fc goes as 1/C, so fit log fc against log scale
+# scale: fc goes as 1/C, so fit log fc against log scale
+proc fitted_scale {dir band lead} {
+    set f [dict get $::programmed $band]
     set cases {}
     foreach scale {0.96 1.04} {
-        lappend cases s$scale [scaled $design $scale $lead] [dict get $bands $band]
+        lappend cases s$scale [scaled $::design $scale $lead] [dict get $::bands $band]
     }
     set points {}
     dict for {label table} [calibration::responses $dir scale_$band 27 $cases] {
@@ -62,12 +80,21 @@ foreach band {4m 1m} {
     lassign $points s1 f1 s2 f2
     set slope [expr {log($f2 / $f1) / log($s2 / $s1)}]
     set scale [expr {$s1 * pow($f / $f1, 1.0 / $slope)}]
-    puts "$band: fc $f1 at $s1, $f2 at $s2, scale $scale for [expr {$f / 1e6}] MHz"
+    puts "$band, lead $lead: fc $f1 at $s1, $f2 at $s2, scale $scale for [expr {$f / 1e6}] MHz"
+    return $scale
+}
+
+# The ripple moves with the cutoff, so the lead is chosen at a fitted scale: a first fit with the
+# middle lead, the lead there, and the fit again with that lead
+set result [dict create]
+foreach band {4m 1m} {
+    set candidates [dict get $leads $band]
+    set scale [fitted_scale $dir $band [lindex $candidates [expr {[llength $candidates] / 2}]]]
+    set lead [best_lead $dir $band $scale]
+    set scale [fitted_scale $dir $band $lead]
     dict set result $band [dict create scale $scale lead $lead]
 }
 
-# N0 in eighths of a code
-proc eighths {value} { expr {int(round($value * 8))} }
 set table {}
 foreach band {4m 1m} {
     set scale [dict get $result $band scale]

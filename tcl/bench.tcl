@@ -77,14 +77,19 @@ proc bench::project_file {path} {
     return [string map [list {$ROOT} $root {$PDK_ROOT} $::env(PDK_ROOT)] [read_text [file join $root $path]]]
 }
 
-# The operating-point hints of benches/common/nodeset.spice at the corner's common mode, 2 vref / 3,
-# written as numbers: a brace expression in .nodeset sends ngspice into a failing gmin stepping
-proc bench::nodeset {} {
+# The filter's common mode, 2 vref / 3 at the corner's vref, as a number for .nodeset hints: a brace
+# expression in .nodeset sends ngspice into a failing gmin stepping
+proc bench::common_mode {} {
     set vref [corner vref 0.6]
     if {![string is double -strict $vref] || !($vref > 0)} {
         error "vref of $vref"
     }
-    set hint [format %.6g [expr {2.0 * $vref / 3}]]
+    return [format %.6g [expr {2.0 * $vref / 3}]]
+}
+
+# The operating-point hints of benches/common/nodeset.spice at the corner's common mode
+proc bench::nodeset {} {
+    set hint [common_mode]
     set lines {}
     set count 0
     foreach line [split [read_text [file join $bench::root benches common nodeset.spice]] \n] {

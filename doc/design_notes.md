@@ -24,24 +24,27 @@ decks in `benches/` unless a sign-off run is named.
   with C1, or Ra and Rc alone, would keep the poles but break the lead's cancellation by 8 %, because Cl and Cx
   share one code and the cancellation needs Cx / Cl = Rb / Rc. Biquad 1's Ra, Rb and Rc are now 12 units
   instead of 11, with Rd at 7 units, C1 at (11/12)² and the lead at 11/12 of their 11-unit values: every
-  product in H stays, and so does Cx / Cl = Rb / Rc. `make nominal` gave N0 = 81.5 and 83.4 for that C1, and
-  91.1 at most for any array (C2 of biquad 1, 1 MHz band). The first integrator's output swing rises by 12/11.
-  At tt the notch of biquad 1 is 50.1 dB (48.7 dB before, `notch`), and the model's cutoff errors are 0.05 %
-  and 0.26 % (`make model-params`). The controller's testbench now requires the stock table to calibrate at
-  every count from 150 to 265; with the old table it printed `failures = 12` (counts 150 to 154), with the new
-  one 0. The planted fault `ctrl_table_overflow` puts the old 98.5 back.
-- **Lead code of the 1 MHz band cannot follow the count.** `make nominal` now picks a lead of 1 in the 1 MHz
-  band (ripple at tt 0.144 dB, against 0.167, 0.340 and 0.505 dB at 2, 3 and 4, on the transistors at the
-  design codes). Scaled with the count the lead would run from 1.33 codes at Nt = 150 to 0.75 at 265, but it
-  rounds to 1 over the whole window, so the lead capacitance is up to 25 % short at the low end and 33 % long at
-  the high end. A whole step from 1 to 2 moves the transistors' ripple by 0.023 dB, so the lead that cannot
-  follow costs the 1 MHz band about 0.01 dB of ripple at tt, which is the Q error that the lead corrects; the
-  calibrated ripple of the corners (counts 166 and 237) is in the `ripple_1m` row. The model disagrees on the
-  lead in this band: at a count of 200 it gives 0.40 dB with lead 1 and 0.22 dB with lead 2
-  (`build/model/tb_filter.vvp` at the codes of that count), and its sweep over the window gives 0.58 dB at
-  worst (count 255, against 0.38 dB with lead 2 and the old codes). The model's lead in the 1 MHz band is
-  therefore not trusted for this figure, and the open question is listed under Model. A finer lead unit was
-  not built.
+  product in H stays, and so does Cx / Cl = Rb / Rc. `make nominal` gave N0 = 81.5 and 83.0 for that C1, and
+  90.8 at most for any array (C2 of biquad 1, 1 MHz band). The first integrator's output swing rises by 12/11.
+  At tt the notch of biquad 1 is 50.1 dB (48.7 dB before, `notch`). The controller's testbench now requires
+  the stock table to calibrate at every count from 150 to 265; with the old table it printed `failures = 12`
+  (counts 150 to 154), with the new one 0. The planted fault `ctrl_table_overflow` puts the old 98.5 back.
+- **Lead chosen where the ripple is not the one the controller writes.** `make nominal` chose the lead at the
+  design codes before it fitted the scale, and the ripple of the 1 MHz band moves with the rounding of every
+  code as much as with the lead: it picked lead 1 there (0.144 dB against 0.167 dB with lead 2), but at the
+  codes written at tt `calibrate` gave 0.311 dB, and the same AC deck at those codes gave 0.136 dB with lead 2
+  and 0.169 dB with lead 3. At the table's own codes, one code more or less on biquad 2 or 3 moved it by as
+  much: the new table, whose codes written at tt differ from those by one code on four arrays, gives 0.287 dB
+  with lead 2. The script now fits the scale with the middle lead, chooses the lead at the codes
+  that the controller writes at a count of 200 from that scale, and fits the scale again with it. It keeps 12
+  in the 4 MHz band and 2 in the 1 MHz band (11 and 1.875 for biquad 1).
+- **Lead code of the 1 MHz band moves in whole steps of a third to a half.** Scaled with the count, the lead
+  N0 of 2 becomes 2.66 codes at Nt = 150 and 1.51 at 265, so it is written as 3 below a count of 160 and 2
+  above; biquad 1's 1.875 becomes 2 and then 1 from a count of 250. At tt, one code from the best (1 or 3
+  against 2) cost 0.03 to 0.18 dB of ripple at the codes above, the Q error that the lead corrects, and a
+  rounding of up to half a code costs, by linear interpolation, about half of that. The model's sweep over the window gives SWEEP_RIPPLE_1M
+  dB of ripple at worst in the 1 MHz band, and the `ripple_1m` row gives the corners (counts 166 and 237). A finer
+  lead unit was not built.
 
 ## OTA
 
@@ -655,8 +658,3 @@ with up to 0.02 dB between the two responses below 4.5 MHz; both are converged o
   1,475 to 1,615 s before the model. The sign-off rows took 1,586 s, and the planted faults 194 s after them, of
   which the model bench at three corners (for the Cz fault) is most. Both configurations end SIGNOFF PASS. The
   30-minute aim is missed by about a minute, and nothing was cut to reach it in this round.
-- **Model's 1 MHz lead runs opposite to the transistors' (open).** With the codes trimmed again, the
-  transistors at tt give the 1 MHz band its least ripple with lead 1 (0.144 dB, 0.167 dB with lead 2), while the
-  model at a count of 200 gives 0.40 dB with lead 1 and 0.22 dB with lead 2, and 0.40 dB against the transistors'
-  0.14 dB. The model's cutoff in that band stays within 0.26 % of the transistors' at tt (`model`), so the
-  difference is in the ripple. Its cause was not traced in this round.
