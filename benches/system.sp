@@ -56,19 +56,21 @@ echo "cal_fail = $&failed"
 echo "done_us = $&done"
 echo "idd_ma = $&idd_ma"
 
-* records for the post script
-let cm1a = (v(xdut.xfilter.xq1.v1p) + v(xdut.xfilter.xq1.v1n))/2 - v(xdut.vcm)
-let cm1b = (v(xdut.xfilter.m1p) + v(xdut.xfilter.m1n))/2 - v(xdut.vcm)
-let cm2a = (v(xdut.xfilter.xq2.v1p) + v(xdut.xfilter.xq2.v1n))/2 - v(xdut.vcm)
-let cm2b = (v(xdut.xfilter.m2p) + v(xdut.xfilter.m2n))/2 - v(xdut.vcm)
-let cm3a = (v(xdut.xfilter.xq3.v1p) + v(xdut.xfilter.xq3.v1n))/2 - v(xdut.vcm)
-let cm3b = (v(outp) + v(outn))/2 - v(xdut.vcm)
+* records for the post script: the six OTA output common modes, vcm and cal_done
+let cm1a = (v(xdut.xfilter.xq1.v1p) + v(xdut.xfilter.xq1.v1n))/2
+let cm1b = (v(xdut.xfilter.m1p) + v(xdut.xfilter.m1n))/2
+let cm2a = (v(xdut.xfilter.xq2.v1p) + v(xdut.xfilter.xq2.v1n))/2
+let cm2b = (v(xdut.xfilter.m2p) + v(xdut.xfilter.m2n))/2
+let cm3a = (v(xdut.xfilter.xq3.v1p) + v(xdut.xfilter.xq3.v1n))/2
+let cm3b = (v(outp) + v(outn))/2
 wrdata cm1a.txt cm1a
 wrdata cm1b.txt cm1b
 wrdata cm2a.txt cm2a
 wrdata cm2b.txt cm2b
 wrdata cm3a.txt cm3a
 wrdata cm3b.txt cm3b
+wrdata vcm.txt v(xdut.vcm)
+wrdata done.txt v(cal_done)
 linearize v(inp) v(inn) v(outp) v(outn)
 let vin_d = v(inp) - v(inn)
 let vout_d = v(outp) - v(outn)

@@ -427,7 +427,7 @@ set rows {
         {n vss {
             {sg13_lv_nmos 1 10 3 {[fingers 3 vcas vss]} nb}
             {sg13_lv_nmos 4 0.5 1 {pb ib} cal_en}
-            {sg13_lv_nmos 1 0.5 1 {ib vss} en_b}
+            {sg13_lv_nmos 1 0.5 1 {ib vdd} en_b}
             {sg13_lv_nmos 1 0.5 1 {nb vss} en_b}
             {sg13_lv_nmos 1 0.5 1 {vbc vss} en_b}
             {sg13_lv_nmos 1 0.5 1 {j vss} en_b}

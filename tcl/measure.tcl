@@ -159,8 +159,8 @@ proc measure::phase_margin {rows} {
     error "loop gain never falls through 0 dB"
 }
 
-# Time from t_from until y last leaves +-tolerance, in a record that covers t_from to t_to
-proc measure::settle {rows tolerance t_from t_to} {
+# Time from t_from until y last leaves reference +-tolerance, in a record that covers t_from to t_to
+proc measure::settle {rows tolerance t_from t_to {reference 0.0}} {
     if {[llength $rows] < 2} {
         error "no samples between $t_from and $t_to"
     }
@@ -181,7 +181,7 @@ proc measure::settle {rows tolerance t_from t_to} {
         if {$t < $t_from} continue
         if {$t > $t_to} break
         incr seen
-        set outside [expr {abs($y) > $tolerance}]
+        set outside [expr {abs($y - $reference) > $tolerance}]
         if {$outside} {
             set last $t
         }
@@ -190,33 +190,52 @@ proc measure::settle {rows tolerance t_from t_to} {
         error "no samples between $t_from and $t_to"
     }
     if {$outside} {
-        error "still outside +-$tolerance at $last, the end of the window, so it never settles"
+        error "still outside $reference +-$tolerance at $last, the end of the window, so it never settles"
     }
     return [expr {$last - $t_from}]
 }
 
-# Time-weighted mean of y over t_from to t_to, from a record that covers that span
+# Rows of {t y} with numbers in both and time that never falls; anything else is an error
+proc measure::check_record {rows} {
+    if {[llength $rows] < 2} {
+        error "a record needs two samples or more, got [llength $rows]"
+    }
+    set previous {}
+    foreach row $rows {
+        if {[llength $row] != 2} {
+            error "not a sample of time and value: '$row'"
+        }
+        lassign $row t y
+        if {![string is double -strict $t] || ![string is double -strict $y]} {
+            error "not a number in '$row'"
+        }
+        if {$previous ne {} && $t < $previous} {
+            error "time falls at $t"
+        }
+        set previous $t
+    }
+}
+
+# Time-weighted mean of y over t_from to t_to, samples joined by straight lines, from a record that
+# covers that span
 proc measure::mean {rows t_from t_to} {
+    check_record $rows
     if {!($t_to > $t_from)} {
         error "an empty span from $t_from to $t_to"
     }
     set slack [expr {1e-6 * ($t_to - $t_from)}]
-    if {[llength $rows] < 2 || [lindex $rows 0 0] > $t_from + $slack || [lindex $rows end 0] < $t_to - $slack} {
+    if {[lindex $rows 0 0] > $t_from + $slack || [lindex $rows end 0] < $t_to - $slack} {
         error "the record does not cover $t_from to $t_to"
     }
     set area 0.0
     set previous {}
     foreach row $rows {
         lassign $row t y
-        if {![string is double -strict $t] || ![string is double -strict $y]} {
-            error "row {$row} is not two numbers"
-        }
         if {$previous ne {}} {
             lassign $previous t0 y0
             set a [expr {max($t0, $t_from)}]
             set b [expr {min($t, $t_to)}]
             if {$b > $a} {
-                # linear between samples
                 set ya [expr {$y0 + ($y - $y0) * ($a - $t0) / ($t - $t0)}]
                 set yb [expr {$y0 + ($y - $y0) * ($b - $t0) / ($t - $t0)}]
                 set area [expr {$area + 0.5 * ($ya + $yb) * ($b - $a)}]
@@ -227,12 +246,77 @@ proc measure::mean {rows t_from t_to} {
     return [expr {$area / ($t_to - $t_from)}]
 }
 
+# Mean of y over the last span of a record
+proc measure::final {rows span} {
+    check_record $rows
+    if {$span <= 0} {
+        error "span $span is not positive"
+    }
+    set end [lindex $rows end 0]
+    set start [expr {$end - $span}]
+    if {[lindex $rows 0 0] > $start} {
+        error "the record holds [expr {$end - [lindex $rows 0 0]}] s, less than the span $span"
+    }
+    return [mean $rows $start $end]
+}
+
 # Time from t_from until y last leaves +-tolerance of its final value, the mean of its last span
 # before t_to
 proc measure::settle_final {rows tolerance t_from t_to span} {
-    set final [mean $rows [expr {$t_to - $span}] $t_to]
-    set shifted [lmap row $rows {list [lindex $row 0] [expr {[lindex $row 1] - $final}]}]
-    return [settle $shifted $tolerance $t_from $t_to]
+    return [settle $rows $tolerance $t_from $t_to [mean $rows [expr {$t_to - $span}] $t_to]]
+}
+
+# Largest distance of y from reference over the samples from t_from to the end of the record
+proc measure::excursion {rows t_from reference} {
+    check_record $rows
+    if {[lindex $rows 0 0] > $t_from} {
+        error "the record starts at [lindex $rows 0 0], after $t_from"
+    }
+    if {[lindex $rows end 0] <= $t_from} {
+        error "the record ends at [lindex $rows end 0], before $t_from"
+    }
+    set largest 0.0
+    foreach row $rows {
+        lassign $row t y
+        if {$t >= $t_from} {
+            set largest [expr {max($largest, abs($y - $reference))}]
+        }
+    }
+    return $largest
+}
+
+# First time y rises through level, interpolated between samples
+proc measure::rise {rows level} {
+    check_record $rows
+    set previous {}
+    foreach row $rows {
+        lassign $row t y
+        if {$previous ne {}} {
+            lassign $previous t0 y0
+            if {$y0 < $level && $y >= $level} {
+                return [expr {$t0 + ($t - $t0) * ($level - $y0) / ($y - $y0)}]
+            }
+        }
+        set previous $row
+    }
+    error "never rises through $level"
+}
+
+# The value of largest magnitude, with its sign
+proc measure::worst {values} {
+    if {[llength $values] < 1} {
+        error "no values"
+    }
+    set worst {}
+    foreach x $values {
+        if {![string is double -strict $x]} {
+            error "not a number: $x"
+        }
+        if {$worst eq {} || abs($x) > abs($worst)} {
+            set worst $x
+        }
+    }
+    return $worst
 }
 
 # Rows of {t y} with t in [t_from, t_to]

@@ -195,7 +195,7 @@ test mean-short {a record that ends before the span} -body {
 
 test mean-garbled {a row that is no number fails} -body {
     measure::mean {{0 0} {1e-6 x}} 0 1e-6
-} -returnCodes error -match glob -result {row {1e-6 x} is not two numbers}
+} -returnCodes error -match glob -result {not a number in '1e-6 x'}
 
 # a step from 0.4 V to 0.5 V at 1 us, then an exponential of 1 us back towards 0.45 V
 proc step_back {sign} {
@@ -222,6 +222,105 @@ test settle-final-not-absolute {a level far from zero that never moves has settl
 test settle-final-never {a ramp has no final value to settle to} -body {
     measure::settle_final {{0 0} {10e-6 0.1}} 0.001 0 10e-6 1e-6
 } -returnCodes error -match glob -result {*never settles}
+
+test settle-reference {an exponential of 1 us from 150 mV to 50 mV comes within 10 mV of 50 mV at 2.30 us} -body {
+    set rows {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set t [expr {$i * 10e-9}]
+        lappend rows [list $t [expr {0.05 + 0.1 * exp(-$t / 1e-6)}]]
+    }
+    list [expr {abs([measure::settle $rows 0.01 0 10e-6 0.05] - 2.30e-6) < 0.02e-6}] \
+        [catch {measure::settle $rows 0.01 0 10e-6 -0.05}]
+} -result {1 1}
+
+# y1, and from t_step a kick of size that decays in 1 us, sampled every 5 ns to 20 us
+proc kick {t_step y1 size} {
+    set rows {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set t [expr {$i * 5e-9}]
+        set y [expr {$t < $t_step ? $y1 : $y1 + $size * exp(-($t - $t_step) / 1e-6)}]
+        lappend rows [list $t $y]
+    }
+    return $rows
+}
+
+test final-ramp {the mean of y = t over the last 1 us of a 10 us ramp is 9.5 us, on uneven samples} -body {
+    set rows {{0 0} {3e-6 3e-6} {9.2e-6 9.2e-6} {9.7e-6 9.7e-6} {10e-6 10e-6}}
+    expr {abs([measure::final $rows 1e-6] - 9.5e-6) < 1e-15}
+} -result 1
+
+test final-step {a step to 0.4 V at 9.5 us of a 10 us record: half a microsecond at 0.4 V, 0.2 V} -body {
+    set rows {{0 0} {9.5e-6 0} {9.5e-6 0.4} {10e-6 0.4}}
+    list [format %.4f [measure::final $rows 1e-6]] [format %.4f [measure::final $rows 0.5e-6]]
+} -result {0.2000 0.4000}
+
+test final-short {a 1 us record has no mean over its last 2 us} -body {
+    measure::final {{0 0} {1e-6 0}} 2e-6
+} -returnCodes error -match glob -result {*less than the span*}
+
+test final-garbled {a word where a number should be} -body {
+    measure::final {{0 0} {1e-6 x} {2e-6 0}} 1e-6
+} -returnCodes error -match glob -result {not a number*}
+
+test final-backwards {time that falls} -body {
+    measure::final {{0 0} {2e-6 0} {1e-6 0}} 1e-6
+} -returnCodes error -match glob -result {time falls*}
+
+test excursion-kick {a 60 mV kick at 10 us that decays in 1 us reads 60 mV from 9 us, 22 mV from 11 us} -body {
+    set rows [kick 10e-6 0.46 0.06]
+    list [format %.4f [measure::excursion $rows 9e-6 0.46]] [format %.4f [measure::excursion $rows 11e-6 0.46]]
+} -result {0.0600 0.0221}
+
+test excursion-sign {a dip of 80 mV counts over a rise of 30 mV, in either order} -body {
+    set dip_first {{0 0.4} {1e-6 0.32} {2e-6 0.4} {3e-6 0.43} {4e-6 0.4}}
+    set rise_first {{0 0.4} {1e-6 0.43} {2e-6 0.4} {3e-6 0.32} {4e-6 0.4}}
+    list [format %.3f [measure::excursion $dip_first 0 0.4]] [format %.3f [measure::excursion $rise_first 0 0.4]]
+} -result {0.080 0.080}
+
+test excursion-before {what lies before t_from does not count} -body {
+    format %.3f [measure::excursion {{0 0.9} {1e-6 0.9} {2e-6 0.41} {3e-6 0.4}} 2e-6 0.4]
+} -result 0.010
+
+test excursion-late {a record that starts after t_from} -body {
+    measure::excursion {{2e-6 0.4} {3e-6 0.4}} 1e-6 0.4
+} -returnCodes error -match glob -result {the record starts at 2e-6, after 1e-6}
+
+test excursion-early {a record that ends before t_from} -body {
+    measure::excursion {{0 0.4} {1e-6 0.4}} 2e-6 0.4
+} -returnCodes error -match glob -result {the record ends at 1e-6, before 2e-6}
+
+test excursion-garbled {a sample of one field} -body {
+    measure::excursion {{0 0.4} {1e-6} {2e-6 0.4}} 0 0.4
+} -returnCodes error -match glob -result {not a sample*}
+
+test rise-ramp {a 0 to 1.2 V ramp over 1 us from 20 us passes 0.5 V at 20.4167 us} -body {
+    format %.4f [expr {1e6 * [measure::rise {{0 0} {20e-6 0} {21e-6 1.2} {30e-6 1.2}} 0.5]}]
+} -result 20.4167
+
+test rise-not-fall {a record that starts high, falls and rises again gives the rise} -body {
+    format %.1f [expr {1e6 * [measure::rise {{0 1.2} {1e-6 0} {2e-6 0} {3e-6 1.0}} 0.5]}]
+} -result 2.5
+
+test rise-never {a record that only falls} -body {
+    measure::rise {{0 1.2} {1e-6 0}} 0.5
+} -returnCodes error -match glob -result {never rises*}
+
+test rise-garbled {a word in the record} -body {
+    measure::rise {{0 0} {1e-6 high}} 0.5
+} -returnCodes error -match glob -result {not a number*}
+
+test worst-sign {the largest magnitude with its sign, in either order} -body {
+    list [measure::worst {0.002 -0.005 0.004}] [measure::worst {0.004 -0.005 0.002}] \
+        [measure::worst {-0.002 0.005}] [measure::worst {0.005 -0.002}]
+} -result {-0.005 -0.005 0.005 0.005}
+
+test worst-empty {no values} -body {
+    measure::worst {}
+} -returnCodes error -match glob -result {no values}
+
+test worst-garbled {a word among the values} -body {
+    measure::worst {0.001 nan? 0.002}
+} -returnCodes error -match glob -result {not a number*}
 
 test window-bounds {rows inside the window only} -body {
     measure::window {{0 1} {1 2} {2 3} {3 4}} 1 2

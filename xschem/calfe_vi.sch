@@ -58,11 +58,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -30 0 1 {name=l11 lab=ib}
+C {lab_pin.sym} 620 -30 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=l12 lab=en_b}
-C {lab_pin.sym} 620 30 0 1 {name=l13 lab=vss}
+C {lab_pin.sym} 620 30 0 1 {name=l13 lab=ib}
 C {lab_pin.sym} 620 0 0 1 {name=l14 lab=vss}
-T {off: bias sink to vss} 560 50 0 0 0.18 0.18 {}
+T {off: follower holds ib 50 to 75 mV under its on level, 0.2 V or more above the sink's 1 % knee} 560 50 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=Mpbup
 l=1u
 w=1u

@@ -42,8 +42,8 @@ decks in `benches/` unless a sign-off run is named.
   N0 of 2 becomes 2.66 codes at Nt = 150 and 1.51 at 265, so it is written as 3 below a count of 160 and 2
   above; biquad 1's 1.875 becomes 2 and then 1 from a count of 250. At tt, one code from the best (1 or 3
   against 2) cost 0.03 to 0.18 dB of ripple at the codes above, the Q error that the lead corrects, and a
-  rounding of up to half a code costs, by linear interpolation, about half of that. The model's sweep over the window gives SWEEP_RIPPLE_1M
-  dB of ripple at worst in the 1 MHz band, and the `ripple_1m` row gives the corners (counts 166 and 237). A finer
+  rounding of up to half a code costs, by linear interpolation, about half of that. The model's sweep over the window gives 0.37 dB of ripple at
+  worst in the 1 MHz band (count 254), and the `ripple_1m` row gives the corners (counts 166 and 237). A finer
   lead unit was not built.
 
 ## OTA
