@@ -64,6 +64,22 @@ doc/figures/calfe_layout.png: build/layout/calfe.gds doc/figures/calfe_layout.py
 calfe-mismatch: netlist
 	tclsh scripts/calfe_mismatch.tcl 50
 
+# supply rejection outside CI: the psrr row over 50 fixed seeds at tt, and its 12 samples swept over
+# each passband. signoff sim runs three samples at once and exits 1 when a sample misses the row, so
+# its status is printed and the figures are judged from the run logs, which must all be there.
+PSRR_JOBS ?= 3
+.PHONY: psrr-mismatch psrr-passband
+
+psrr-mismatch: build
+	signoff sim signoff/cretau.toml psrr --corner tt --samples 50 -j $(PSRR_JOBS) --out build/psrr/mismatch \
+		|| echo "psrr-mismatch: signoff sim exited $$?, a sample missed 40 dB or its run failed"
+	tclsh scripts/psrr_figures.tcl mismatch build/psrr/mismatch build/psrr/mismatch.md
+
+psrr-passband: build
+	signoff sim tests/cases/curves.toml psrr_sweep --corner tt --samples 12 -j $(PSRR_JOBS) --out build/psrr/passband \
+		|| echo "psrr-passband: signoff sim exited $$?, a run failed"
+	tclsh scripts/psrr_figures.tcl passband build/psrr/passband build/psrr/passband.md
+
 clean:
 	rm -rf build
 

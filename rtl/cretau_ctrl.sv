@@ -1,7 +1,8 @@
 // The calibration controller times one RC ramp of the front end in periods of the 32 MHz clock and scales
 // every capacitor code of both bands by that count. After reset it holds the ramp in reset for 384 cycles with
-// the front end on, counts from the ramp's release until the comparator trips, and a restoring divider then
-// sets each code to round(N0 x 200 / (Nt + 0.5)) from its nominal N0 in eighths and the count Nt.
+// the front end on, counts from the ramp's release until the comparator trips, turns the front end off, and a
+// restoring divider then sets each code to round(N0 x 200 / (Nt + 0.5)) from its nominal N0 in eighths and the
+// count Nt. The new codes reach the arrays 4 cycles before cal_done.
 // cal_fail is set when the count falls outside 150..265, the comparator never trips within 320 periods, or a
 // code falls outside its array, and the nominal codes then stay in use. band picks the stored or nominal set of
 // its band combinationally, so it needs no clock after calibration.
@@ -37,8 +38,9 @@ module cretau_ctrl
   localparam logic [8:0] COUNT_MIN = 9'd150;
   localparam logic [8:0] COUNT_MAX = 9'd265;
   localparam logic [3:0] LAST_STEP = 4'd8;
+  localparam logic [3:0] CODE_SETTLE_LAST = 4'd3;
 
-  typedef enum logic [2:0] {STARTUP, SETTLE, RAMP, DIVIDE, DONE} state_t;
+  typedef enum logic [2:0] {STARTUP, SETTLE, RAMP, DIVIDE, CODE_SETTLE, DONE} state_t;
 
   function automatic logic [ENTRY_BITS - 1:0] nominal_eighths(int entry);
     return NOMINAL[entry * ENTRY_BITS +: ENTRY_BITS];
@@ -82,6 +84,7 @@ module cretau_ctrl
   logic [10:0] partial;
   logic [7:0]  quotient;
   logic        range_error;
+  logic        use_stored;
 
   logic [8:0]  measured;
   logic        measured_valid;
@@ -125,6 +128,7 @@ module cretau_ctrl
       partial <= '0;
       quotient <= '0;
       range_error <= 1'b0;
+      use_stored <= 1'b0;
     end else begin
       case (state)
         // the V-to-I loop needs up to 8 us to settle, so it runs through start-up too
@@ -151,6 +155,10 @@ module cretau_ctrl
           if (cmp_sync[1]) begin
             count <= measured;
             if (measured_valid) begin
+              // The ramp's reset pulls vcm down by several mV for about 0.3 us, so the front end goes
+              // off here, 6.75 us ahead of the new codes, rather than at cal_done.
+              cal_en <= 1'b0;
+              cal_rst <= 1'b1;
               state <= DIVIDE;
             end else begin
               cal_fail <= 1'b1;
@@ -181,17 +189,26 @@ module cretau_ctrl
               step <= 4'd0;
               range_error <= range_error | code_bad;
               if (entry == 5'(ENTRIES - 1)) begin
-                cal_fail <= range_error | code_bad;
-                cal_done <= 1'b1;
-                cal_en <= 1'b0;
-                cal_rst <= 1'b1;
-                state <= DONE;
+                use_stored <= !(range_error | code_bad);
+                state <= CODE_SETTLE;
               end else begin
                 entry <= entry + 1'b1;
               end
             end else begin
               step <= step + 1'b1;
             end
+          end
+
+        // The array switches' channel charge kicks every OTA output common mode by up to 14 mV at slow,
+        // back within 1.5 mV one cycle later, so cal_done waits 4 cycles after the new codes.
+        CODE_SETTLE:
+          if (step == CODE_SETTLE_LAST) begin
+            step <= 4'd0;
+            cal_fail <= range_error;
+            cal_done <= 1'b1;
+            state <= DONE;
+          end else begin
+            step <= step + 1'b1;
           end
 
         default: ;
@@ -209,16 +226,13 @@ module cretau_ctrl
     end
 
   // Band select, combinational because the clock stops after cal_done
-  logic calibrated;
   logic [6:0] selected [PER_BAND];
-
-  assign calibrated = cal_done & ~cal_fail;
 
   for (genvar position = 0; position < PER_BAND; position++) begin : code
     localparam logic [6:0] NOMINAL_4M = nominal_code(position);
     localparam logic [6:0] NOMINAL_1M = nominal_code(PER_BAND + position);
 
-    assign selected[position] = calibrated ? (band ? stored[PER_BAND + position] : stored[position])
+    assign selected[position] = use_stored ? (band ? stored[PER_BAND + position] : stored[position])
                                            : (band ? NOMINAL_1M : NOMINAL_4M);
   end
 

@@ -696,3 +696,13 @@ C {lab_pin.sym} -20 2080 0 0 {name=l186 sig_type=std_logic lab=na}
 C {lab_pin.sym} 20 2110 0 1 {name=l187 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2080 0 1 {name=l188 sig_type=std_logic lab=vss}
 T {5 uA, mirror of MNA} 90 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 1840 0 0 {name=CFF
+model=cap_cmim
+w=11.5e-6
+l=11.5e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1560 1810 0 1 {name=l189 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1560 1870 0 1 {name=l190 sig_type=std_logic lab=vdd}
+T {0.2 pF supply feedforward: M3, M4 sink the tail's supply current, so the less matched MI1, MI2 carry less} 1650 1820 0 0 0.2 0.2 {}

@@ -1,4 +1,5 @@
 # Datasheet curves run by hand outside CI: signoff sim tests/cases/curves.toml psrr_sweep --corner tt --samples 0
+# `make psrr-passband` runs the same bench on the psrr row's 12 samples.
 include = ["signoff/cretau.toml"]
 
 [[bench]]

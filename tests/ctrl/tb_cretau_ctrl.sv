@@ -17,6 +17,8 @@ module tb_cretau_ctrl;
   localparam real TOTAL_LIMIT_NS = 30000.0;
   localparam real RELEASE_PHASE = 0.3;
   localparam int RELEASE_EDGES = 2;
+  localparam int DIVIDE_CYCLES = 24 * 9;
+  localparam int CODE_SETTLE = 4;
   localparam real CUTOFF_LIMIT_PCT = 2.5;
 
   // R.C spreads of the sweep: past both ends of the count window
@@ -87,11 +89,13 @@ module tb_cretau_ctrl;
   end
 
   // Event times
-  realtime release_time, enable_rise_time, reset_fall_time, done_time, enable_fall_time, trip_time;
+  realtime release_time, enable_rise_time, reset_fall_time, reset_rise_time, done_time, enable_fall_time;
+  realtime trip_time;
 
   always @(posedge cal_en[0]) enable_rise_time = $realtime;
   always @(negedge cal_en[0]) enable_fall_time = $realtime;
   always @(negedge cal_rst[0]) reset_fall_time = $realtime;
+  always @(posedge cal_rst[0]) reset_rise_time = $realtime;
   always @(posedge cal_done[0]) done_time = $realtime;
   always @(posedge front_end_cmp) trip_time = $realtime;
 
@@ -157,8 +161,8 @@ module tb_cretau_ctrl;
     return !$isunknown(word);
   endfunction
 
-  // Outputs are the nominal codes of the selected band until cal_done
-  int nominal_misses;
+  // Outputs are the nominal codes of the selected band until CODE_SETTLE periods before cal_done
+  int early_codes [VARIANTS];
 
   function automatic logic [77:0] code_word(int v);
     return {c1_code[v], c2_code[v], cz_code[v], lead_code[v]};
@@ -179,7 +183,7 @@ module tb_cretau_ctrl;
 
   always @(negedge clk)
     for (int v = 0; v < VARIANTS; v++)
-      if (rst_n && !cal_done[v] && code_word(v) !== nominal_word[v][band]) nominal_misses++;
+      if (rst_n && !cal_done[v] && code_word(v) !== nominal_word[v][band]) early_codes[v]++;
 
   task automatic check_codes(input int nt, input bit trip, input string name);
     int entry, expected, actual;
@@ -230,7 +234,7 @@ module tb_cretau_ctrl;
     rc_scale = spread;
     stuck_high = high;
     band = start_band;
-    nominal_misses = 0;
+    for (int v = 0; v < VARIANTS; v++) early_codes[v] = 0;
     trip_time = 0.0;
     clock_running = 1'b1;
     #1;
@@ -262,8 +266,6 @@ module tb_cretau_ctrl;
     while (!(&cal_done) && $realtime < limit) @(posedge clk);
     repeat (2) @(posedge clk);
     check(&cal_done, $sformatf("%s: cal_done %b", name, cal_done));
-    check(nominal_misses == 0, $sformatf("%s: %0d non-nominal codes before cal_done", name,
-                                        nominal_misses));
 
     // the count that the model's trip time gives: whole periods from the release of cal_rst
     trip = !high && trip_time > reset_fall_time;
@@ -278,8 +280,14 @@ module tb_cretau_ctrl;
     check(reset_fall_time - enable_rise_time == (320 + 64 - 1) * PERIOD,
           $sformatf("%s: cal_rst held %f periods with cal_en", name,
                     (reset_fall_time - enable_rise_time) / PERIOD));
-    check(enable_fall_time == done_time, $sformatf("%s: cal_en fell apart from cal_done", name));
+    check(reset_rise_time == enable_fall_time, $sformatf("%s: cal_rst rose apart from cal_en", name));
     check(cal_en == '0 && cal_rst == '1, $sformatf("%s: front end left on after cal_done", name));
+    if (trip && nt >= COUNT_MIN && nt <= COUNT_MAX)
+      check(done_time - enable_fall_time == (DIVIDE_CYCLES + CODE_SETTLE) * PERIOD,
+            $sformatf("%s: cal_en fell %f periods before cal_done", name,
+                      (done_time - enable_fall_time) / PERIOD));
+    else
+      check(enable_fall_time == done_time, $sformatf("%s: cal_en fell apart from cal_done", name));
     if (trip && nt < COUNT_STOP) begin
       check(count[0] == nt, $sformatf("%s: count %0d, the model tripped after %0d", name, count[0], nt));
       if (nt == COUNT_MAX)
@@ -296,6 +304,8 @@ module tb_cretau_ctrl;
       check(cal_fail[v] == (high || expect_fail(v, nt, trip)),
             $sformatf("%s variant %0d: cal_fail %b", name, v, cal_fail[v]));
       check(outputs_known(v), $sformatf("%s variant %0d: unknown outputs", name, v));
+      check(early_codes[v] == (!cal_fail[v] && code_word(v) !== nominal_word[v][band] ? CODE_SETTLE : 0),
+            $sformatf("%s variant %0d: new codes %0d periods before cal_done", name, v, early_codes[v]));
       status[v] = count[v];
     end
     fail_after = cal_fail;
