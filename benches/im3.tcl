@@ -18,7 +18,8 @@ bin in 0 v = {vicm} - v(tone1) - v(tone2)}] \
 .control
 set num_threads=1
 save outp outn
-tran 2n 14u 0 2n
+* steps of at most 4 ns: at tt the IM3 moved by 0.01 dB against steps of 2 ns
+tran 2n 14u 0 4n
 linearize v(outp) v(outn)
 let vout_d = v(outp) - v(outn)
 wrdata vout.txt vout_d

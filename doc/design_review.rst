@@ -265,6 +265,38 @@ trial copies that changed one thing each. Rows RV1 to RV11 are its findings and 
      - Rows ``rt_units`` to ``load_ro2_units`` met (200, 50, 100, 50, 100, 120 and 100);
        ``tests/strings.test``; the planted fault ``calfe_rt_unit_short`` (one R_t unit shorted by Metal1) passes
        LVS and is caught by ``rt_units`` at 199.
+   * - RV19
+     - Every OTA output common mode jumped 70 to 94 mV when ``cal_en`` fell after ``cal_done`` and took about
+       0.5 µs to come back within 1 mV: the front end's clamp took the bias block's seventh output out of
+       saturation and the cascode gate that every OTA's bias shares moved 79 mV.
+     - medium
+     - The clamp is a follower from vdd (``xschem/calfe_vi.sch``, one strip net in ``layout/calfe.tcl``), which
+       holds the bias branch 50 to 75 mV under its on level while the front end is off.
+     - With ``cal_en`` toggled under the running filter the common modes move 0.34 to 0.46 mV, against 78 to
+       85 mV before (hand deck, design notes, Calibration front end). Project row ``cm_excursion`` on the whole
+       circuit: 9.05, 20.42 and 10.19 mV at tt, slow and fast after the bias fix alone, from the ramp's reset
+       and the new codes on the ``cal_done`` edge; with the front end off at the count and the codes four cycles
+       before ``cal_done`` (design notes, Controller), 0.19, 0.40 and 0.19 mV in the CI run of 86a468d, met.
+   * - RV20
+     - The stability rows ran at the nominal codes in the 4 MHz band, while the count writes 0.84 to 1.20 times
+       N0 at the corners, and no row measured the 1 MHz band's loops.
+     - medium
+     - ``stability`` runs the count deck of ``calibrate`` and measures every differential and common-mode loop
+       in both bands at the codes the controller writes, and the V-to-I loop (``benches/stability.tcl``).
+     - Rows ``stability_diff``, ``stability_cm`` and ``stability_vi`` now judge 36, 36 and 3 margins:
+       least 52.31° differential (fast, 1 MHz band), 52.12° common mode (slow, 1 MHz band) and
+       51.31° V-to-I (slow) in the CI run of 86a468d, met. The count costs the bench about 130 to 150 s a corner (design notes, Benches).
+   * - RV21
+     - Supply rejection passed on the worst of 12 samples with about 1 dB to spare, a 50-seed run gave one
+       sample under 40 dB, and over the 4 MHz passband the worst of the 12 samples dipped to 32.2 dB.
+     - medium
+     - The ripple path traced on the worst sample (design notes, Supply rejection and headroom): the tail
+       sources' supply current, which the common-mode injectors' mismatch turns into a differential error. A
+       0.2 pF capacitor from vdd to each OTA's load gates (``xschem/ota_q*.sch``); four other attempts are
+       recorded. Two make targets, ``make psrr-mismatch`` and ``make psrr-passband``.
+     - Row ``psrr``: 44.6 dB at the worst of 12 samples in the CI run of 86a468d, met. ``make psrr-mismatch``
+       gives 43.3 dB at the worst of 50 seeds and 34.4 dB at mean − 3σ, ``make psrr-passband`` 32.3 dB at 4 MHz
+       in the 4 MHz band: the aim of 40 dB at 3σ is missed and listed in ``signoff/pending``.
    * - RV22
      - The V-to-I loop margin was measured on the front end's schematic leaves, with 10 and 20 fF where the
        drawn block has 249 and 551 fF on vfb and g.
@@ -274,3 +306,14 @@ trial copies that changed one thing each. Rows RV1 to RV11 are its findings and 
        netlist.
      - Row ``stability_vi`` on the drawn block: 61.38°, 51.31° and 67.11° at tt, slow and fast in the CI run of
        571b8da (63.9°, 55.1° and 69.1° on the leaves in the CI run of da16931), met.
+   * - RV23
+     - C1 of biquad 1 had N0 = 96.9 and 98.5 (4 and 1 MHz bands), so its code passed 127 below counts of 152
+       and 155 and set ``cal_fail`` inside the count window of 150 to 265; the fast corner counts 166.
+     - medium
+     - Biquad 1's Ra, Rb and Rc are 12 units instead of 11, with C1 at (11/12)² and the lead at 11/12, which
+       keeps H and the lead's cancellation; ``make nominal`` trimmed the codes again, and every N0 is now 90.8 or
+       less against the 95.9 that the window needs.
+     - The controller's testbench requires the stock table to calibrate at every count from 150 to 265 (0
+       failures; 12 with the old table, which the planted fault ``ctrl_table_overflow`` puts back); the model's
+       sweep over the window sets ``cal_fail`` at no count inside it; ``cal_fail`` 0 at every corner in the CI
+       run of 86a468d (counts 200, 237 and 166).

@@ -20,50 +20,52 @@ so that the cutoff holds within 5 % of its programmed value after one count.
 ## Results
 
 Figures from the sign-off runs of `.ci/run` (`signoff run signoff/cretau.toml` and `signoff run
-signoff/calfe.toml` in `.ci/run` of 571b8da, 26 minutes (1,538 s) on 8 cores; both end SIGNOFF PASS), at the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C,
+signoff/calfe.toml` in `.ci/run` of 86a468d, 32 minutes (1,945 s) on 8 cores; both end SIGNOFF PASS), at the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C,
 resistors and capacitors wcs) and fast (ff, 1.32 V, 85 °C, bcs). The calibration front end is simulated from its
 extracted layout in every bench that holds it. The OTAs, arrays and bias are schematics with estimated wire loads,
 and the stability bench opens the V-to-I loop between two pins of the drawn block. The worst over corners and samples is given.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
-| Cutoff error after calibration, 4 MHz band | ≤ 5 % | 1.16 % (0.33 % tt, 0.69 % slow) | fast | met |
-| Cutoff error after calibration, 1 MHz band | ≤ 5 % | 1.33 % (0.58 % tt, 0.14 % slow) | fast | met |
-| Same, 4 MHz band, 10 mismatch samples | ≤ 5 % | 0.89 % | tt, sample 5 | met |
-| Cutoff error before calibration, 4 / 1 MHz | printed | 22.4 / 21.8 % | fast | stretch |
-| Attenuation at 1.3125 fc, 4 MHz band | ≥ 30 dB | 50.3 dB | slow | met |
-| Passband ripple, 4 MHz band | ≤ 1.0 dB | 0.37 dB | slow | met |
-| Passband ripple, 1 MHz band | ≤ 1.0 dB | 0.16 dB | slow | met |
-| IM3, 1.9 + 2.1 MHz at 0.25 Vppd each | ≤ −55 dBc | −96.3 dBc (−98.3 dBc tt) | fast | met |
-| Supply rejection at 1 MHz, 12 samples | ≥ 40 dB | 42.4 dB (1 MHz band; 54.7 dB in the 4 MHz band) | tt, sample 7 | met |
-| Supply current | ≤ 8 mA | 5.72 mA (5.00 slow, 6.32 fast) | tt | met |
-| Input-referred noise at 1 MHz (.noise) | < 40 nV/√Hz | 60.4 nV/√Hz (56.7 tt) | fast | stretch, missed |
-| Model cutoff against transistors | ≤ 2 % | 0.45 % (0.10 % tt, 0.20 % slow) | fast | met |
+| Cutoff error after calibration, 4 MHz band | ≤ 5 % | 0.93 % (0.11 % tt, 0.86 % slow) | fast | met |
+| Cutoff error after calibration, 1 MHz band | ≤ 5 % | 1.04 % (0.30 % tt, 0.36 % slow) | fast | met |
+| Same, 4 MHz band, 10 mismatch samples | ≤ 5 % | 0.62 % | tt, sample 10 | met |
+| Cutoff error before calibration, 4 / 1 MHz | printed | 22.1 / 21.8 % | fast | stretch |
+| Attenuation at 1.3125 fc, 4 MHz band | ≥ 30 dB | 49.3 dB | slow | met |
+| Passband ripple, 4 MHz band | ≤ 1.0 dB | 0.41 dB | slow | met |
+| Passband ripple, 1 MHz band | ≤ 1.0 dB | 0.29 dB | tt | met |
+| IM3, 1.9 + 2.1 MHz at 0.25 Vppd each | ≤ −55 dBc | −96.1 dBc (−96.8 dBc tt) | fast | met |
+| Supply rejection at 1 MHz, 12 samples | ≥ 40 dB | 44.6 dB (1 MHz band; 60.9 dB in the 4 MHz band) | tt, sample 8 | met |
+| Supply current | ≤ 8 mA | 5.73 mA (5.01 slow, 6.33 fast) | tt | met |
+| Input-referred noise at 1 MHz (.noise) | < 40 nV/√Hz | 61.1 nV/√Hz (57.1 tt) | fast | stretch, missed |
+| Model cutoff against transistors | ≤ 2 % | 0.46 % (0.15 % tt, 0.14 % slow) | fast | met |
 | Calibration count, whole circuit | 196..204 | 200 (237 slow, 166 fast) | tt | met |
-| Whole circuit, 5.25 MHz tone below its input | ≥ 30 dB | 47.1 dB (48.7 dB tt) | slow | met |
-| Start-up, OTA common modes within 10 mV | ≤ 10 µs | 2.07 µs (1.38 µs tt) | slow | met |
-| Phase margin, OTA differential loops | ≥ 45° | 57.5° (59.5° tt, 62.0° slow) | fast | met |
-| Phase margin, common-mode loops | ≥ 45° | 52.6° (56.1° tt, 56.0° fast) | slow | met |
+| Whole circuit, 5.25 MHz tone below its input | ≥ 30 dB | 46.5 dB (50.3 dB tt) | slow | met |
+| Start-up, OTA common modes within 10 mV of their final values | ≤ 10 µs | 1.98 µs (1.41 µs tt); settled offset from vcm 6.1 mV (fast) | slow | met |
+| Phase margin, OTA differential loops, both bands at the written codes | ≥ 45° | 52.3° (57.5° tt, 63.4° slow) | fast, 1 MHz band | met |
+| Phase margin, common-mode loops, both bands at the written codes | ≥ 45° | 52.1° (55.0° tt, 54.0° fast) | slow, 1 MHz band | met |
 | Phase margin, V-to-I loop (drawn block) | ≥ 45° | 51.3° (61.4° tt, 67.1° fast) | slow | met |
 | Controller bench, reset test | 0 failures, 0 unknown | 0, 0 | | met |
-| Controller layout: violations, setup, hold | 0, ≥ 0, ≥ 0 ns | 0, 1.91 ns, 0.13 ns | slow and fast | met |
+| Controller layout: violations, setup, hold | 0, ≥ 0, ≥ 0 ns | 0, 1.69 ns, 0.12 ns | slow and fast | met |
 
 The project adds rows of its own for the review's cases:
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
-| Notch depth of each biquad, nominal codes | ≥ 40 dB | 48.7 dB (biquad 1; 53.5 and 70.7 dB) | tt | met |
+| Notch depth of each biquad, nominal codes | ≥ 40 dB | 50.1 dB (biquad 1; 53.5 and 70.7 dB) | tt | met |
 | Array switch Ron over its string | ≤ 0.3 % | 0.278 % | slow | met |
-| Cutoff error with the codes held at the other temperature end, 4 / 1 MHz | ≤ 5 % | 1.61 / 2.45 % | fast, measured at −40 °C | met |
-| Start-up with every OTA output at the supply | ≤ 10 µs | 2.50 µs | slow | met |
+| Cutoff error with the codes held at the other temperature end, 4 / 1 MHz | ≤ 5 % | 1.66 / 2.09 % | slow / fast | met |
+| Start-up with every OTA output at the supply | ≤ 10 µs | 2.56 µs | slow | met |
 | Least vds − vdsat over the OTA devices | ≥ 50 mV | 51.3 mV (54.6 tt, 52.6 slow) | fast | met |
+| Band change both ways under a running filter, output and common modes within 10 mV | ≤ 5 µs | 2.58 µs (2.17 µs tt, 1.78 µs fast) | slow | met |
+| OTA output common modes after `cal_done`, largest distance from their settled values | ≤ 10 mV | 0.40 mV (0.19 mV tt and fast) | slow | met |
 | cal_fail after the count, calibrate and whole circuit | 0 | 0 | every corner | met |
-| Whole circuit, 3.25 MHz gain | −1..1 dB | −0.27 dB (−0.11 dB tt) | slow | met |
-| Whole circuit, 5.25 MHz below the 3.25 MHz gain | ≥ 30 dB | 46.8 dB | slow | met |
-| Model: cutoff error after its own calibration, 4 / 1 MHz | ≤ 5 % | 1.93 / 2.40 % (0.23 / 0.59 % tt) | fast | met |
+| Whole circuit, 3.25 MHz gain | −1..1 dB | −0.31 dB (0.02 dB tt) | slow | met |
+| Whole circuit, 5.25 MHz below the 3.25 MHz gain | ≥ 30 dB | 46.2 dB | slow | met |
+| Model: cutoff error after its own calibration, 4 / 1 MHz | ≤ 5 % | 2.01 / 1.99 % (0.05 / 0.26 % tt) | fast | met |
 
 The drawn calibration front end (`signoff run signoff/calfe.toml`, SIGNOFF PASS) is clean in KLayout's DRC and
-in LVS, 118,990 µm², with 3,387 fF of extracted wiring. Its own benches on the extracted block:
+in LVS, 119,210 µm², with 3,421 fF of extracted wiring. Its own benches on the extracted block:
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -72,14 +74,16 @@ in LVS, 118,990 µm², with 3,387 fF of extracted wiring. Its own benches on the
 | Ramp-node leakage over the ramp current | ≤ 0.1 % | | | 0.017 % |
 | Unit counts of R_t, dividers a to d, comparator loads | as designed | 200, 50, 100, 50, 100, 120, 100 | | |
 
-Five planted faults are caught: an array switch drawn at minimum length (`switch_ron` misses at slow), one C_t
+Six planted faults are caught: an array switch drawn at minimum length (`switch_ron` misses at slow), one C_t
 unit left off its strap (LVS), one unit of R_t shorted in the layout (LVS still matches; the `strings` bench
 counts 199 units), the Cz array of biquads 1 and 2 built from whole units where half units are meant
-(the model's calibrated cutoff misses by far, `model_cutoff_4m`), and a controller that leaves out the half count
-(`ctrl_bench` finds the codes off). Every open item, with its reason, is in `signoff/pending`: the front end's
-mismatch share, the OTA headroom at two crossings of the corners (`doc/design_notes.md`, Crossings), the low
-end of the count window, where counts of 150 to 154 set `cal_fail`, and a `tool:` row: sign-off's LVS cannot
-count the units of a resistor string, so the `strings` bench stands in.
+(the model's calibrated cutoff misses by far, `model_cutoff_4m`), a controller that leaves out the half count
+(`ctrl_bench` finds the codes off), and a nominal table whose C1 code overflows at the low end of the count
+window (`ctrl_bench` finds `cal_fail` inside the window). Every open item, with its reason, is in
+`signoff/pending`: the front end's mismatch share, the OTA headroom at two crossings of the corners
+(`doc/design_notes.md`, Crossings), supply rejection at 3σ under its 40 dB aim (34.4 dB over 50 seeds at tt,
+outside CI), and a `tool:` row: sign-off's LVS cannot count the units of a resistor string, so the `strings`
+bench stands in. The CI run took 32 minutes against an aim of 30 (Building and testing).
 
 The datasheet, `doc/datasheet.md`, gives every row with its least, typical and greatest figure, the main curves,
 the calibration sequence, the model and its sweeps, and the known issues. The design and its cutoff budget are
@@ -128,6 +132,8 @@ unknown output. Other targets:
 | `make model-params` | Runs the `model` bench at tt and writes `model/params/tt.params`, the parameters of the controller's bench and of the sweeps |
 | `make model-sweeps` | The model over every code of every array, the whole count window and IM3 over codes, into `build/model/` (about 22 minutes) |
 | `make calfe-mismatch` | The front end's 50-seed mismatch count at tt |
+| `make psrr-mismatch` | The `psrr` bench over 50 fixed seeds at tt, with worst, mean and 3σ of each band, into `build/psrr/mismatch.md` (about 15 minutes on three cores) |
+| `make psrr-passband` | The supply rejection of the row's 12 samples swept over each passband, least figure of each, into `build/psrr/passband.md` (about 4 minutes) |
 | `make nominal` | Trims the nominal codes at tt and rewrites `rtl/cretau_codes.svh` and `benches/common/nominal.spice` |
 | `make arrays` | Rewrites the array schematics from `scripts/arrays.tcl` |
 | `make unitcap` | Draws each unit capacitor alone and in a strapped row and extracts it as sign-off does, into `build/layout/unitcap.txt`, the source of the fringe estimates in the `ucap` cells |
@@ -137,33 +143,38 @@ OpenROAD flow scripts in `$FLOW_HOME`, Magic, Netgen and KLayout (with its Pytho
 with tcllib, gnuplot for the figures, and `signoff`, the sign-off command. `.ci/run` builds, runs `make test` and
 then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. Only a last line of SIGNOFF
 PASS is signed off. SIGNOFF OPEN means every failure is on the pending list, which holds every row, cell and
-planted fault not met or not built yet, each with its reason. The quoted run (`.ci/run` on a clean clone of 571b8da, with an
-empty HOME) took 26 minutes (1,538 s) on 8 cores, against an aim of 30: the sign-off rows of the filter 1,278 s and
-its three planted faults 181 s after them, with the whole circuit (615 to 628 s a corner) started 8 to 11 minutes
-in; the front end's configuration ran beside it. The bench times add up to about 148 minutes of one core, so a
-2-core machine should need about 80 minutes; that is an estimate, not a run.
+planted fault not met or not built yet, each with its reason. The quoted run (`.ci/run` on a clean clone of 86a468d, with an
+empty HOME) took 32 minutes (1,945 s) on 8 cores, over the aim of 30: the sign-off rows of the filter 1,618 s and
+its four planted faults 244 s after them, with the whole circuit (767 to 796 s a corner) started 10 to 14 minutes
+in; the front end's configuration ran beside it. The bench times add up to about 206 minutes of one core, against
+148 in the run before, mostly the stability bench's own count and its loops in both bands (about 1,350 s against
+330 s) and the new band-change bench (270 s). The run was bound by the cores, so no reordering shortens it much;
+after it the `im3` transient steps at 4 ns instead of 2 ns (design notes, Model), which saves a few hundred
+seconds of the cores but not the whole overrun. A 2-core machine should need about 105 minutes; that is an
+estimate, not a run.
 
 ## Testbenches
 
 | Bench | What it checks | Corners and samples | Wall time in CI | Run |
 |---|---|---|---|---|
-| `system` | Whole circuit: supply ramp, start-up, count, 3.25 and 5.25 MHz tones, idle current | tt, slow, fast | 615 to 628 s a corner | CI |
-| `calibrate` | One count with 30 mVpp of 32 MHz ripple, then the filter's AC in both bands at the written and nominal codes, and at the other temperature end | tt, slow, fast; 10 samples (4 MHz band) | 282 to 306 s a corner, 157 to 229 s a sample | CI |
-| `im3` | One count, then a 1.9 + 2.1 MHz two-tone transient | tt, slow, fast | 408 to 423 s | CI |
-| `noise` | One count, then `.noise` at 1 MHz | tt, slow, fast | 150 to 168 s | CI |
-| `psrr` | 1 MHz on vdd, both bands, nominal codes | tt, 12 samples | 36 to 45 s a sample | CI |
-| `stability` | Every OTA's differential and common-mode loop, and the V-to-I loop opened between two pins of the drawn front end | tt, slow, fast | 104 to 108 s | CI |
-| `model` | Block runs at the corner, the model in Icarus, the transistor filter at the model's codes | tt, slow, fast | 88 to 101 s | CI |
-| `notch` | Notch depth of each biquad | tt | 104 s | CI |
+| `system` | Whole circuit: supply ramp, start-up against each common mode's final value, count, common modes after `cal_done`, 3.25 and 5.25 MHz tones, idle current | tt, slow, fast | 767 to 796 s a corner | CI |
+| `calibrate` | One count with 30 mVpp of 32 MHz ripple, then the filter's AC in both bands at the written and nominal codes, and at the other temperature end | tt, slow, fast; 10 samples (4 MHz band) | 356 to 379 s a corner, 200 to 288 s a sample | CI |
+| `im3` | One count, then a 1.9 + 2.1 MHz two-tone transient | tt, slow, fast | 484 to 517 s | CI |
+| `noise` | One count, then `.noise` at 1 MHz | tt, slow, fast | 178 to 183 s | CI |
+| `psrr` | 1 MHz on vdd, both bands, nominal codes (`benches/psrr.sp` through `benches/filter_deck.tcl`) | tt, 12 samples | 45 to 63 s a sample | CI |
+| `stability` | One count, then every OTA's differential and common-mode loop in both bands at the written codes, and the V-to-I loop opened between two pins of the drawn front end | tt, slow, fast | 440 to 464 s | CI |
+| `model` | Block runs at the corner, the model in Icarus, the transistor filter at the model's codes | tt, slow, fast | 111 to 121 s | CI |
+| `notch` | Notch depth of each biquad (through `benches/filter_deck.tcl`) | tt | 164 s | CI |
 | `switch_ron` | Ron of every resistor array switch over its string | slow | 1 s | CI |
-| `latch` | Start-up from every OTA output at the supply | tt, slow, fast | 81 to 105 s | CI |
-| `headroom` | Least vds − vdsat over the OTA devices | tt, slow, fast | 20 to 21 s | CI |
-| `ctrl_bench` | The controller with the model around it: 168 calibrations over the R·C spread and the failure paths, every code against the formula, the model's cutoff in 46 of them | none | 47 s | CI, `make test` |
+| `latch` | Start-up from every OTA output at the supply | tt, slow, fast | 100 to 136 s | CI |
+| `band` | Band change both ways under a running filter: settling of the output and of every OTA output common mode | tt, slow, fast | 59 to 143 s | CI |
+| `headroom` | Least vds − vdsat over the OTA devices (through `benches/filter_deck.tcl`) | tt, slow, fast | 26 to 29 s | CI |
+| `ctrl_bench` | The controller with the model around it: 168 calibrations over the R·C spread and the failure paths, every code against the formula, every count of the window calibrated with the stock table, the model's cutoff in 49 of them | none | 56 s | CI, `make test` |
 | `ctrl_reset` | No unknown output after reset | none | under 1 s | CI, `make test` |
-| `ctrl_flow` | OpenROAD flow of the controller, slack at slow and fast | none | 192 s | CI |
-| `ramp` (`signoff/calfe.toml`) | Ramp of the drawn front end against its corner's R·C, settle shift, and at fast its leakage | tt, slow, fast | 231 to 270 s | CI |
+| `ctrl_flow` | OpenROAD flow of the controller, slack at slow and fast | none | 255 s | CI |
+| `ramp` (`signoff/calfe.toml`) | Ramp of the drawn front end against its corner's R·C, settle shift, and at fast its leakage | tt, slow, fast | 276 to 318 s | CI |
 | `strings` (`signoff/calfe.toml`) | Unit counts of R_t, the dividers and the comparator loads in the extracted front end | tt | under 10 s | CI |
-| `psrr_sweep` | Supply rejection against frequency, for the datasheet | tt, 12 samples | | by hand, `tests/cases/curves.toml` |
+| `psrr_sweep` | Supply rejection against frequency, for the datasheet and `make psrr-passband` | tt, 12 samples | | by hand, `tests/cases/curves.toml` |
 | crossings | Each block's shortest bench where the corner ranges cross | ss_bcs, ff_wcs, fast_low | | by hand, `tests/cases/crossings.toml` |
 
 The decks in `benches/hand/` are run by hand while designing and no row names them.

@@ -30,7 +30,7 @@ temperature. After that count the clock and the calibration front end are idle.
 | `clk` | in | 32 MHz | Needed only until `cal_done` |
 | `rst_n` | in | | Asynchronous assert, synchronous release |
 | `band` | in | 0: 4 MHz, 1: 1 MHz | Selects the resistor subbands and the stored code set, with no clock needed |
-| `cal_done` | out | | Calibration finished, front end off |
+| `cal_done` | out | | Calibration finished, new codes settled, front end off |
 | `cal_fail` | out | | The count or a code left its range, so the nominal codes are kept |
 | `count[8:0]` | out | | The count Nt, valid with `cal_done` |
 
@@ -65,64 +65,67 @@ every other block is one; "configured" marks the controller's benches, which sim
 
 | Row | Limit | Least | Typical | Greatest | Unit | From | Run |
 |---|---|---|---|---|---|---|---|
-| Cutoff error after calibration, 4 MHz band, 30 mVpp 32 MHz supply ripple during the count | ≤ 5 | 0.333 (tt) | 0.333 | 1.16 (fast) | % | schematic | `.ci/run` of 571b8da |
-| Cutoff error after calibration, 1 MHz band, 30 mVpp 32 MHz supply ripple during the count | ≤ 5 | 0.139 (slow) | 0.580 | 1.33 (fast) | % | schematic | `.ci/run` of 571b8da |
-| Cutoff error after calibration, 4 MHz band, worst of 10 mismatch samples | ≤ 5 | 0.0200 (tt sample 2) |  | 0.892 (tt sample 5) | % | schematic | `.ci/run` of 571b8da |
-| Cutoff error before calibration, 4 MHz band (printed beside the calibrated figure) | stretch | 0.00400 (tt) | 0.00400 | 22.4 (fast) | % | schematic | `.ci/run` of 571b8da |
-| Cutoff error before calibration, 1 MHz band (printed beside the calibrated figure) | stretch | 0.253 (tt) | 0.253 | 21.8 (fast) | % | schematic | `.ci/run` of 571b8da |
-| Attenuation at 1.3125 times the cutoff, 4 MHz band | ≥ 30 | 50.3 (slow) | 50.9 | 50.9 (tt) | dB | schematic | `.ci/run` of 571b8da |
-| Passband ripple, 4 MHz band | ≤ 1.0 | 0.164 (tt) | 0.164 | 0.365 (slow) | dB | schematic | `.ci/run` of 571b8da |
-| Passband ripple, 1 MHz band | ≤ 1.0 | 0.102 (fast) | 0.137 | 0.161 (slow) | dB | schematic | `.ci/run` of 571b8da |
-| IM3 for 1.9 and 2.1 MHz tones of 0.25 Vppd each, 4 MHz band | ≤ -55 | -98.3 (tt) | -98.3 | -96.3 (fast) | dBc | schematic | `.ci/run` of 571b8da |
-| Rejection of a 1 MHz supply ripple at the differential output, worst mismatch sample | ≥ 40 | 42.4 (tt sample 7) |  | 61.3 (tt sample 3) | dB | schematic | `.ci/run` of 571b8da |
-| Supply current at the typical corner, filter running, front end off after calibration | ≤ 8 | 5.72 (tt) | 5.72 | 5.72 (tt) | mA | schematic | `.ci/run` of 571b8da |
-| Input-referred noise at 1 MHz, 4 MHz band, from .noise | ≤ 40, stretch | 51.1 (slow) | 56.6 | 60.4 (fast) | nV/rtHz | schematic | `.ci/run` of 571b8da |
-| Model cutoff against the transistors' at the same corner | ≤ 2 | 0.103 (tt) | 0.103 | 0.450 (fast) | % | model against transistors | `.ci/run` of 571b8da |
-| Calibration count of the whole circuit at the typical corner | ≥ 196, ≤ 204 | 200 (tt) | 200 | 200 (tt) | counts | schematic | `.ci/run` of 571b8da |
-| Whole circuit after start-up and calibration: attenuation of a 5.25 MHz tone, 4 MHz band | ≥ 30 | 47.1 (slow) | 48.7 | 53.8 (fast) | dB | schematic | `.ci/run` of 571b8da |
-| Start-up: every OTA output common mode within 10 mV of its reference after the supply ramp | ≤ 10 | 1.16 (fast) | 1.38 | 2.07 (slow) | us | schematic | `.ci/run` of 571b8da |
-| Phase margin of every OTA's differential loop in its biquad | ≥ 45 | 57.5 (fast) | 64.4 | 82.0 (slow) | deg | schematic | `.ci/run` of 571b8da |
-| Phase margin of every common-mode feedback loop | ≥ 45 | 52.5 (slow) | 56.1 | 61.4 (tt) | deg | schematic | `.ci/run` of 571b8da |
-| Phase margin of the calibration V-to-I loop | ≥ 45 | 51.3 (slow) | 61.4 | 67.1 (fast) | deg | schematic | `.ci/run` of 571b8da |
-| Self-checking controller testbench around the model | ≤ 0 | 0 (tt) | 0 | 0 (tt) | failures | configured | `.ci/run` of 571b8da |
-| Controller outputs unknown after reset | ≤ 0 | 0 (tt) | 0 | 0 (tt) | outputs | configured | `.ci/run` of 571b8da |
-| Routing violations of the controller's layout | ≤ 0 | 0 (tt) | 0 | 0 (tt) | violations | configured | `.ci/run` of 571b8da |
-| Controller setup slack at the slow and fast corners, 5 % derate | ≥ 0 | 1.91 (tt) | 1.91 | 1.91 (tt) | ns | configured | `.ci/run` of 571b8da |
-| Controller hold slack at the slow and fast corners, 5 % derate | ≥ 0 | 0.126 (tt) | 0.126 | 0.126 (tt) | ns | configured | `.ci/run` of 571b8da |
-| Depth of each biquad's notch against its own low-frequency gain, 4 MHz band | ≥ 40 | 48.7 (tt) | 48.7 | 70.7 (tt) | dB | schematic | `.ci/run` of 571b8da |
-| On-resistance of every resistor array switch over its string | ≤ 0.3 | 0.273 (slow) |  | 0.278 (slow) | % | schematic | `.ci/run` of 571b8da |
-| Cutoff error, 4 MHz band, with the codes of a count held at the other end of the temperature range | ≤ 5 | 0.0300 (tt) | 0.392 | 1.61 (fast) | % | schematic | `.ci/run` of 571b8da |
-| Cutoff error, 1 MHz band, with the codes of a count held at the other end of the temperature range | ≤ 5 | 0.00700 (tt) | 0.986 | 2.45 (fast) | % | schematic | `.ci/run` of 571b8da |
-| Start-up from every OTA output at the supply: output common modes within 10 mV of vcm | ≤ 10 | 1.74 (fast) | 1.98 | 2.50 (slow) | us | schematic | `.ci/run` of 571b8da |
-| Whole circuit after calibration: gain of the 3.25 MHz tone, 4 MHz band | ≥ -1, ≤ 1 | -0.266 (slow) | -0.113 | 0.0920 (fast) | dB | schematic | `.ci/run` of 571b8da |
-| Whole circuit after calibration: 5.25 MHz tone below the 3.25 MHz tone's gain | ≥ 30 | 46.8 (slow) | 48.6 | 53.9 (fast) | dB | schematic | `.ci/run` of 571b8da |
-| cal_fail after the calibrate bench's count: a front end that never trips or a count outside 150..265 keeps the nominal codes | ≤ 0 | 0 (tt) | 0 | 0 (tt) | flag | schematic | `.ci/run` of 571b8da |
-| cal_fail after the whole circuit's start-up and count | ≤ 0 | 0 (tt) | 0 | 0 (tt) | flag | schematic | `.ci/run` of 571b8da |
-| Least vds - vdsat over the devices of the six OTAs in the filter, input at its common mode | ≥ 50 | 51.3 (fast) | 54.6 | 54.6 (tt) | mV | schematic | `.ci/run` of 571b8da |
-| Model: cutoff error after the model's own calibration, 4 MHz band, parameters from the corner's block runs | ≤ 5 | 0.230 (tt) | 0.230 | 1.93 (fast) | % | model | `.ci/run` of 571b8da |
-| Model: cutoff error after the model's own calibration, 1 MHz band, parameters from the corner's block runs | ≤ 5 | 0.334 (slow) | 0.592 | 2.40 (fast) | % | model | `.ci/run` of 571b8da |
+| Cutoff error after calibration, 4 MHz band, 30 mVpp 32 MHz supply ripple during the count | ≤ 5 | 0.108 (tt) | 0.108 | 0.926 (fast) | % | schematic | `.ci/run` of 86a468d |
+| Cutoff error after calibration, 1 MHz band, 30 mVpp 32 MHz supply ripple during the count | ≤ 5 | 0.299 (tt) | 0.299 | 1.04 (fast) | % | schematic | `.ci/run` of 86a468d |
+| Cutoff error after calibration, 4 MHz band, worst of 10 mismatch samples | ≤ 5 | 0.00800 (tt sample 4) |  | 0.623 (tt sample 10) | % | schematic | `.ci/run` of 86a468d |
+| Cutoff error before calibration, 4 MHz band (printed beside the calibrated figure) | stretch | 0.214 (tt) | 0.214 | 22.1 (fast) | % | schematic | `.ci/run` of 86a468d |
+| Cutoff error before calibration, 1 MHz band (printed beside the calibrated figure) | stretch | 0.299 (tt) | 0.299 | 21.8 (fast) | % | schematic | `.ci/run` of 86a468d |
+| Attenuation at 1.3125 times the cutoff, 4 MHz band | ≥ 30 | 49.3 (slow) | 53.9 | 53.9 (tt) | dB | schematic | `.ci/run` of 86a468d |
+| Passband ripple, 4 MHz band | ≤ 1.0 | 0.167 (tt) | 0.167 | 0.410 (slow) | dB | schematic | `.ci/run` of 86a468d |
+| Passband ripple, 1 MHz band | ≤ 1.0 | 0.167 (fast) | 0.287 | 0.287 (tt) | dB | schematic | `.ci/run` of 86a468d |
+| IM3 for 1.9 and 2.1 MHz tones of 0.25 Vppd each, 4 MHz band | ≤ -55 | -97.1 (slow) | -96.8 | -96.1 (fast) | dBc | schematic | `.ci/run` of 86a468d |
+| Rejection of a 1 MHz supply ripple at the differential output, worst mismatch sample | ≥ 40 | 44.6 (tt sample 8) |  | 57.8 (tt sample 9) | dB | schematic | `.ci/run` of 86a468d |
+| Supply current at the typical corner, filter running, front end off after calibration | ≤ 8 | 5.73 (tt) | 5.73 | 5.73 (tt) | mA | schematic | `.ci/run` of 86a468d |
+| Input-referred noise at 1 MHz, 4 MHz band, from .noise | ≤ 40, stretch | 51.6 (slow) | 57.1 | 61.1 (fast) | nV/rtHz | schematic | `.ci/run` of 86a468d |
+| Model cutoff against the transistors' at the same corner | ≤ 2 | 0.142 (slow) | 0.154 | 0.463 (fast) | % | model against transistors | `.ci/run` of 86a468d |
+| Calibration count of the whole circuit at the typical corner | ≥ 196, ≤ 204 | 200 (tt) | 200 | 200 (tt) | counts | schematic | `.ci/run` of 86a468d |
+| Whole circuit after start-up and calibration: attenuation of a 5.25 MHz tone, 4 MHz band | ≥ 30 | 46.5 (slow) | 50.3 | 51.4 (fast) | dB | schematic | `.ci/run` of 86a468d |
+| Start-up: every OTA output common mode within 10 mV of its reference after the supply ramp | ≤ 10 | 1.14 (fast) | 1.41 | 1.98 (slow) | us | schematic | `.ci/run` of 86a468d |
+| Phase margin of every OTA's differential loop in its biquad | ≥ 45 | 52.3 (fast) | 67.2 | 85.5 (slow) | deg | schematic | `.ci/run` of 86a468d |
+| Phase margin of every common-mode feedback loop | ≥ 45 | 52.1 (slow) | 57.0 | 61.4 (slow) | deg | schematic | `.ci/run` of 86a468d |
+| Phase margin of the calibration V-to-I loop | ≥ 45 | 51.3 (slow) | 61.4 | 67.1 (fast) | deg | schematic | `.ci/run` of 86a468d |
+| Self-checking controller testbench around the model | ≤ 0 | 0 (tt) | 0 | 0 (tt) | failures | configured | `.ci/run` of 86a468d |
+| Controller outputs unknown after reset | ≤ 0 | 0 (tt) | 0 | 0 (tt) | outputs | configured | `.ci/run` of 86a468d |
+| Routing violations of the controller's layout | ≤ 0 | 0 (tt) | 0 | 0 (tt) | violations | configured | `.ci/run` of 86a468d |
+| Controller setup slack at the slow and fast corners, 5 % derate | ≥ 0 | 1.69 (tt) | 1.69 | 1.69 (tt) | ns | configured | `.ci/run` of 86a468d |
+| Controller hold slack at the slow and fast corners, 5 % derate | ≥ 0 | 0.117 (tt) | 0.117 | 0.117 (tt) | ns | configured | `.ci/run` of 86a468d |
+| Depth of each biquad's notch against its own low-frequency gain, 4 MHz band | ≥ 40 | 50.1 (tt) | 50.1 | 70.7 (tt) | dB | schematic | `.ci/run` of 86a468d |
+| On-resistance of every resistor array switch over its string | ≤ 0.3 | 0.273 (slow) |  | 0.278 (slow) | % | schematic | `.ci/run` of 86a468d |
+| Cutoff error, 4 MHz band, with the codes of a count held at the other end of the temperature range | ≤ 5 | 0.204 (tt) | 0.204 | 1.66 (slow) | % | schematic | `.ci/run` of 86a468d |
+| Cutoff error, 1 MHz band, with the codes of a count held at the other end of the temperature range | ≤ 5 | 0.332 (tt) | 0.682 | 2.09 (fast) | % | schematic | `.ci/run` of 86a468d |
+| Start-up from every OTA output at the supply: output common modes within 10 mV of vcm | ≤ 10 | 1.77 (fast) | 2.02 | 2.56 (slow) | us | schematic | `.ci/run` of 86a468d |
+| Whole circuit after calibration: gain of the 3.25 MHz tone, 4 MHz band | ≥ -1, ≤ 1 | -0.312 (slow) | 0.0160 | 0.0160 (tt) | dB | schematic | `.ci/run` of 86a468d |
+| Whole circuit after calibration: 5.25 MHz tone below the 3.25 MHz tone's gain | ≥ 30 | 46.2 (slow) | 50.3 | 51.4 (fast) | dB | schematic | `.ci/run` of 86a468d |
+| Band change both ways under a running filter at the nominal codes, 0.1 V differential input: time for the output and every OTA output common mode to settle within 10 mV of their final values | ≤ 5 | 1.78 (fast) | 2.17 | 2.58 (slow) | us | schematic | `.ci/run` of 86a468d |
+| cal_fail after the calibrate bench's count: a front end that never trips or a count outside 150..265 keeps the nominal codes | ≤ 0 | 0 (tt) | 0 | 0 (tt) | flag | schematic | `.ci/run` of 86a468d |
+| Whole circuit: largest distance of any OTA output common mode from its settled value (mean of the record's last microsecond), from cal_done to the end of the record | ≤ 10 | 0.190 (tt) | 0.190 | 0.400 (slow) | mV | schematic | `.ci/run` of 86a468d |
+| Start-up: settled OTA output common mode minus vcm, the largest of the six, printed beside the start-up time | stretch | 2.23 (slow) | 4.25 | 6.09 (fast) | mV | schematic | `.ci/run` of 86a468d |
+| cal_fail after the whole circuit's start-up and count | ≤ 0 | 0 (tt) | 0 | 0 (tt) | flag | schematic | `.ci/run` of 86a468d |
+| Least vds - vdsat over the devices of the six OTAs in the filter, input at its common mode | ≥ 50 | 51.3 (fast) | 54.6 | 54.6 (tt) | mV | schematic | `.ci/run` of 86a468d |
+| Model: cutoff error after the model's own calibration, 4 MHz band, parameters from the corner's block runs | ≤ 5 | 0.0460 (tt) | 0.0460 | 2.01 (fast) | % | model | `.ci/run` of 86a468d |
+| Model: cutoff error after the model's own calibration, 1 MHz band, parameters from the corner's block runs | ≤ 5 | 0.260 (tt) | 0.260 | 1.99 (fast) | % | model | `.ci/run` of 86a468d |
 
 `signoff run signoff/calfe.toml`:
 
 | Row | Limit | Least | Typical | Greatest | Unit | From | Run |
 |---|---|---|---|---|---|---|---|
-| Ramp time of the drawn front end, from cal_rst release to cmp, with 30 mVpp 32 MHz supply ripple, against 200 periods of 32 MHz scaled by the corner's unit R times C over its typical value | ≥ -1.5, ≤ 1.5 | -0.577 (slow) | 0.109 | 1.14 (fast) | % | layout | `.ci/run` of 571b8da |
-| Ramp time with the controller's release against a release after the V-to-I loop has settled | ≥ -0.2, ≤ 0.2 | -0.00100 (tt) | -0.00100 | 0.0120 (fast) | % | layout | `.ci/run` of 571b8da |
-| Ramp-node leakage with mirror and reset switch off, over the ramp current | ≤ 0.1 | 0.0173 (fast) |  | 0.0173 (fast) | % | layout | `.ci/run` of 571b8da |
-| Unit resistors in series in R_t, from vfb to vss, read from the extracted layout | ≥ 200, ≤ 200 | 200 (tt) | 200 | 200 (tt) |  | layout | `.ci/run` of 571b8da |
-| Unit resistors in series in the divider from vref to vth, read from the extracted layout | ≥ 50, ≤ 50 | 50.0 (tt) | 50.0 | 50.0 (tt) |  | layout | `.ci/run` of 571b8da |
-| Unit resistors in series in the divider from vth to vss, read from the extracted layout | ≥ 100, ≤ 100 | 100 (tt) | 100 | 100 (tt) |  | layout | `.ci/run` of 571b8da |
-| Unit resistors in series in the divider from vref to vcm, read from the extracted layout | ≥ 50, ≤ 50 | 50.0 (tt) | 50.0 | 50.0 (tt) |  | layout | `.ci/run` of 571b8da |
-| Unit resistors in series in the divider from vcm to vss, read from the extracted layout | ≥ 100, ≤ 100 | 100 (tt) | 100 | 100 (tt) |  | layout | `.ci/run` of 571b8da |
-| Unit resistors in series in the comparator's first load, from o1 to da, read from the extracted layout | ≥ 120, ≤ 120 | 120 (tt) | 120 | 120 (tt) |  | layout | `.ci/run` of 571b8da |
-| Unit resistors in series in the comparator's second load, from o2 to d3, read from the extracted layout | ≥ 100, ≤ 100 | 100 (tt) | 100 | 100 (tt) |  | layout | `.ci/run` of 571b8da |
+| Ramp time of the drawn front end, from cal_rst release to cmp, with 30 mVpp 32 MHz supply ripple, against 200 periods of 32 MHz scaled by the corner's unit R times C over its typical value | ≥ -1.5, ≤ 1.5 | -0.576 (slow) | 0.110 | 1.14 (fast) | % | layout | `.ci/run` of 86a468d |
+| Ramp time with the controller's release against a release after the V-to-I loop has settled | ≥ -0.2, ≤ 0.2 | -0.00100 (tt) | -0.00100 | 0.0120 (fast) | % | layout | `.ci/run` of 86a468d |
+| Ramp-node leakage with mirror and reset switch off, over the ramp current | ≤ 0.1 | 0.0171 (fast) |  | 0.0171 (fast) | % | layout | `.ci/run` of 86a468d |
+| Unit resistors in series in R_t, from vfb to vss, read from the extracted layout | ≥ 200, ≤ 200 | 200 (tt) | 200 | 200 (tt) |  | layout | `.ci/run` of 86a468d |
+| Unit resistors in series in the divider from vref to vth, read from the extracted layout | ≥ 50, ≤ 50 | 50.0 (tt) | 50.0 | 50.0 (tt) |  | layout | `.ci/run` of 86a468d |
+| Unit resistors in series in the divider from vth to vss, read from the extracted layout | ≥ 100, ≤ 100 | 100 (tt) | 100 | 100 (tt) |  | layout | `.ci/run` of 86a468d |
+| Unit resistors in series in the divider from vref to vcm, read from the extracted layout | ≥ 50, ≤ 50 | 50.0 (tt) | 50.0 | 50.0 (tt) |  | layout | `.ci/run` of 86a468d |
+| Unit resistors in series in the divider from vcm to vss, read from the extracted layout | ≥ 100, ≤ 100 | 100 (tt) | 100 | 100 (tt) |  | layout | `.ci/run` of 86a468d |
+| Unit resistors in series in the comparator's first load, from o1 to da, read from the extracted layout | ≥ 120, ≤ 120 | 120 (tt) | 120 | 120 (tt) |  | layout | `.ci/run` of 86a468d |
+| Unit resistors in series in the comparator's second load, from o2 to d3, read from the extracted layout | ≥ 100, ≤ 100 | 100 (tt) | 100 | 100 (tt) |  | layout | `.ci/run` of 86a468d |
 <!-- end of results -->
 
 ## Curves
 
 ![Calibrated response](figures/response.png)
 
-The calibrated response of both bands at tt, slow and fast, from the `calibrate` bench of `.ci/run` of 571b8da
+The calibrated response of both bands at tt, slow and fast, from the `calibrate` bench of `.ci/run` of 86a468d
 (front end extracted, filter schematic), drawn by `scripts/plot_response.tcl`.
 
 ![Cutoff error against R·C](figures/spread.png)
@@ -134,18 +137,19 @@ spread`). Spreads whose count sets `cal_fail` keep their nominal codes and are l
 ![Two-tone spectrum](figures/twotone.png)
 
 The output spectrum for 1.9 and 2.1 MHz tones of 0.25 Vppd each, 4 MHz band, calibrated codes, at tt, from the
-`im3` bench of `.ci/run` of 571b8da, in 100 kHz bins over its 10 µs window (`scripts/plot_curves.tcl twotone`).
-The third-order products at 1.7 and 2.3 MHz sit 98 dB below the tones.
+`im3` bench of `.ci/run` of 86a468d, in 100 kHz bins over its 10 µs window (`scripts/plot_curves.tcl twotone`).
+The third-order products at 1.7 and 2.3 MHz sit 97 dB below the tones.
 
 ![Supply rejection](figures/psrr.png)
 
-Rejection of supply ripple at the differential output for the mismatch sample with the least rejection at 1 MHz
-(sample 7 of 12 at tt, nominal codes, 43.6 dB at 1 MHz), from `signoff sim tests/cases/curves.toml psrr_sweep
---samples 12` on the schematic at 571b8da. The 4 MHz band dips to about 40 dB near 3.7 MHz, inside its passband.
+Rejection of supply ripple at the differential output for the mismatch sample with the least rejection in both
+passbands (sample 8 of 12 at tt, nominal codes, 44.7 dB at 1 MHz in the 1 MHz band), from `make psrr-passband`
+(`signoff sim tests/cases/curves.toml psrr_sweep --samples 12`) on the schematic, with the filter of 86a468d. The 4 MHz band dips
+to 32.3 dB at 4 MHz, the edge of its passband.
 
 ![Front-end layout](figures/calfe_layout.png)
 
-The drawn calibration front end, 118,990 µm².
+The drawn calibration front end, 119,210 µm².
 
 ## Calibration sequence
 
@@ -156,11 +160,12 @@ The controller releases its own reset two clock edges after `rst_n` rises and st
 | Reset synchroniser | 2 to 3 | 0.09 µs | `cal_en` rises with the first cycle |
 | Start-up | 320 | 10.0 µs | V-to-I loop and OTAs settle, ramp held at zero |
 | Settle | 64 | 2.0 µs | Ramp still held |
-| Count | Nt + 2 | 4.7 to 8.3 µs | `cal_rst` released, ramp runs to the threshold, `cmp` synchronised |
+| Count | Nt + 2 | 4.7 to 8.3 µs | `cal_rst` released, ramp runs to the threshold, `cmp` synchronised; on the edge that takes the count `cal_en` falls and `cal_rst` rises, front end off |
 | Divide | 216 | 6.75 µs | 24 codes, both bands, round(N0 × 200 / (Nt + 0.5)) each |
-| Done | | | `cal_done` set, `cal_en` low, front end off |
+| Codes settle | 4 | 0.125 µs | New codes on the arrays, filter settling from their switching |
+| Done | | | `cal_done` set |
 
-At Nt = 265, the longest accepted count, `cal_done` rises 27.2 µs after the release of `rst_n`. A count below 150
+At Nt = 265, the longest accepted count, `cal_done` rises 27.3 µs after the release of `rst_n`. A count below 150
 or above 265, no trip before 320 cycles, or a code that would leave 1..127 (1..31 for the lead arrays) sets
 `cal_fail`, and the filter keeps its nominal codes. The clock may stop once `cal_done` is set, and `band` then
 selects between the two stored code sets with no clock.
@@ -208,30 +213,30 @@ Cutoffs are in MHz, at code 1, at the nominal code and at the top code.
 
 | Band | Array | Monotonic | Step error (LSB) | fc at 1 | Nominal code | fc at nominal | fc at top |
 |---|---|---|---|---|---|---|---|
-| 4m | q1c1 | yes | 0.000 | 4.951 | 97 | 3.9931 | 2.487 |
-| 4m | q1c2 | yes | 0.000 | 3.974 | 89 | 3.9931 | 3.918 |
-| 4m | q1cz | yes | 0.000 | 4.421 | 63 | 3.9931 | 2.406 |
-| 4m | q1ld | yes | 0.000 | 4.003 | 12 | 3.9931 | 4.002 |
-| 4m | q2c1 | yes | 0.000 | 4.092 | 88 | 3.9931 | 3.157 |
-| 4m | q2c2 | yes | 0.000 | 2.321 | 88 | 3.9931 | 3.893 |
-| 4m | q2cz | yes | 0.000 | 4.191 | 64 | 3.9931 | 3.116 |
-| 4m | q2ld | yes | 0.000 | 4.033 | 12 | 3.9931 | 3.929 |
-| 4m | q3c1 | yes | 0.000 | 2.244 | 86 | 3.9931 | 3.624 |
-| 4m | q3c2 | yes | 0.000 | 2.157 | 87 | 3.9931 | 3.702 |
-| 4m | q3cz | yes | 0.000 | 4.023 | 44 | 3.9931 | 3.919 |
-| 4m | q3ld | yes | 0.000 | 4.116 | 12 | 3.9931 | 3.712 |
-| 1m | q1c1 | yes | 0.000 | 1.226 | 99 | 1.0018 | 0.662 |
-| 1m | q1c2 | yes | 0.000 | 0.998 | 91 | 1.0018 | 0.986 |
-| 1m | q1cz | yes | 0.000 | 1.107 | 64 | 1.0018 | 0.610 |
-| 1m | q1ld | yes | 0.000 | 1.002 | 2 | 1.0018 | 1.003 |
-| 1m | q2c1 | yes | 0.000 | 1.021 | 89 | 1.0018 | 0.801 |
-| 1m | q2c2 | yes | 0.000 | 0.585 | 90 | 1.0018 | 0.980 |
-| 1m | q2cz | yes | 0.000 | 1.049 | 65 | 1.0018 | 0.797 |
-| 1m | q2ld | yes | 0.000 | 1.003 | 2 | 1.0018 | 0.977 |
-| 1m | q3c1 | yes | 0.000 | 0.562 | 87 | 1.0018 | 0.909 |
-| 1m | q3c2 | yes | 0.000 | 0.544 | 89 | 1.0018 | 0.931 |
-| 1m | q3cz | yes | 0.000 | 1.009 | 45 | 1.0018 | 0.985 |
-| 1m | q3ld | yes | 0.000 | 1.005 | 2 | 1.0018 | 0.897 |
+| 4m | q1c1 | yes | 0.000 | 4.961 | 82 | 3.9820 | 1.687 |
+| 4m | q1c2 | yes | 0.000 | 3.963 | 89 | 3.9820 | 3.904 |
+| 4m | q1cz | yes | 0.000 | 4.417 | 63 | 3.9820 | 2.376 |
+| 4m | q1ld | yes | 0.000 | 3.993 | 11 | 3.9820 | 3.995 |
+| 4m | q2c1 | yes | 0.000 | 4.080 | 88 | 3.9820 | 3.128 |
+| 4m | q2c2 | yes | 0.000 | 2.293 | 88 | 3.9820 | 3.881 |
+| 4m | q2cz | yes | 0.000 | 4.182 | 64 | 3.9820 | 3.075 |
+| 4m | q2ld | yes | 0.000 | 4.023 | 12 | 3.9820 | 3.915 |
+| 4m | q3c1 | yes | 0.000 | 2.224 | 86 | 3.9820 | 3.618 |
+| 4m | q3c2 | yes | 0.000 | 2.139 | 87 | 3.9820 | 3.697 |
+| 4m | q3cz | yes | 0.000 | 4.013 | 44 | 3.9820 | 3.905 |
+| 4m | q3ld | yes | 0.000 | 4.109 | 12 | 3.9820 | 3.693 |
+| 1m | q1c1 | yes | 0.000 | 1.227 | 83 | 1.0023 | 0.439 |
+| 1m | q1c2 | yes | 0.000 | 0.998 | 91 | 1.0023 | 0.986 |
+| 1m | q1cz | yes | 0.000 | 1.107 | 64 | 1.0023 | 0.611 |
+| 1m | q1ld | yes | 0.000 | 1.003 | 2 | 1.0023 | 1.005 |
+| 1m | q2c1 | yes | 0.000 | 1.021 | 89 | 1.0023 | 0.803 |
+| 1m | q2c2 | yes | 0.000 | 0.586 | 90 | 1.0023 | 0.981 |
+| 1m | q2cz | yes | 0.000 | 1.049 | 65 | 1.0023 | 0.799 |
+| 1m | q2ld | yes | 0.000 | 1.003 | 2 | 1.0023 | 0.977 |
+| 1m | q3c1 | yes | 0.000 | 0.563 | 87 | 1.0023 | 0.909 |
+| 1m | q3c2 | yes | 0.000 | 0.545 | 89 | 1.0023 | 0.932 |
+| 1m | q3cz | yes | 0.000 | 1.010 | 45 | 1.0023 | 0.985 |
+| 1m | q3ld | yes | 0.000 | 1.006 | 2 | 1.0023 | 0.898 |
 
 ### R.C spread
 
@@ -239,15 +244,15 @@ The spread multiplies every resistance and every capacitance by its square root 
 
 | Figure | Worst | At count |
 |---|---|---|
-| Cutoff error after calibration, 4 MHz (%) | 0.9207 | 235 |
-| Cutoff error after calibration, 1 MHz (%) | 0.8852 | 208 |
-| Cutoff error at nominal codes, 4 MHz (%) | 30.3637 | 155 |
-| Cutoff error at nominal codes, 1 MHz (%) | 29.6008 | 155 |
-| Ripple, 4 MHz (dB) | 0.4349 | 253 |
-| Ripple, 1 MHz (dB) | 0.3834 | 208 |
-| IM3, 4 MHz band (dBc) | -97.675 | 253 |
+| Cutoff error after calibration, 4 MHz (%) | 0.8072 | 231 |
+| Cutoff error after calibration, 1 MHz (%) | 0.6887 | 165 |
+| Cutoff error at nominal codes, 4 MHz (%) | 34.6019 | 150 |
+| Cutoff error at nominal codes, 1 MHz (%) | 34.0244 | 150 |
+| Ripple, 4 MHz (dB) | 0.4694 | 265 |
+| Ripple, 1 MHz (dB) | 0.3748 | 254 |
+| IM3, 4 MHz band (dBc) | -96.039 | 265 |
 
-cal_fail was set below the count window at 145, 146, 147, 148, 149, above it at 266, 267, 268, 269, and inside it, by a code leaving its array, at 150, 151, 152, 153, 154.
+cal_fail was set below the count window at 145, 146, 147, 148, 149, above it at 266, 267, 268, 269, and inside it, by a code leaving its array, at none.
 
 ### Failures
 
@@ -260,12 +265,11 @@ Each of these is also listed in `signoff/pending` or in the design review, with 
 
 | Issue | Figure | Where |
 |---|---|---|
-| Counts of 150 to 154 set `cal_fail`, because C1 of biquad 1 in the 1 MHz band would pass code 127 | the window calibrates from 155 to 265; the corners count 166 to 237 | model sweep |
-| The cutoff drifts with temperature after the one count | 2.45 % worst (1 MHz band, count at 85 °C, filter at −40 °C) | `calibrate` |
-| Input-referred noise above the 40 nV/√Hz stretch goal | 56.7 nV/√Hz at tt, 60.4 at fast, from `.noise` | `noise` |
-| Supply rejection inside the 4 MHz passband is lower than at 1 MHz | about 40 dB near 3.7 MHz on the sample with 43.6 dB at 1 MHz | curve above |
+| The cutoff drifts with temperature after the one count | 2.09 % worst (1 MHz band, count at 85 °C, filter at −40 °C) | `calibrate` |
+| Input-referred noise above the 40 nV/√Hz stretch goal | 57.1 nV/√Hz at tt, 61.1 at fast, from `.noise` | `noise` |
+| Supply rejection inside the 4 MHz passband is lower than at 1 MHz | 32.3 dB at 4 MHz at the worst of the row's 12 samples | `make psrr-passband`, curve above |
 | The front end's count spread exceeds its share of the budget | 0.952 % at 3σ against 0.8 % (50 seeds at tt) | `make calfe-mismatch` |
 | OTA headroom at two crossings of the corners | 17.1 mV at ff transistors with wcs passives, 25.8 mV at fast and 1.08 V, against 50 mV | headroom deck, by hand |
 | Sign-off's LVS cannot count the units of a resistor string | a string one unit off still matches; the `strings` bench counts them in the extracted block | `signoff/pending`, `tool:` row |
-| Every OTA output common mode jumps when `cal_en` falls after `cal_done` | 70 to 94 mV, back within 1 mV after about 0.5 µs | design review, drawn front end |
-| Supply rejection at 1 MHz has little margin over mismatch | 39.8 dB at the worst of 50 seeds at tt, about 36 dB projected at 3σ | design review, drawn front end |
+| A band change kicks the filter as its arrays and subbands switch | output and common modes within 10 mV of their final values after 2.58 µs at worst (slow); the few-nanosecond kick of the array switches' charge is not judged | `band` |
+| Supply rejection at 1 MHz under the 40 dB aim at 3σ | 34.4 dB at mean − 3σ over 50 seeds at tt, 43.3 dB at the worst seed | `make psrr-mismatch`, `signoff/pending` |

@@ -52,8 +52,9 @@ comparator that never trips before 320, or a code that would leave 1..127 (1..31
 `cal_fail` and keeps N0.
 
 The sequence after reset is: `cal_en` at once, so that the V-to-I loop settles during 320 start-up cycles and 64
-more with the ramp held, then the release of `cal_rst`, the count, 24 divisions (both bands in one pass), and
-`cal_done` with the front end off. The whole sequence takes 27 µs at the longest count. `band` then selects one
+more with the ramp held, then the release of `cal_rst`, the count, with the front end off on the edge that takes it,
+24 divisions (both bands in one pass), the new codes, and `cal_done` four cycles later, once the filter has
+settled from the switching of its arrays. The whole sequence takes 27.3 µs at the longest count. `band` then selects one
 of the two stored code sets with no clock.
 
 ## Cutoff budget
@@ -69,12 +70,12 @@ measured figures come from the runs named beside them (front end extracted, filt
 | Front end, mismatch at 3σ | 0.8 % | 0.952 % | `make calfe-mismatch`, 50 seeds at tt |
 | Filter against its unit cells (switch Ron, array parasitics, OTA bandwidth) | 1.0 % | Ron 0.278 % of its string at slow | `switch_ron` |
 | Sum, linear | 4.55 % | 3.18 % (0.81 + 1.14 + 0.952 + 0.278) | |
-| Temperature drift after the one count | up to 2.1 % | 2.45 % (1 MHz band, codes of a count at 85 °C measured at −40 °C) | `calibrate`, rows `cutoff_drift_4m`, `cutoff_drift_1m` |
+| Temperature drift after the one count | up to 2.1 % | 2.09 % (1 MHz band, codes of a count at 85 °C measured at −40 °C) | `calibrate`, rows `cutoff_drift_4m`, `cutoff_drift_1m` |
 
 The model's sweep moves R and C together over the whole count window with the OTAs fixed, so its figure holds
 count quantisation, code rounding and the OTAs' bandwidth against a moved R·C in one number. The shares are worst
 cases and do not occur together. The calibrated cutoff error that the transistors show is
-1.16 % (4 MHz) and 1.33 % (1 MHz) at the fast corner, 0.89 % over ten mismatch samples at tt, and 2.45 % with the
+0.93 % (4 MHz) and 1.04 % (1 MHz) at the fast corner, 0.62 % over ten mismatch samples at tt, and 2.09 % with the
 codes held across the whole temperature range. The drift is not corrected, because the clock is gone once the
 count is done, so a receiver whose die warms by much after start-up needs a second count.
 

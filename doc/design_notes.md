@@ -99,6 +99,40 @@ decks in `benches/` unless a sign-off run is named.
   The 25 kΩ common-mode filter adds 3.4 dB of loop gain at 1 MHz, but `benches/hand/ota_cmfb_loop.sp` run at ss,
   1.08 V and −40 °C gives biquad 3's common-mode loop 40.9° of margin (45.9° at 50 kΩ), and 43.2° at 33 kΩ. It
   was dropped because the stability rows ask for 45°. The row's limit of 40 dB is met and the aim of 46 dB is not.
+- **Supply rejection of 37.1 dB over 50 seeds.** `make psrr-mismatch` (the `psrr` bench at tt over seeds 1
+  to 50) gave 37.1 dB at its worst seed and 32.7 dB at mean − 3σ, and `make psrr-passband` (the 12 samples of
+  the row swept over each passband) gave 31.6 dB at 4 MHz in the 4 MHz band, both on the design before biquad
+  1's resistors went to 12 units. Sample 7 was run by hand from its sign-off deck in the 1 MHz band, with each
+  block and each OTA device group on its own supply source. The six OTAs give 44.2 dB and the code drivers
+  57.1 dB; biquad 2's first OTA alone gives 39.6 dB. Every tail source passes 74 to 84 µA for each volt of
+  ripple at 1 MHz: its 62 µS output conductance, plus its gate lagging vdd by 7 mV/V, which rises to 28 mV/V at
+  4 MHz. At 1 MHz the common-mode loop returns about 30 µA/V through each injector and 35 µA/V through each load,
+  and every OTA output moves 0.22 V/V. The injectors are 5 µm² devices, and their mismatch turns 1 to 3 % of
+  their share into a differential current. Taking out their threshold mismatch alone (by `alter`) raises sample
+  7 from 42.4 to 48.8 dB; taking it out of any other OTA group moves sample 7 by 0.2 dB or less. What remains
+  comes in comparable parts from the length mismatch of the short devices (52 dB), from the resistor strings of
+  the 1 MHz band (55 dB), and from the capacitors and other resistors (52 dB). The attempts, on the same 12
+  samples at tt with an ideal part where a device was added:
+
+  | Attempt, 12 samples at tt | 1 MHz band, mean − 3σ | 4 MHz band over 1–4 MHz, worst | CM margin at slow | Kept |
+  |---|---|---|---|---|
+  | Design before | 30.0 dB | 31.6 dB | 49.3° | |
+  | 0.2 pF from vdd to nb | 34.6 dB | 35.9 dB | 49.35° | yes |
+  | 0.12 pF from vdd to nb | 36.5 dB | 34.3 dB | | no |
+  | Injectors 10/1 µm, MC5 5/1 µm | 39.5 dB | 33.5 dB | 41.4° | no |
+  | Both of the above | 38.3 dB | 38.4 dB | 41.4° | no |
+  | 0.2 pF with 40 µA references | 34.7 dB | 39.5 dB | | no |
+
+  Each OTA now has CFF, a 0.2 pF MIM capacitor from vdd to the load gates. Above the slow path's pole the loads
+  then sink the tail's supply current, so the injectors carry less of it, and the DC point does not move. The
+  stability bench gave 52.6° at slow and 56.0° at fast for the common-mode loops, headroom was unchanged, and
+  latched start-up took 2.56 µs at slow. Longer injectors reach 39.5 dB at 3σ at 1 MHz but leave the
+  common-mode loop at 41° at slow, and a 40 µA reference gains 3 dB only in the 4 MHz band for 0.18 mA. With
+  the capacitor and biquad 1's new resistors, `make psrr-mismatch` gives 43.3 dB at its worst seed (25), 52.2 dB
+  mean, σ 5.9 dB and 34.4 dB at mean − 3σ in the 1 MHz band (4 MHz band: 60.9 dB worst, 55.6 dB at 3σ), and
+  `make psrr-passband` gives 32.3 dB at 4 MHz in the 4 MHz band (sample 8) and 44.7 dB over the 1 MHz band. The
+  aim of 40 dB at 3σ is not met. A further gain needs better-matched injectors with their
+  common-mode pole held, or a tail that follows vdd better.
 - **Common-mode margin of 44.6° at ss with bcs passives.** The stability bench at that crossing (1.08 V, −40 °C)
   gave one common-mode loop 44.6°, against 49.0° at slow, because the smaller capacitors raise its crossover.
   The slow common-mode path now has 100 kΩ (194 µm of rppd) in place of 50 kΩ, which keeps its pole further below
@@ -161,6 +195,18 @@ decks in `benches/` unless a sign-off run is named.
   | Count 3σ | 0.952 % | 0.8 % |
   | V-to-I offset σ (vfb against vref) | 0.499 mV | 0.5 mV |
   | V-to-I offset mean | −0.71 mV | |
+- **Filter common mode jumped 70 to 94 mV when `cal_en` fell.** The front end's clamp, an NMOS from `ib` to vss
+  on en_b, pulled the bias block's seventh output to 0 V. Its cascode sink left saturation and the cascode gate
+  `iin`, shared by every OTA's bias output, moved by about 80 mV. Every OTA output common mode followed and took
+  about 0.5 µs to return within 1 mV. The clamp is now a follower from vdd on en_b, the same 1/0.5 µm device. It
+  holds `ib` at 0.66, 0.49 and 0.83 V at tt, slow and fast: 50 to 75 mV under its level with the front end on,
+  and at least 0.2 V above where the sink loses 1 % of its current. It draws the sink's 10 µA after calibration.
+  With `cal_en` toggled under the running filter (hand deck, schematic front end), the common modes moved 78 to
+  85 mV at tt with the clamp; with the follower they move 0.34, 0.31 and 0.46 mV at tt, slow and fast. A 4/2 µm
+  follower, closer to the on level, moved them 0.47 mV at tt and was not kept. In the `system` bench the common
+  modes are now within 0.38 mV of their settled values from 0.3 µs after `cal_done` at every corner, against
+  4.5 mV before at tt. The layout changes in one strip net (`ib vdd` in place of `ib vss`), with one more vdd
+  track in that row (118,990 to 119,210 µm²).
 
 ## Controller
 
@@ -170,6 +216,29 @@ decks in `benches/` unless a sign-off run is named.
   cycle, 383 periods before the release. The ramp bench at slow gives the same ramp time within 0.001 % for the
   controller's release and a release from a settled loop.
 
+- **Common mode moved up to 20 mV after `cal_done`.** With the front end's bias held (Calibration front end),
+  `system` still gave 9.05, 20.42 and 10.19 mV against the row `cm_excursion`'s 10 mV at tt, slow and fast.
+  Two events shared the `cal_done` edge. The ramp's reset, raised on the edge where `cal_en` fell, dragged vth
+  down by 170 to 190 mV through the comparator, and vref and vcm followed by a few millivolts for about 0.3 µs
+  (hand decks on the extracted block). The new codes switched every array at once, and each driver puts its
+  switches' channel charge on both halves of an array, so it lands in common mode: 10.6 mV within 5 ns at slow.
+  Three attempts:
+
+  | Attempt | `system`, cm_excursion_mv at tt / slow / fast | Cost | Kept |
+  |---|---|---|---|
+  | Front end off on the edge that takes the count, codes still at `cal_done` | 3.04 / 14.26 / 8.40 | none | as part of the next |
+  | The same, and the codes 4 cycles (125 ns) before `cal_done` | 0.19 / 0.40 / 0.19 | `cal_done` 125 ns later | yes |
+  | Front end off at the count, 25 kΩ rppd in series with each of the 78 code-gate drivers, codes at `cal_done` | not run / 5.86 / 8.51 | 78 resistors, start-up at slow 2.02 to 2.89 µs | no |
+
+  The controller now turns the front end off (`cal_en` low, `cal_rst` high) on the edge that takes the count,
+  6.75 µs before the new codes, and applies the codes 4 cycles before it raises `cal_done`. From the records of
+  the first attempt the excursion counted from 1, 2, 4 and 8 cycles after the code edge was 1.37, 0.65, 0.40 and
+  0.31 mV at slow. Four cycles keep a count of 265 ending by about 27.6 µs, ahead of the count deck's read-out at
+  27.75 µs. The code kick itself is unchanged and comes again at every band change, which the `band` row judges.
+  With 100 kΩ in place of 25 kΩ the common modes of biquads 2 and 3 fell by up to 397 mV at the code change and
+  were still 29 mV off after 0.5 µs. The controller's testbench now checks the new sequence: the front end off
+  216 + 4 periods before `cal_done` for a count inside the window, and the new codes out exactly 4 periods before
+  it.
 - **d_cosim hung on the 91-bit output vector.** ngspice's Icarus bridge holds each port in one 32-bit word, and
   its bit loop never ends once a bit at position 27 or above changes. The wrapper has one input vector and five
   output vectors of at most 21 bits, with the flat node order unchanged.
@@ -293,6 +362,30 @@ decks in `benches/` unless a sign-off run is named.
   the bias block as in the count deck, seeded from its own operating point.
 - **Ramp bench ran its leakage deck at every corner.** Its row is judged at fast only; the deck cost 77 s at tt.
   It now runs at fast, or when the bench runs by hand.
+- **Stability measured at the nominal codes in the 4 MHz band only.** The controller writes codes of about
+  0.84 N0 at slow and 1.20 N0 at fast, and the bench never measured the 1 MHz band, whose loops have the least
+  margin. The bench now runs the count deck that `calibrate` runs and measures every loop at the codes written
+  for each band. The plain circuit is solved at the 4 MHz band's codes, then moved to the 1 MHz band's codes and
+  band by `alter` and solved again; each band's broken copy runs in a deck of its own, seeded from its own
+  operating point, because the code drivers' nodes swing rail to rail between the two code sets. With KLU the
+  1 MHz band's plain operating point failed gmin and source stepping at slow, after the alter and in a deck of
+  its own, so the plain circuit runs with Sparse 1.3, which converges in both bands at tt, slow and fast, and the
+  broken copies keep KLU and converge without stepping. The OTA sweeps now end at 1 GHz, since the 1 MHz band's
+  crossovers reach 230 MHz at slow. The common-mode hints are numbers at 2·vref/3. When the count sets
+  `cal_fail`, the bench says so and measures at the nominal codes that the controller keeps. In the CI run of
+  86a468d:
+
+  | Corner | Count | Least differential margin | Least common-mode margin | V-to-I margin | Count / ops / 4 MHz loops / 1 MHz loops |
+  |---|---|---|---|---|---|
+  | tt | 200 | 57.52° (1 MHz band, q1 xa2, 80.7 MHz) | 54.95° (1 MHz band, q2 xa1, 14.4 MHz) | 61.38° | 192 / 53 / 92 / 97 s |
+  | slow | 237 | 63.36° (1 MHz band, q1 xa2, 86.8 MHz) | 52.12° (1 MHz band, q2 xa1, 12.1 MHz) | 51.31° | 191 / 62 / 103 / 102 s |
+  | fast | 166 | 52.31° (1 MHz band, q1 xa2, 77.5 MHz) | 54.03° (1 MHz band, q2 xa1, 16.1 MHz) | 67.12° | 191 / 56 / 92 / 104 s |
+
+  The count costs the bench about 190 s a corner in CI, over 40 % of its 440 to 464 s, and the 1 MHz band's
+  loops about 100 s more, against about 110 s a corner before. Each AC sweep solves its operating point again
+  (four Newton iterations from the seed) and loads the matrix at each of its 26 points; 5 points a decade in
+  place of 10 would shorten the loops but moved margins by up to 1.2° (the CI tables taken
+  at every other point), so the sweeps stay as they are. Every margin meets the 45° limit.
 - **Operating-point hints at 0.40 V whatever vref was.** The filter decks took their `.nodeset` hints from
   `benches/common/nodeset.spice`, numbers at 0.40 V, since a brace expression there sends ngspice into a failing
   gmin stepping. Every filter deck now gets the hints as numbers at 2·vref/3 from the corner's vref
@@ -658,3 +751,12 @@ with up to 0.02 dB between the two responses below 4.5 MHz; both are converged o
   1,475 to 1,615 s before the model. The sign-off rows took 1,586 s, and the planted faults 194 s after them, of
   which the model bench at three corners (for the Cz fault) is most. Both configurations end SIGNOFF PASS. The
   30-minute aim is missed by about a minute, and nothing was cut to reach it in this round.
+- **CI of 32 minutes with the stability bench at the written codes.** `.ci/run` on a clean clone of 86a468d took
+  1,945 s on 8 cores: the sign-off rows 1,618 s and the four planted faults 244 s, where the faults' run of the
+  model bench for the Cz fault ran its corners two at a time. The bench times add up to 12,345 s against about
+  8,900 s in the run of 2d000a9: the stability bench went from 330 to 1,351 s (its own count and the 1 MHz band's
+  loops), the band bench adds 266 s, and most other benches ran 10 to 20 % longer than in that run. The rows'
+  runs add up to about 1,430 s of the 8 cores, so the rows cannot end much before 1,500 s however they are
+  ordered. After that run the `im3` transient steps at 4 ns at most instead of 2 ns: at tt its IM3 moved from
+  −96.82 to −96.81 dBc, and its transient took 167 s alone. That saves a few hundred seconds of the cores, not
+  the 2.5 minutes by which that run missed the 30-minute aim.
