@@ -20,7 +20,7 @@ so that the cutoff holds within 5 % of its programmed value after one count.
 ## Results
 
 Figures from the sign-off runs of `.ci/run` (`signoff run signoff/cretau.toml` and `signoff run
-signoff/calfe.toml` in `.ci/run` of 86a468d, 32 minutes (1,945 s) on 8 cores; both end SIGNOFF PASS), at the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C,
+signoff/calfe.toml` in `.ci/run` of 86a468d, 1,945 s on 8 cores; both end SIGNOFF PASS; `.ci/run` of c4c06e8, whose only bench change is the IM3 transient's step, gave the same figures, IM3 within 0.02 dB, in 1,771 s), at the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C,
 resistors and capacitors wcs) and fast (ff, 1.32 V, 85 °C, bcs). The calibration front end is simulated from its
 extracted layout in every bench that holds it. The OTAs, arrays and bias are schematics with estimated wire loads,
 and the stability bench opens the V-to-I loop between two pins of the drawn block. The worst over corners and samples is given.
@@ -83,7 +83,7 @@ window (`ctrl_bench` finds `cal_fail` inside the window). Every open item, with 
 `signoff/pending`: the front end's mismatch share, the OTA headroom at two crossings of the corners
 (`doc/design_notes.md`, Crossings), supply rejection at 3σ under its 40 dB aim (34.4 dB over 50 seeds at tt,
 outside CI), and a `tool:` row: sign-off's LVS cannot count the units of a resistor string, so the `strings`
-bench stands in. The CI run took 32 minutes against an aim of 30 (Building and testing).
+bench stands in. CI took 1,945 s at 86a468d and 1,771 s at c4c06e8, against an aim of 30 minutes (Building and testing).
 
 The datasheet, `doc/datasheet.md`, gives every row with its least, typical and greatest figure, the main curves,
 the calibration sequence, the model and its sweeps, and the known issues. The design and its cutoff budget are
@@ -146,12 +146,12 @@ PASS is signed off. SIGNOFF OPEN means every failure is on the pending list, whi
 planted fault not met or not built yet, each with its reason. The quoted run (`.ci/run` on a clean clone of 86a468d, with an
 empty HOME) took 32 minutes (1,945 s) on 8 cores, over the aim of 30: the sign-off rows of the filter 1,618 s and
 its four planted faults 244 s after them, with the whole circuit (767 to 796 s a corner) started 10 to 14 minutes
-in; the front end's configuration ran beside it. The bench times add up to about 206 minutes of one core, against
+in; the front end's configuration ran beside it. Its bench times add up to about 206 minutes of one core, against
 148 in the run before, mostly the stability bench's own count and its loops in both bands (about 1,350 s against
-330 s) and the new band-change bench (270 s). The run was bound by the cores, so no reordering shortens it much;
-after it the `im3` transient steps at 4 ns instead of 2 ns (design notes, Model), which saves a few hundred
-seconds of the cores but not the whole overrun. A 2-core machine should need about 105 minutes; that is an
-estimate, not a run.
+330 s) and the new band-change bench (270 s). After it the `im3` transient steps at 4 ns instead of 2 ns (design
+notes, Model), and `.ci/run` on a clean clone of c4c06e8 took 29.5 minutes (1,771 s): rows 1,488 s, faults 207 s,
+bench times 183 minutes of one core. A 2-core machine should need about 95 minutes; that is an estimate, not a
+run.
 
 ## Testbenches
 
@@ -159,7 +159,7 @@ estimate, not a run.
 |---|---|---|---|---|
 | `system` | Whole circuit: supply ramp, start-up against each common mode's final value, count, common modes after `cal_done`, 3.25 and 5.25 MHz tones, idle current | tt, slow, fast | 767 to 796 s a corner | CI |
 | `calibrate` | One count with 30 mVpp of 32 MHz ripple, then the filter's AC in both bands at the written and nominal codes, and at the other temperature end | tt, slow, fast; 10 samples (4 MHz band) | 356 to 379 s a corner, 200 to 288 s a sample | CI |
-| `im3` | One count, then a 1.9 + 2.1 MHz two-tone transient | tt, slow, fast | 484 to 517 s | CI |
+| `im3` | One count, then a 1.9 + 2.1 MHz two-tone transient | tt, slow, fast | 325 to 352 s (c4c06e8; 484 to 517 s at 2 ns steps, 86a468d) | CI |
 | `noise` | One count, then `.noise` at 1 MHz | tt, slow, fast | 178 to 183 s | CI |
 | `psrr` | 1 MHz on vdd, both bands, nominal codes (`benches/psrr.sp` through `benches/filter_deck.tcl`) | tt, 12 samples | 45 to 63 s a sample | CI |
 | `stability` | One count, then every OTA's differential and common-mode loop in both bands at the written codes, and the V-to-I loop opened between two pins of the drawn front end | tt, slow, fast | 440 to 464 s | CI |

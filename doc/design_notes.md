@@ -758,5 +758,6 @@ with up to 0.02 dB between the two responses below 4.5 MHz; both are converged o
   loops), the band bench adds 266 s, and most other benches ran 10 to 20 % longer than in that run. The rows'
   runs add up to about 1,430 s of the 8 cores, so the rows cannot end much before 1,500 s however they are
   ordered. After that run the `im3` transient steps at 4 ns at most instead of 2 ns: at tt its IM3 moved from
-  −96.82 to −96.81 dBc, and its transient took 167 s alone. That saves a few hundred seconds of the cores, not
-  the 2.5 minutes by which that run missed the 30-minute aim.
+  −96.82 to −96.81 dBc, and its transient took 167 s alone. `.ci/run` on a clean clone of c4c06e8, with that change and
+  documents only, took 1,771 s: rows 1,488 s, faults 207 s, bench times 11,003 s, `im3` 352 s at its longest
+  against 517 s, and IM3 within 0.02 dB of the run before. Both configurations end SIGNOFF PASS.
