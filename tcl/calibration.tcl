@@ -6,6 +6,8 @@ namespace eval calibration {
     # read-out times: nominal codes of each band during the start-up wait, then the written ones;
     # with the reset released at 0.25 us, a count of 265 ends by 27.4 us
     variable reads {nominal_1m 4e-6 nominal_4m 6e-6 written_4m 27.75e-6 written_1m 28.5e-6}
+    # points a decade of the filter responses
+    variable per_decade 60
 }
 
 # Every code node, as named at the cretau ports
@@ -156,6 +158,16 @@ vip ip 0 dc {vicm} ac 0.5
 vin in 0 dc {vicm} ac -0.5}]
 }
 
+# AC sweep of a band's response, {points-a-decade start stop}: from half the reference frequency,
+# 0.025 fc, to the top of the plotted range
+proc calibration::sweep {band} {
+    variable per_decade
+    if {$band ni {0 1}} {
+        error "band $band is neither 0 (4 MHz) nor 1 (1 MHz)"
+    }
+    return [list $per_decade [expr {$band ? 12.5e3 : 50e3}] 20e6]
+}
+
 # Gain tables of the filter, one per {label codes band}
 proc calibration::responses {dir name temperature cases} {
     set supply [bench::corner vdd 1.2]
@@ -170,9 +182,7 @@ proc calibration::responses {dir name temperature cases} {
         if {$tables ne {}} {
             lappend deck [alter $codes $band $supply]
         }
-        # from half the reference frequency, 0.025 fc, to the top of the plotted range
-        set start [expr {$band ? "12.5k" : "50k"}]
-        lappend deck "ac dec 60 $start 20meg" "let g = db(v(outp) - v(outn))" "wrdata ${name}_$label.txt g" "destroy all"
+        lappend deck "ac dec [join [sweep $band]]" "let g = db(v(outp) - v(outn))" "wrdata ${name}_$label.txt g" "destroy all"
         lappend tables $label [file join $dir ${name}_$label.txt]
     }
     lappend deck .endc .end

@@ -2,6 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 source [file join [file dirname [file normalize [info script]]] .. tcl calibration.tcl]
+source [file join [file dirname [file normalize [info script]]] .. tcl measure.tcl]
 
 # bit levels for one code on every array
 proc levels {code high} {
@@ -62,6 +63,46 @@ test alter-range {a code wider than its array fails} -body {
 test alter-name {an unknown array fails} -body {
     calibration::alter {q4c1 10} 0 1.2
 } -returnCodes error -match glob -result {no code array q4c1}
+
+# Error in percent of the cutoff read from a sixth-order Butterworth low-pass on the grid of a band's
+# sweep, its -3 dB point midway between the two grid points around the programmed cutoff, where a
+# straight line between them reads furthest from it
+proc butterworth_error {band f_programmed} {
+    lassign [calibration::sweep $band] per_decade start stop
+    set k [expr {floor(log10($f_programmed / $start) * $per_decade)}]
+    set f3 [expr {$start * 10 ** (($k + 0.5) / $per_decade)}]
+    # |H|^2 = 1 / (1 + (f/fb)^12): 3 dB below the reference at fb (10^0.3 - 1)^(1/12), the reference
+    # at 0.025 fc lying within 1e-18 dB of 0
+    set fb [expr {$f3 / (10 ** 0.3 - 1) ** (1 / 12.0)}]
+    set rows {}
+    for {set i 0} {[set f [expr {$start * 10 ** ($i / double($per_decade))}]] <= 1.0001 * $stop} {incr i} {
+        lappend rows [list $f [expr {-10 * log10(1 + ($f / $fb) ** 12)}]]
+    }
+    set fc [dict get [measure::response $rows $f_programmed] cutoff_hz]
+    return [expr {($fc / $f3 - 1) * 100}]
+}
+
+proc within {error_pct limit} {
+    expr {abs($error_pct) < $limit ? "within $limit %" : "off by [format %.3f $error_pct] %"}
+}
+
+test cutoff-grid-4m {a sixth-order -3 dB point between two points of the 4 MHz grid reads within 0.05 %} -body {
+    within [butterworth_error 0 4e6] 0.05
+} -result {within 0.05 %}
+
+test cutoff-grid-1m {a sixth-order -3 dB point between two points of the 1 MHz grid reads within 0.05 %} -body {
+    within [butterworth_error 1 1e6] 0.05
+} -result {within 0.05 %}
+
+test sweep-band {the 1 MHz sweep starts four times lower, both end at 20 MHz} -body {
+    lassign [calibration::sweep 0] - start_4m stop_4m
+    lassign [calibration::sweep 1] - start_1m stop_1m
+    list [expr {$start_4m / $start_1m}] $stop_4m $stop_1m
+} -result {4.0 20e6 20e6}
+
+test sweep-no-band {a band that is neither 0 nor 1 fails} -body {
+    calibration::sweep 2
+} -returnCodes error -match glob -result {band 2 is neither*}
 
 # operating-point hints from the corner's vref
 proc hints {vref} {
