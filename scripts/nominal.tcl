@@ -5,6 +5,9 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root tcl calibration.tcl]
 source [file join $root tcl measure.tcl]
+# the committed table was trimmed on a grid of 60 points a decade, which reads the cutoff 0.1 to 0.3 %
+# low; this script keeps that grid so that it still makes the committed table
+set calibration::per_decade 60
 
 # design values in codes: C from 1/(wp R), Q and fz of each biquad, units of 995 ohm.
 # Biquad 1 has R of 12 units against the 11 of its values here, so its C1 takes (11/12)^2

@@ -6,8 +6,9 @@ namespace eval calibration {
     # read-out times: nominal codes of each band during the start-up wait, then the written ones;
     # with the reset released at 0.25 us, a count of 265 ends by 27.4 us
     variable reads {nominal_1m 4e-6 nominal_4m 6e-6 written_4m 27.75e-6 written_1m 28.5e-6}
-    # points a decade of the filter responses
-    variable per_decade 60
+    # points a decade of the filter responses: a straight line between two points 0.77 % apart reads
+    # the -3 dB point of this filter within 0.02 % (0.1 to 0.3 % low at 60 a decade)
+    variable per_decade 300
 }
 
 # Every code node, as named at the cretau ports
@@ -176,7 +177,7 @@ proc calibration::responses {dir name temperature cases} {
     # sets; 10 Gohm (40 pA at the common mode) converges at every corner and moves the cutoff by 2e-5.
     set deck [list [filter_deck "Cretau filter response" $temperature] \
         [params [lindex $cases 1] [lindex $cases 2]] \
-        ".options method=gear klu noopiter rshunt=1e10" ".control" "set num_threads=1"]
+        ".options method=gear klu noopiter rshunt=1e10" ".control" "set num_threads=1" "save outp outn"]
     set tables {}
     foreach {label codes band} $cases {
         if {$tables ne {}} {
