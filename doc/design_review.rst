@@ -223,8 +223,8 @@ trial copies that changed one thing each. Rows RV1 to RV11 are its findings and 
      - The cutoff budget had no share for temperature drift (2.43 % measured by SR1).
      - low
      - Budget redone with the drift share and the measured figure of every share beside its estimate.
-     - ``doc/design.md``, Cutoff budget; rows ``cutoff_drift_4m``, ``cutoff_drift_1m`` (1.72 % and 2.47 % in
-       the last CI run).
+     - ``doc/design.md``, Cutoff budget; rows ``cutoff_drift_4m``, ``cutoff_drift_1m`` (1.63 % and 2.39 % in
+       the CI run of 316f106).
    * - RV15
      - C_t went from 92 to 89 units to take up the fringe that Magic extracts on the ramp node, while ``ucap``
        carried none, so the filter's units would carry on silicon a fringe that the nominal codes never saw.
@@ -317,3 +317,8 @@ trial copies that changed one thing each. Rows RV1 to RV11 are its findings and 
        failures; 12 with the old table, which the planted fault ``ctrl_table_overflow`` puts back); the model's
        sweep over the window sets ``cal_fail`` at no count inside it; ``cal_fail`` 0 at every corner in the CI
        run of 86a468d (counts 200, 237 and 166).
+   * - RV24
+     - The cutoff was read by a straight line between AC points 3.9 % apart, 0.1 to 0.3 % low.
+     - low
+     - Filter responses at 300 points a decade.
+     - ``cutoff-grid-4m`` and ``cutoff-grid-1m`` in ``tests/calibration.test``; ``calibrate``, ``model``.

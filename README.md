@@ -20,25 +20,25 @@ so that the cutoff holds within 5 % of its programmed value after one count.
 ## Results
 
 Figures from the sign-off runs of `.ci/run` (`signoff run signoff/cretau.toml` and `signoff run
-signoff/calfe.toml` in `.ci/run` of 86a468d, 1,945 s on 8 cores; both end SIGNOFF PASS; `.ci/run` of c4c06e8, whose only bench change is the IM3 transient's step, gave the same figures, IM3 within 0.02 dB, in 1,771 s), at the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C,
+signoff/calfe.toml` in `.ci/run` of 316f106, 1,915 s on 8 cores; both end SIGNOFF PASS), at the corners tt (1.2 V, 27 °C), slow (ss, 1.08 V, −40 °C,
 resistors and capacitors wcs) and fast (ff, 1.32 V, 85 °C, bcs). The calibration front end is simulated from its
 extracted layout in every bench that holds it. The OTAs, arrays and bias are schematics with estimated wire loads,
 and the stability bench opens the V-to-I loop between two pins of the drawn block. The worst over corners and samples is given.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
-| Cutoff error after calibration, 4 MHz band | ≤ 5 % | 0.93 % (0.11 % tt, 0.86 % slow) | fast | met |
-| Cutoff error after calibration, 1 MHz band | ≤ 5 % | 1.04 % (0.30 % tt, 0.36 % slow) | fast | met |
-| Same, 4 MHz band, 10 mismatch samples | ≤ 5 % | 0.62 % | tt, sample 10 | met |
-| Cutoff error before calibration, 4 / 1 MHz | printed | 22.1 / 21.8 % | fast | stretch |
-| Attenuation at 1.3125 fc, 4 MHz band | ≥ 30 dB | 49.3 dB | slow | met |
-| Passband ripple, 4 MHz band | ≤ 1.0 dB | 0.41 dB | slow | met |
-| Passband ripple, 1 MHz band | ≤ 1.0 dB | 0.29 dB | tt | met |
-| IM3, 1.9 + 2.1 MHz at 0.25 Vppd each | ≤ −55 dBc | −96.1 dBc (−96.8 dBc tt) | fast | met |
+| Cutoff error after calibration, 4 MHz band | ≤ 5 % | 1.17 % (0.22 % tt, 0.74 % slow) | fast | met |
+| Cutoff error after calibration, 1 MHz band | ≤ 5 % | 1.29 % (0.42 % tt, 0.31 % slow) | fast | met |
+| Same, 4 MHz band, 10 mismatch samples | ≤ 5 % | 0.82 % | tt, sample 10 | met |
+| Cutoff error before calibration, 4 / 1 MHz | printed | 22.3 / 22.0 % | fast | stretch |
+| Attenuation at 1.3125 fc, 4 MHz band | ≥ 30 dB | 47.9 dB (50.9 dB tt, 50.1 dB slow) | fast | met |
+| Passband ripple, 4 MHz band | ≤ 1.0 dB | 0.40 dB | slow | met |
+| Passband ripple, 1 MHz band | ≤ 1.0 dB | 0.27 dB | tt | met |
+| IM3, 1.9 + 2.1 MHz at 0.25 Vppd each | ≤ −55 dBc | −96.0 dBc (−96.8 dBc tt) | fast | met |
 | Supply rejection at 1 MHz, 12 samples | ≥ 40 dB | 44.6 dB (1 MHz band; 60.9 dB in the 4 MHz band) | tt, sample 8 | met |
 | Supply current | ≤ 8 mA | 5.73 mA (5.01 slow, 6.33 fast) | tt | met |
 | Input-referred noise at 1 MHz (.noise) | < 40 nV/√Hz | 61.1 nV/√Hz (57.1 tt) | fast | stretch, missed |
-| Model cutoff against transistors | ≤ 2 % | 0.46 % (0.15 % tt, 0.14 % slow) | fast | met |
+| Model cutoff against transistors | ≤ 2 % | 0.26 % (0.19 % slow, 0.17 % fast) | tt | met |
 | Calibration count, whole circuit | 196..204 | 200 (237 slow, 166 fast) | tt | met |
 | Whole circuit, 5.25 MHz tone below its input | ≥ 30 dB | 46.5 dB (50.3 dB tt) | slow | met |
 | Start-up, OTA common modes within 10 mV of their final values | ≤ 10 µs | 1.98 µs (1.41 µs tt); settled offset from vcm 6.1 mV (fast) | slow | met |
@@ -54,7 +54,7 @@ The project adds rows of its own for the review's cases:
 |---|---|---|---|---|
 | Notch depth of each biquad, nominal codes | ≥ 40 dB | 50.1 dB (biquad 1; 53.5 and 70.7 dB) | tt | met |
 | Array switch Ron over its string | ≤ 0.3 % | 0.278 % | slow | met |
-| Cutoff error with the codes held at the other temperature end, 4 / 1 MHz | ≤ 5 % | 1.66 / 2.09 % | slow / fast | met |
+| Cutoff error with the codes held at the other temperature end, 4 / 1 MHz | ≤ 5 % | 1.63 / 2.39 % | fast / fast | met |
 | Start-up with every OTA output at the supply | ≤ 10 µs | 2.56 µs | slow | met |
 | Least vds − vdsat over the OTA devices | ≥ 50 mV | 51.3 mV (54.6 tt, 52.6 slow) | fast | met |
 | Band change both ways under a running filter, output and common modes within 10 mV | ≤ 5 µs | 2.58 µs (2.17 µs tt, 1.78 µs fast) | slow | met |
@@ -83,7 +83,7 @@ window (`ctrl_bench` finds `cal_fail` inside the window). Every open item, with 
 `signoff/pending`: the front end's mismatch share, the OTA headroom at two crossings of the corners
 (`doc/design_notes.md`, Crossings), supply rejection at 3σ under its 40 dB aim (34.4 dB over 50 seeds at tt,
 outside CI), and a `tool:` row: sign-off's LVS cannot count the units of a resistor string, so the `strings`
-bench stands in. CI took 1,945 s at 86a468d and 1,771 s at c4c06e8, against an aim of 30 minutes (Building and testing).
+bench stands in. CI took 1,915 s at 316f106, against an aim of 30 minutes (Building and testing).
 
 The datasheet, `doc/datasheet.md`, gives every row with its least, typical and greatest figure, the main curves,
 the calibration sequence, the model and its sweeps, and the known issues. The design and its cutoff budget are
@@ -143,36 +143,33 @@ OpenROAD flow scripts in `$FLOW_HOME`, Magic, Netgen and KLayout (with its Pytho
 with tcllib, gnuplot for the figures, and `signoff`, the sign-off command. `.ci/run` builds, runs `make test` and
 then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. Only a last line of SIGNOFF
 PASS is signed off. SIGNOFF OPEN means every failure is on the pending list, which holds every row, cell and
-planted fault not met or not built yet, each with its reason. The quoted run (`.ci/run` on a clean clone of 86a468d, with an
-empty HOME) took 32 minutes (1,945 s) on 8 cores, over the aim of 30: the sign-off rows of the filter 1,618 s and
-its four planted faults 244 s after them, with the whole circuit (767 to 796 s a corner) started 10 to 14 minutes
-in; the front end's configuration ran beside it. Its bench times add up to about 206 minutes of one core, against
-148 in the run before, mostly the stability bench's own count and its loops in both bands (about 1,350 s against
-330 s) and the new band-change bench (270 s). After it the `im3` transient steps at 4 ns instead of 2 ns (design
-notes, Model), and `.ci/run` on a clean clone of c4c06e8 took 29.5 minutes (1,771 s): rows 1,488 s, faults 207 s,
-bench times 183 minutes of one core. A 2-core machine should need about 95 minutes; that is an estimate, not a
-run.
+planted fault not met or not built yet, each with its reason. The quoted run (`.ci/run` on a clean clone of 316f106, with an
+empty HOME) took 32 minutes (1,915 s) on 8 cores, over the aim of 30: the sign-off rows of the filter 1,571 s and
+its four planted faults 255 s after them; the front end's configuration ran beside it. Its bench times add up to
+about 184 minutes of one core. Two runs of the revision before, whose filter responses had 60 points a decade
+against 300, took 1,771 and 2,028 s, so the time spreads by minutes between runs. A 2-core machine should need
+about 95 minutes; that is an estimate, not a run.
 
 ## Testbenches
 
-| Bench | What it checks | Corners and samples | Wall time in CI | Run |
+| Bench | What it checks | Corners and samples | Wall time in CI (316f106) | Run |
 |---|---|---|---|---|
-| `system` | Whole circuit: supply ramp, start-up against each common mode's final value, count, common modes after `cal_done`, 3.25 and 5.25 MHz tones, idle current | tt, slow, fast | 767 to 796 s a corner | CI |
-| `calibrate` | One count with 30 mVpp of 32 MHz ripple, then the filter's AC in both bands at the written and nominal codes, and at the other temperature end | tt, slow, fast; 10 samples (4 MHz band) | 356 to 379 s a corner, 200 to 288 s a sample | CI |
-| `im3` | One count, then a 1.9 + 2.1 MHz two-tone transient | tt, slow, fast | 325 to 352 s (c4c06e8; 484 to 517 s at 2 ns steps, 86a468d) | CI |
-| `noise` | One count, then `.noise` at 1 MHz | tt, slow, fast | 178 to 183 s | CI |
-| `psrr` | 1 MHz on vdd, both bands, nominal codes (`benches/psrr.sp` through `benches/filter_deck.tcl`) | tt, 12 samples | 45 to 63 s a sample | CI |
-| `stability` | One count, then every OTA's differential and common-mode loop in both bands at the written codes, and the V-to-I loop opened between two pins of the drawn front end | tt, slow, fast | 440 to 464 s | CI |
-| `model` | Block runs at the corner, the model in Icarus, the transistor filter at the model's codes | tt, slow, fast | 111 to 121 s | CI |
-| `notch` | Notch depth of each biquad (through `benches/filter_deck.tcl`) | tt | 164 s | CI |
+| `system` | Whole circuit: supply ramp, start-up against each common mode's final value, count, common modes after `cal_done`, 3.25 and 5.25 MHz tones, idle current | tt, slow, fast | 785 to 815 s a corner | CI |
+| `calibrate` | One count with 30 mVpp of 32 MHz ripple, then the filter's AC in both bands at the written and nominal codes, and at the other temperature end | tt, slow, fast; 10 samples (4 MHz band) | 361 to 388 s a corner, 184 to 287 s a sample | CI |
+| `im3` | One count, then a 1.9 + 2.1 MHz two-tone transient | tt, slow, fast | 346 to 384 s | CI |
+| `noise` | One count, then `.noise` at 1 MHz | tt, slow, fast | 185 to 208 s | CI |
+| `psrr` | 1 MHz on vdd, both bands, nominal codes (`benches/psrr.sp` through `benches/filter_deck.tcl`) | tt, 12 samples | 47 to 61 s a sample | CI |
+| `stability` | One count, then every OTA's differential and common-mode loop in both bands at the written codes, and the V-to-I loop opened between two pins of the drawn front end | tt, slow, fast | 423 to 437 s | CI |
+| `model` | Block runs at the corner, the model in Icarus, the transistor filter at the model's codes | tt, slow, fast | 124 to 135 s | CI |
+| `notch` | Notch depth of each biquad (through `benches/filter_deck.tcl`) | tt | 169 s | CI |
 | `switch_ron` | Ron of every resistor array switch over its string | slow | 1 s | CI |
-| `latch` | Start-up from every OTA output at the supply | tt, slow, fast | 100 to 136 s | CI |
-| `band` | Band change both ways under a running filter: settling of the output and of every OTA output common mode | tt, slow, fast | 59 to 143 s | CI |
-| `headroom` | Least vds − vdsat over the OTA devices (through `benches/filter_deck.tcl`) | tt, slow, fast | 26 to 29 s | CI |
-| `ctrl_bench` | The controller with the model around it: 168 calibrations over the R·C spread and the failure paths, every code against the formula, every count of the window calibrated with the stock table, the model's cutoff in 49 of them | none | 56 s | CI, `make test` |
+| `latch` | Start-up from every OTA output at the supply | tt, slow, fast | 107 to 151 s | CI |
+| `band` | Band change both ways under a running filter: settling of the output and of every OTA output common mode | tt, slow, fast | 72 to 147 s | CI |
+| `headroom` | Least vds − vdsat over the OTA devices (through `benches/filter_deck.tcl`) | tt, slow, fast | 27 to 32 s | CI |
+| `ctrl_bench` | The controller with the model around it: 168 calibrations over the R·C spread and the failure paths, every code against the formula, every count of the window calibrated with the stock table, the model's cutoff in 49 of them | none | 52 s | CI, `make test` |
 | `ctrl_reset` | No unknown output after reset | none | under 1 s | CI, `make test` |
-| `ctrl_flow` | OpenROAD flow of the controller, slack at slow and fast | none | 255 s | CI |
-| `ramp` (`signoff/calfe.toml`) | Ramp of the drawn front end against its corner's R·C, settle shift, and at fast its leakage | tt, slow, fast | 276 to 318 s | CI |
+| `ctrl_flow` | OpenROAD flow of the controller, slack at slow and fast | none | 237 s | CI |
+| `ramp` (`signoff/calfe.toml`) | Ramp of the drawn front end against its corner's R·C, settle shift, and at fast its leakage | tt, slow, fast | 277 to 279 s | CI |
 | `strings` (`signoff/calfe.toml`) | Unit counts of R_t, the dividers and the comparator loads in the extracted front end | tt | under 10 s | CI |
 | `psrr_sweep` | Supply rejection against frequency, for the datasheet and `make psrr-passband` | tt, 12 samples | | by hand, `tests/cases/curves.toml` |
 | crossings | Each block's shortest bench where the corner ranges cross | ss_bcs, ff_wcs, fast_low | | by hand, `tests/cases/crossings.toml` |

@@ -65,67 +65,67 @@ every other block is one; "configured" marks the controller's benches, which sim
 
 | Row | Limit | Least | Typical | Greatest | Unit | From | Run |
 |---|---|---|---|---|---|---|---|
-| Cutoff error after calibration, 4 MHz band, 30 mVpp 32 MHz supply ripple during the count | ≤ 5 | 0.108 (tt) | 0.108 | 0.926 (fast) | % | schematic | `.ci/run` of 86a468d |
-| Cutoff error after calibration, 1 MHz band, 30 mVpp 32 MHz supply ripple during the count | ≤ 5 | 0.299 (tt) | 0.299 | 1.04 (fast) | % | schematic | `.ci/run` of 86a468d |
-| Cutoff error after calibration, 4 MHz band, worst of 10 mismatch samples | ≤ 5 | 0.00800 (tt sample 4) |  | 0.623 (tt sample 10) | % | schematic | `.ci/run` of 86a468d |
-| Cutoff error before calibration, 4 MHz band (printed beside the calibrated figure) | stretch | 0.214 (tt) | 0.214 | 22.1 (fast) | % | schematic | `.ci/run` of 86a468d |
-| Cutoff error before calibration, 1 MHz band (printed beside the calibrated figure) | stretch | 0.299 (tt) | 0.299 | 21.8 (fast) | % | schematic | `.ci/run` of 86a468d |
-| Attenuation at 1.3125 times the cutoff, 4 MHz band | ≥ 30 | 49.3 (slow) | 53.9 | 53.9 (tt) | dB | schematic | `.ci/run` of 86a468d |
-| Passband ripple, 4 MHz band | ≤ 1.0 | 0.167 (tt) | 0.167 | 0.410 (slow) | dB | schematic | `.ci/run` of 86a468d |
-| Passband ripple, 1 MHz band | ≤ 1.0 | 0.167 (fast) | 0.287 | 0.287 (tt) | dB | schematic | `.ci/run` of 86a468d |
-| IM3 for 1.9 and 2.1 MHz tones of 0.25 Vppd each, 4 MHz band | ≤ -55 | -97.1 (slow) | -96.8 | -96.1 (fast) | dBc | schematic | `.ci/run` of 86a468d |
-| Rejection of a 1 MHz supply ripple at the differential output, worst mismatch sample | ≥ 40 | 44.6 (tt sample 8) |  | 57.8 (tt sample 9) | dB | schematic | `.ci/run` of 86a468d |
-| Supply current at the typical corner, filter running, front end off after calibration | ≤ 8 | 5.73 (tt) | 5.73 | 5.73 (tt) | mA | schematic | `.ci/run` of 86a468d |
-| Input-referred noise at 1 MHz, 4 MHz band, from .noise | ≤ 40, stretch | 51.6 (slow) | 57.1 | 61.1 (fast) | nV/rtHz | schematic | `.ci/run` of 86a468d |
-| Model cutoff against the transistors' at the same corner | ≤ 2 | 0.142 (slow) | 0.154 | 0.463 (fast) | % | model against transistors | `.ci/run` of 86a468d |
-| Calibration count of the whole circuit at the typical corner | ≥ 196, ≤ 204 | 200 (tt) | 200 | 200 (tt) | counts | schematic | `.ci/run` of 86a468d |
-| Whole circuit after start-up and calibration: attenuation of a 5.25 MHz tone, 4 MHz band | ≥ 30 | 46.5 (slow) | 50.3 | 51.4 (fast) | dB | schematic | `.ci/run` of 86a468d |
-| Start-up: every OTA output common mode within 10 mV of its reference after the supply ramp | ≤ 10 | 1.14 (fast) | 1.41 | 1.98 (slow) | us | schematic | `.ci/run` of 86a468d |
-| Phase margin of every OTA's differential loop in its biquad | ≥ 45 | 52.3 (fast) | 67.2 | 85.5 (slow) | deg | schematic | `.ci/run` of 86a468d |
-| Phase margin of every common-mode feedback loop | ≥ 45 | 52.1 (slow) | 57.0 | 61.4 (slow) | deg | schematic | `.ci/run` of 86a468d |
-| Phase margin of the calibration V-to-I loop | ≥ 45 | 51.3 (slow) | 61.4 | 67.1 (fast) | deg | schematic | `.ci/run` of 86a468d |
-| Self-checking controller testbench around the model | ≤ 0 | 0 (tt) | 0 | 0 (tt) | failures | configured | `.ci/run` of 86a468d |
-| Controller outputs unknown after reset | ≤ 0 | 0 (tt) | 0 | 0 (tt) | outputs | configured | `.ci/run` of 86a468d |
-| Routing violations of the controller's layout | ≤ 0 | 0 (tt) | 0 | 0 (tt) | violations | configured | `.ci/run` of 86a468d |
-| Controller setup slack at the slow and fast corners, 5 % derate | ≥ 0 | 1.69 (tt) | 1.69 | 1.69 (tt) | ns | configured | `.ci/run` of 86a468d |
-| Controller hold slack at the slow and fast corners, 5 % derate | ≥ 0 | 0.117 (tt) | 0.117 | 0.117 (tt) | ns | configured | `.ci/run` of 86a468d |
-| Depth of each biquad's notch against its own low-frequency gain, 4 MHz band | ≥ 40 | 50.1 (tt) | 50.1 | 70.7 (tt) | dB | schematic | `.ci/run` of 86a468d |
-| On-resistance of every resistor array switch over its string | ≤ 0.3 | 0.273 (slow) |  | 0.278 (slow) | % | schematic | `.ci/run` of 86a468d |
-| Cutoff error, 4 MHz band, with the codes of a count held at the other end of the temperature range | ≤ 5 | 0.204 (tt) | 0.204 | 1.66 (slow) | % | schematic | `.ci/run` of 86a468d |
-| Cutoff error, 1 MHz band, with the codes of a count held at the other end of the temperature range | ≤ 5 | 0.332 (tt) | 0.682 | 2.09 (fast) | % | schematic | `.ci/run` of 86a468d |
-| Start-up from every OTA output at the supply: output common modes within 10 mV of vcm | ≤ 10 | 1.77 (fast) | 2.02 | 2.56 (slow) | us | schematic | `.ci/run` of 86a468d |
-| Whole circuit after calibration: gain of the 3.25 MHz tone, 4 MHz band | ≥ -1, ≤ 1 | -0.312 (slow) | 0.0160 | 0.0160 (tt) | dB | schematic | `.ci/run` of 86a468d |
-| Whole circuit after calibration: 5.25 MHz tone below the 3.25 MHz tone's gain | ≥ 30 | 46.2 (slow) | 50.3 | 51.4 (fast) | dB | schematic | `.ci/run` of 86a468d |
-| Band change both ways under a running filter at the nominal codes, 0.1 V differential input: time for the output and every OTA output common mode to settle within 10 mV of their final values | ≤ 5 | 1.78 (fast) | 2.17 | 2.58 (slow) | us | schematic | `.ci/run` of 86a468d |
-| cal_fail after the calibrate bench's count: a front end that never trips or a count outside 150..265 keeps the nominal codes | ≤ 0 | 0 (tt) | 0 | 0 (tt) | flag | schematic | `.ci/run` of 86a468d |
-| Whole circuit: largest distance of any OTA output common mode from its settled value (mean of the record's last microsecond), from cal_done to the end of the record | ≤ 10 | 0.190 (tt) | 0.190 | 0.400 (slow) | mV | schematic | `.ci/run` of 86a468d |
-| Start-up: settled OTA output common mode minus vcm, the largest of the six, printed beside the start-up time | stretch | 2.23 (slow) | 4.25 | 6.09 (fast) | mV | schematic | `.ci/run` of 86a468d |
-| cal_fail after the whole circuit's start-up and count | ≤ 0 | 0 (tt) | 0 | 0 (tt) | flag | schematic | `.ci/run` of 86a468d |
-| Least vds - vdsat over the devices of the six OTAs in the filter, input at its common mode | ≥ 50 | 51.3 (fast) | 54.6 | 54.6 (tt) | mV | schematic | `.ci/run` of 86a468d |
-| Model: cutoff error after the model's own calibration, 4 MHz band, parameters from the corner's block runs | ≤ 5 | 0.0460 (tt) | 0.0460 | 2.01 (fast) | % | model | `.ci/run` of 86a468d |
-| Model: cutoff error after the model's own calibration, 1 MHz band, parameters from the corner's block runs | ≤ 5 | 0.260 (tt) | 0.260 | 1.99 (fast) | % | model | `.ci/run` of 86a468d |
+| Cutoff error after calibration, 4 MHz band, 30 mVpp 32 MHz supply ripple during the count | ≤ 5 | 0.215 (tt) | 0.215 | 1.17 (fast) | % | schematic | `.ci/run` of 316f106 |
+| Cutoff error after calibration, 1 MHz band, 30 mVpp 32 MHz supply ripple during the count | ≤ 5 | 0.308 (slow) | 0.416 | 1.29 (fast) | % | schematic | `.ci/run` of 316f106 |
+| Cutoff error after calibration, 4 MHz band, worst of 10 mismatch samples | ≤ 5 | 0.0620 (tt sample 6) |  | 0.816 (tt sample 10) | % | schematic | `.ci/run` of 316f106 |
+| Cutoff error before calibration, 4 MHz band (printed beside the calibrated figure) | stretch | 0.180 (tt) | 0.180 | 22.3 (fast) | % | schematic | `.ci/run` of 316f106 |
+| Cutoff error before calibration, 1 MHz band (printed beside the calibrated figure) | stretch | 0.405 (tt) | 0.405 | 22.0 (fast) | % | schematic | `.ci/run` of 316f106 |
+| Attenuation at 1.3125 times the cutoff, 4 MHz band | ≥ 30 | 47.9 (fast) | 50.9 | 50.9 (tt) | dB | schematic | `.ci/run` of 316f106 |
+| Passband ripple, 4 MHz band | ≤ 1.0 | 0.167 (tt) | 0.167 | 0.402 (slow) | dB | schematic | `.ci/run` of 316f106 |
+| Passband ripple, 1 MHz band | ≤ 1.0 | 0.153 (fast) | 0.267 | 0.267 (tt) | dB | schematic | `.ci/run` of 316f106 |
+| IM3 for 1.9 and 2.1 MHz tones of 0.25 Vppd each, 4 MHz band | ≤ -55 | -97.1 (slow) | -96.8 | -96.0 (fast) | dBc | schematic | `.ci/run` of 316f106 |
+| Rejection of a 1 MHz supply ripple at the differential output, worst mismatch sample | ≥ 40 | 44.6 (tt sample 8) |  | 57.8 (tt sample 9) | dB | schematic | `.ci/run` of 316f106 |
+| Supply current at the typical corner, filter running, front end off after calibration | ≤ 8 | 5.73 (tt) | 5.73 | 5.73 (tt) | mA | schematic | `.ci/run` of 316f106 |
+| Input-referred noise at 1 MHz, 4 MHz band, from .noise | ≤ 40, stretch | 51.6 (slow) | 57.1 | 61.1 (fast) | nV/rtHz | schematic | `.ci/run` of 316f106 |
+| Model cutoff against the transistors' at the same corner | ≤ 2 | 0.168 (fast) | 0.261 | 0.261 (tt) | % | model against transistors | `.ci/run` of 316f106 |
+| Calibration count of the whole circuit at the typical corner | ≥ 196, ≤ 204 | 200 (tt) | 200 | 200 (tt) | counts | schematic | `.ci/run` of 316f106 |
+| Whole circuit after start-up and calibration: attenuation of a 5.25 MHz tone, 4 MHz band | ≥ 30 | 46.5 (slow) | 50.3 | 51.4 (fast) | dB | schematic | `.ci/run` of 316f106 |
+| Start-up: every OTA output common mode within 10 mV of its reference after the supply ramp | ≤ 10 | 1.14 (fast) | 1.41 | 1.98 (slow) | us | schematic | `.ci/run` of 316f106 |
+| Phase margin of every OTA's differential loop in its biquad | ≥ 45 | 52.3 (fast) | 67.2 | 85.5 (slow) | deg | schematic | `.ci/run` of 316f106 |
+| Phase margin of every common-mode feedback loop | ≥ 45 | 52.1 (slow) | 57.0 | 61.4 (slow) | deg | schematic | `.ci/run` of 316f106 |
+| Phase margin of the calibration V-to-I loop | ≥ 45 | 51.3 (slow) | 61.4 | 67.1 (fast) | deg | schematic | `.ci/run` of 316f106 |
+| Self-checking controller testbench around the model | ≤ 0 | 0 (tt) | 0 | 0 (tt) | failures | configured | `.ci/run` of 316f106 |
+| Controller outputs unknown after reset | ≤ 0 | 0 (tt) | 0 | 0 (tt) | outputs | configured | `.ci/run` of 316f106 |
+| Routing violations of the controller's layout | ≤ 0 | 0 (tt) | 0 | 0 (tt) | violations | configured | `.ci/run` of 316f106 |
+| Controller setup slack at the slow and fast corners, 5 % derate | ≥ 0 | 1.69 (tt) | 1.69 | 1.69 (tt) | ns | configured | `.ci/run` of 316f106 |
+| Controller hold slack at the slow and fast corners, 5 % derate | ≥ 0 | 0.117 (tt) | 0.117 | 0.117 (tt) | ns | configured | `.ci/run` of 316f106 |
+| Depth of each biquad's notch against its own low-frequency gain, 4 MHz band | ≥ 40 | 50.1 (tt) | 50.1 | 70.7 (tt) | dB | schematic | `.ci/run` of 316f106 |
+| On-resistance of every resistor array switch over its string | ≤ 0.3 | 0.273 (slow) |  | 0.278 (slow) | % | schematic | `.ci/run` of 316f106 |
+| Cutoff error, 4 MHz band, with the codes of a count held at the other end of the temperature range | ≤ 5 | 0.261 (tt) | 0.347 | 1.63 (fast) | % | schematic | `.ci/run` of 316f106 |
+| Cutoff error, 1 MHz band, with the codes of a count held at the other end of the temperature range | ≤ 5 | 0.291 (tt) | 0.896 | 2.39 (fast) | % | schematic | `.ci/run` of 316f106 |
+| Start-up from every OTA output at the supply: output common modes within 10 mV of vcm | ≤ 10 | 1.77 (fast) | 2.02 | 2.56 (slow) | us | schematic | `.ci/run` of 316f106 |
+| Whole circuit after calibration: gain of the 3.25 MHz tone, 4 MHz band | ≥ -1, ≤ 1 | -0.312 (slow) | 0.0160 | 0.0160 (tt) | dB | schematic | `.ci/run` of 316f106 |
+| Whole circuit after calibration: 5.25 MHz tone below the 3.25 MHz tone's gain | ≥ 30 | 46.2 (slow) | 50.3 | 51.4 (fast) | dB | schematic | `.ci/run` of 316f106 |
+| Band change both ways under a running filter at the nominal codes, 0.1 V differential input: time for the output and every OTA output common mode to settle within 10 mV of their final values | ≤ 5 | 1.78 (fast) | 2.17 | 2.58 (slow) | us | schematic | `.ci/run` of 316f106 |
+| cal_fail after the calibrate bench's count: a front end that never trips or a count outside 150..265 keeps the nominal codes | ≤ 0 | 0 (tt) | 0 | 0 (tt) | flag | schematic | `.ci/run` of 316f106 |
+| Whole circuit: largest distance of any OTA output common mode from its settled value (mean of the record's last microsecond), from cal_done to the end of the record | ≤ 10 | 0.190 (tt) | 0.190 | 0.400 (slow) | mV | schematic | `.ci/run` of 316f106 |
+| Start-up: settled OTA output common mode minus vcm, the largest of the six, printed beside the start-up time | stretch | 2.23 (slow) | 4.25 | 6.09 (fast) | mV | schematic | `.ci/run` of 316f106 |
+| cal_fail after the whole circuit's start-up and count | ≤ 0 | 0 (tt) | 0 | 0 (tt) | flag | schematic | `.ci/run` of 316f106 |
+| Least vds - vdsat over the devices of the six OTAs in the filter, input at its common mode | ≥ 50 | 51.3 (fast) | 54.6 | 54.6 (tt) | mV | schematic | `.ci/run` of 316f106 |
+| Model: cutoff error after the model's own calibration, 4 MHz band, parameters from the corner's block runs | ≤ 5 | 0.0460 (tt) | 0.0460 | 2.01 (fast) | % | model | `.ci/run` of 316f106 |
+| Model: cutoff error after the model's own calibration, 1 MHz band, parameters from the corner's block runs | ≤ 5 | 0.260 (tt) | 0.260 | 1.99 (fast) | % | model | `.ci/run` of 316f106 |
 
 `signoff run signoff/calfe.toml`:
 
 | Row | Limit | Least | Typical | Greatest | Unit | From | Run |
 |---|---|---|---|---|---|---|---|
-| Ramp time of the drawn front end, from cal_rst release to cmp, with 30 mVpp 32 MHz supply ripple, against 200 periods of 32 MHz scaled by the corner's unit R times C over its typical value | ≥ -1.5, ≤ 1.5 | -0.576 (slow) | 0.110 | 1.14 (fast) | % | layout | `.ci/run` of 86a468d |
-| Ramp time with the controller's release against a release after the V-to-I loop has settled | ≥ -0.2, ≤ 0.2 | -0.00100 (tt) | -0.00100 | 0.0120 (fast) | % | layout | `.ci/run` of 86a468d |
-| Ramp-node leakage with mirror and reset switch off, over the ramp current | ≤ 0.1 | 0.0171 (fast) |  | 0.0171 (fast) | % | layout | `.ci/run` of 86a468d |
-| Unit resistors in series in R_t, from vfb to vss, read from the extracted layout | ≥ 200, ≤ 200 | 200 (tt) | 200 | 200 (tt) |  | layout | `.ci/run` of 86a468d |
-| Unit resistors in series in the divider from vref to vth, read from the extracted layout | ≥ 50, ≤ 50 | 50.0 (tt) | 50.0 | 50.0 (tt) |  | layout | `.ci/run` of 86a468d |
-| Unit resistors in series in the divider from vth to vss, read from the extracted layout | ≥ 100, ≤ 100 | 100 (tt) | 100 | 100 (tt) |  | layout | `.ci/run` of 86a468d |
-| Unit resistors in series in the divider from vref to vcm, read from the extracted layout | ≥ 50, ≤ 50 | 50.0 (tt) | 50.0 | 50.0 (tt) |  | layout | `.ci/run` of 86a468d |
-| Unit resistors in series in the divider from vcm to vss, read from the extracted layout | ≥ 100, ≤ 100 | 100 (tt) | 100 | 100 (tt) |  | layout | `.ci/run` of 86a468d |
-| Unit resistors in series in the comparator's first load, from o1 to da, read from the extracted layout | ≥ 120, ≤ 120 | 120 (tt) | 120 | 120 (tt) |  | layout | `.ci/run` of 86a468d |
-| Unit resistors in series in the comparator's second load, from o2 to d3, read from the extracted layout | ≥ 100, ≤ 100 | 100 (tt) | 100 | 100 (tt) |  | layout | `.ci/run` of 86a468d |
+| Ramp time of the drawn front end, from cal_rst release to cmp, with 30 mVpp 32 MHz supply ripple, against 200 periods of 32 MHz scaled by the corner's unit R times C over its typical value | ≥ -1.5, ≤ 1.5 | -0.576 (slow) | 0.110 | 1.14 (fast) | % | layout | `.ci/run` of 316f106 |
+| Ramp time with the controller's release against a release after the V-to-I loop has settled | ≥ -0.2, ≤ 0.2 | -0.00100 (tt) | -0.00100 | 0.0120 (fast) | % | layout | `.ci/run` of 316f106 |
+| Ramp-node leakage with mirror and reset switch off, over the ramp current | ≤ 0.1 | 0.0171 (fast) |  | 0.0171 (fast) | % | layout | `.ci/run` of 316f106 |
+| Unit resistors in series in R_t, from vfb to vss, read from the extracted layout | ≥ 200, ≤ 200 | 200 (tt) | 200 | 200 (tt) |  | layout | `.ci/run` of 316f106 |
+| Unit resistors in series in the divider from vref to vth, read from the extracted layout | ≥ 50, ≤ 50 | 50.0 (tt) | 50.0 | 50.0 (tt) |  | layout | `.ci/run` of 316f106 |
+| Unit resistors in series in the divider from vth to vss, read from the extracted layout | ≥ 100, ≤ 100 | 100 (tt) | 100 | 100 (tt) |  | layout | `.ci/run` of 316f106 |
+| Unit resistors in series in the divider from vref to vcm, read from the extracted layout | ≥ 50, ≤ 50 | 50.0 (tt) | 50.0 | 50.0 (tt) |  | layout | `.ci/run` of 316f106 |
+| Unit resistors in series in the divider from vcm to vss, read from the extracted layout | ≥ 100, ≤ 100 | 100 (tt) | 100 | 100 (tt) |  | layout | `.ci/run` of 316f106 |
+| Unit resistors in series in the comparator's first load, from o1 to da, read from the extracted layout | ≥ 120, ≤ 120 | 120 (tt) | 120 | 120 (tt) |  | layout | `.ci/run` of 316f106 |
+| Unit resistors in series in the comparator's second load, from o2 to d3, read from the extracted layout | ≥ 100, ≤ 100 | 100 (tt) | 100 | 100 (tt) |  | layout | `.ci/run` of 316f106 |
 <!-- end of results -->
 
 ## Curves
 
 ![Calibrated response](figures/response.png)
 
-The calibrated response of both bands at tt, slow and fast, from the `calibrate` bench of `.ci/run` of 86a468d
+The calibrated response of both bands at tt, slow and fast, from the `calibrate` bench of `.ci/run` of 316f106
 (front end extracted, filter schematic), drawn by `scripts/plot_response.tcl`.
 
 ![Cutoff error against R·C](figures/spread.png)
@@ -265,7 +265,7 @@ Each of these is also listed in `signoff/pending` or in the design review, with 
 
 | Issue | Figure | Where |
 |---|---|---|
-| The cutoff drifts with temperature after the one count | 2.09 % worst (1 MHz band, count at 85 °C, filter at −40 °C) | `calibrate` |
+| The cutoff drifts with temperature after the one count | 2.39 % worst (1 MHz band, count at 85 °C, filter at −40 °C), above the plan's estimate of 2.1 % | `calibrate` |
 | Input-referred noise above the 40 nV/√Hz stretch goal | 57.1 nV/√Hz at tt, 61.1 at fast, from `.noise` | `noise` |
 | Supply rejection inside the 4 MHz passband is lower than at 1 MHz | 32.3 dB at 4 MHz at the worst of the row's 12 samples | `make psrr-passband`, curve above |
 | The front end's count spread exceeds its share of the budget | 0.952 % at 3σ against 0.8 % (50 seeds at tt) | `make calfe-mismatch` |

@@ -70,13 +70,14 @@ measured figures come from the runs named beside them (front end extracted, filt
 | Front end, mismatch at 3σ | 0.8 % | 0.952 % | `make calfe-mismatch`, 50 seeds at tt |
 | Filter against its unit cells (switch Ron, array parasitics, OTA bandwidth) | 1.0 % | Ron 0.278 % of its string at slow | `switch_ron` |
 | Sum, linear | 4.55 % | 3.18 % (0.81 + 1.14 + 0.952 + 0.278) | |
-| Temperature drift after the one count | up to 2.1 % | 2.09 % (1 MHz band, codes of a count at 85 °C measured at −40 °C) | `calibrate`, rows `cutoff_drift_4m`, `cutoff_drift_1m` |
+| Temperature drift after the one count | up to 2.1 % | 2.39 % (1 MHz band, codes of a count at 85 °C measured at −40 °C), above the estimate | `calibrate` of `.ci/run` of 316f106, rows `cutoff_drift_4m`, `cutoff_drift_1m` |
 
 The model's sweep moves R and C together over the whole count window with the OTAs fixed, so its figure holds
 count quantisation, code rounding and the OTAs' bandwidth against a moved R·C in one number. The shares are worst
 cases and do not occur together. The calibrated cutoff error that the transistors show is
-0.93 % (4 MHz) and 1.04 % (1 MHz) at the fast corner, 0.62 % over ten mismatch samples at tt, and 2.09 % with the
-codes held across the whole temperature range. The drift is not corrected, because the clock is gone once the
+1.17 % (4 MHz) and 1.29 % (1 MHz) at the fast corner, 0.82 % over ten mismatch samples at tt, and 2.39 % with the
+codes held across the whole temperature range (`.ci/run` of 316f106). That drift is 0.29 points above the plan's
+estimate, and its row's limit of 5 % is met. The drift is not corrected, because the clock is gone once the
 count is done, so a receiver whose die warms by much after start-up needs a second count.
 
 ## Model
@@ -90,7 +91,7 @@ summing nodes' capacitance and the 100 Ω source. The finite-gain treatment foll
 filter for a digital TV tuner, Section 4.2. The controller is the RTL, so the model's codes are the chip's.
 
 The `model` bench measures those parameters at its corner, runs the model, and runs the transistor filter at the
-codes that the model wrote. The two cutoffs agree within 0.09 to 0.46 % over tt, slow and fast (`.ci/run` of
-da16931). The model then
+codes that the model wrote. The two cutoffs agree within 0.17 to 0.26 % over tt, slow and fast (`.ci/run` of
+316f106). The model then
 carries what CI cannot afford: every code of every array, the whole count window and IM3 over codes
 (`make model-sweeps`, results in the datasheet).
