@@ -146,8 +146,8 @@ PASS is signed off. SIGNOFF OPEN means every failure is on the pending list, whi
 planted fault not met or not built yet, each with its reason. The quoted run (`.ci/run` on a clean clone of 316f106, with an
 empty HOME) took 32 minutes (1,915 s) on 8 cores, over the aim of 30: the sign-off rows of the filter 1,571 s and
 its four planted faults 255 s after them; the front end's configuration ran beside it. Its bench times add up to
-about 184 minutes of one core. Two runs of the revision before, whose filter responses had 60 points a decade
-against 300, took 1,771 and 2,028 s, so the time spreads by minutes between runs. A 2-core machine should need
+about 184 minutes of one core. Runs of c4c06e8 and 8a360c7, the same benches with
+the filter responses at 60 points a decade, took 1,771 and 2,028 s, so the time spreads by minutes between runs. A 2-core machine should need
 about 95 minutes; that is an estimate, not a run.
 
 ## Testbenches

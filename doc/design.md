@@ -70,7 +70,7 @@ measured figures come from the runs named beside them (front end extracted, filt
 | Front end, mismatch at 3σ | 0.8 % | 0.952 % | `make calfe-mismatch`, 50 seeds at tt |
 | Filter against its unit cells (switch Ron, array parasitics, OTA bandwidth) | 1.0 % | Ron 0.278 % of its string at slow | `switch_ron` |
 | Sum, linear | 4.55 % | 3.18 % (0.81 + 1.14 + 0.952 + 0.278) | |
-| Temperature drift after the one count | up to 2.1 % | 2.39 % (1 MHz band, codes of a count at 85 °C measured at −40 °C), above the estimate | `calibrate` of `.ci/run` of 316f106, rows `cutoff_drift_4m`, `cutoff_drift_1m` |
+| Temperature drift after the one count | up to 2.1 % | 2.39 % (1 MHz band, codes of a count at 85 °C measured at −40 °C) | `calibrate` of `.ci/run` of 316f106, rows `cutoff_drift_4m`, `cutoff_drift_1m` |
 
 The model's sweep moves R and C together over the whole count window with the OTAs fixed, so its figure holds
 count quantisation, code rounding and the OTAs' bandwidth against a moved R·C in one number. The shares are worst
